@@ -1,0 +1,63 @@
+startup: enable with four seeded kicks (I alone, Q alone, in phase, Q a quarter period ahead)
+.param lo_level=0 en_start=0 en_at=5n
+.csparam startup_stop=70e-9
+.include $ROOT/benches/testbench.inc
+.include $ROOT/benches/static_code.inc
+
+* Seeded gaussian current, gated to the 1.5 ns after enable. Its size is set
+* from the .noise density of the timing nodes below. The delayed copy puts
+* Q a quarter period (0.25 ns at 1 GHz) ahead of I.
+vnoise noise 0 dc 0 trrandom(2 20p 0 1 0)
+tdelay noise 0 noise_late 0 z0=50 td=0.25n
+rdelay noise_late 0 50
+vwindow window 0 pwl(0 0 {en_at} 0 {en_at+0.1n} 1 {en_at+1.5n} 1 {en_at+1.6n} 0)
+vsigma sigma 0 0
+vi_now i_now 0 0
+vi_late i_late 0 0
+vq_now q_now 0 0
+bkick_i 0 xdut.ta i=v(sigma)*v(window)*(v(i_now)*v(noise)+v(i_late)*v(noise_late))
+bkick_q 0 xdut.qa i=v(sigma)*v(window)*v(q_now)*v(noise)
+
+.control
+* noise of the running core, balanced, en high
+alterparam en_start=1
+reset
+noise v(xdut.ta, xdut.tb) vvg dec 10 1e6 1e10
+setplot noise2
+let noise_uv = 1e6*onoise_total
+
+* kick charge per 20 ps sample: the rms noise voltage on about 0.5 pF
+let kick_sigma = onoise_total*0.5e-12/20e-12
+set kick = "$&kick_sigma"
+echo "timing_noise_uv = $&noise_uv"
+alterparam en_start=0
+reset
+alter vsigma dc = $kick
+
+foreach start i_alone q_alone in_phase q_ahead
+  alter vi_now dc = 0
+  alter vi_late dc = 0
+  alter vq_now dc = 0
+  strcmp differs $start i_alone
+  if $differs = 0
+    alter vi_now dc = 1
+  end
+  strcmp differs $start q_alone
+  if $differs = 0
+    alter vq_now dc = 1
+  end
+  strcmp differs $start in_phase
+  if $differs = 0
+    alter vi_now dc = 1
+    alter vq_now dc = 1
+  end
+  strcmp differs $start q_ahead
+  if $differs = 0
+    alter vi_late dc = 1
+    alter vq_now dc = 1
+  end
+  tran 10p $&startup_stop
+  write startup_{$start}.raw v(en) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
+end
+.endc
+.end

@@ -1,0 +1,31 @@
+* Whole spurquad in its receiver setting: supply, reference, pins and mixer loads
+.include $ROOT/ip/spurquad.sp
+.include $ROOT/benches/stimulus.sp
+
+.options noinit
+
+* supply with its package and grid resistance
+vsup vdd_pin 0 {vdd}
+rsup vdd_pin vdd 0.5
+
+xiref iref 0 iref_source
+
+* static pins through 1 kohm, 100 ps edges
+ven en_src 0 pwl(0 {en_start*vdd} {en_at} {en_start*vdd} {en_at+100p} {vdd})
+ren en_src en 1k
+vlo lo_src 0 {lo_level*vdd}
+rlo lo_src lo 1k
+rcode0 code0_src code0 1k
+rcode1 code1_src code1 1k
+rcode2 code2_src code2 1k
+rcode3 code3_src code3 1k
+vvg vg_src 0 dc 0.55 ac 1
+rvg vg_src vg 1k
+
+xdut vdd 0 iref en lo code0 code1 code2 code3 vg lo_ip lo_in lo_qp lo_qn spurquad
+
+* mixer switch gates
+xmix_ip lo_ip 0 mixer_gate
+xmix_in lo_in 0 mixer_gate
+xmix_qp lo_qp 0 mixer_gate
+xmix_qn lo_qn 0 mixer_gate

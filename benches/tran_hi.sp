@@ -1,0 +1,7 @@
+tran_hi: whole spurquad on the high range, codes 0, 8 and 15
+.param lo_level=0
+.csparam tran_stop=60e-9
+.include $ROOT/benches/testbench.inc
+.include $ROOT/benches/static_code.inc
+.include $ROOT/benches/tran.inc
+.end

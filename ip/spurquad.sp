@@ -1,0 +1,30 @@
+* spurquad: quadrature LO generator, top level
+.subckt spurquad vdd vss iref en lo code0 code1 code2 code3 vg lo_ip lo_in lo_qp lo_qn
+
+xbias vdd vss iref en nbias vcg vfb bias_mirror
+
+* cores and their banks
+xcore_i vdd vss en nbias dip din ta tb relax_core
+xcore_q vdd vss en nbias dqp dqn qa qb relax_core
+xbank_i ta tb lo code0 code1 code2 code3 vdd vss cap_bank
+xbank_q qa qb lo code0 code1 code2 code3 vdd vss cap_bank
+
+* I to Q straight, Q to I crossed: Q lags I
+xcpl_iq vdd vss en nbias vcg ta tb dqp dqn coupling_pair
+xcpl_qi vdd vss en nbias vcg qa qb din dip coupling_pair
+
+* mixer drivers
+xbuf_i vdd vss en nbias vfb vg dip din lo_ip lo_in lo_buffer
+xbuf_q vdd vss en nbias vfb vg dqp dqn lo_qp lo_qn lo_buffer
+
+* routes between blocks, estimated
+cwdip dip vss 8f
+cwdin din vss 8f
+cwdqp dqp vss 8f
+cwdqn dqn vss 8f
+cwta ta vss 6f
+cwtb tb vss 6f
+cwqa qa vss 6f
+cwqb qb vss 6f
+cwnb nbias vss 20f
+.ends

@@ -1,0 +1,329 @@
+"""Post scripts of the spurquad benches, run after each ngspice run."""
+
+import argparse
+import math
+import os
+import sys
+
+from spurquad import pn, raw, waves
+
+CODES = 16
+CODES_FILE = "tran_codes.txt"
+STARTS = ("i_alone", "q_alone", "in_phase", "q_ahead")
+NOT_LOCKED = "not locked in quadrature"
+
+
+class Report:
+    def __init__(self, kind):
+        self.kind = kind
+        self.failed = False
+
+    def line(self, text):
+        if "=" in text:
+            raise ValueError(f"plain line would read as a figure: {text!r}")
+        print(text, flush=True)
+
+    def figure(self, name, value, decimals):
+        if not math.isfinite(value):
+            self.fail(f"{name} is not finite ({value}), not printed")
+            return
+        print(f"{name} = {round(value, decimals) + 0.0:.{decimals}f}", flush=True)
+
+    def fail(self, text):
+        print(f"{self.kind}: {text}", file=sys.stderr, flush=True)
+        self.failed = True
+
+
+# Environment
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise waves.MeasureError("SIGNOFF_DIR is not set")
+    if not os.path.isdir(folder):
+        raise waves.MeasureError(f"SIGNOFF_DIR {folder} is not a folder")
+    return folder
+
+
+def supply_voltage():
+    text = os.environ.get("SIGNOFF_VDD")
+    if not text:
+        raise waves.MeasureError("SIGNOFF_VDD is not set")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise waves.MeasureError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise waves.MeasureError(f"SIGNOFF_VDD must be a positive voltage, not {text!r}")
+    return vdd
+
+
+def load(folder, name, vectors):
+    data = raw.read(os.path.join(folder, name))
+    return [data.vector(vector) for vector in vectors]
+
+
+def differential(positive, negative):
+    return positive - negative
+
+
+def check_stop(name, time, stop_ns):
+    if stop_ns is not None and time[-1] < stop_ns * 1e-9 - 1e-12:
+        raise waves.MeasureError(f"{name} ends at {time[-1] * 1e9:.3f} ns, before the run's stop "
+                                 f"at {stop_ns:g} ns")
+
+
+# tran
+
+def run_tran(args, folder, report):
+    codes = args.codes
+    if codes is None:
+        try:
+            codes = codes_from_file(folder)
+        except waves.MeasureError as error:
+            report.fail(str(error))
+            return
+    for code in codes:
+        report.line(f"code {code}:")
+        try:
+            tran_code(folder, code, args, report)
+        except (raw.RawError, waves.MeasureError) as error:
+            report.fail(f"code {code}: {error}")
+
+
+def codes_from_file(folder):
+    path = os.path.join(folder, CODES_FILE)
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = [line.strip() for line in handle.read().splitlines() if line.strip()]
+    except OSError as error:
+        raise waves.MeasureError(f"{CODES_FILE}: cannot read ({error.strerror}) and no --codes given") from None
+    except UnicodeDecodeError:
+        raise waves.MeasureError(f"{CODES_FILE}: cannot read (not text) and no --codes given") from None
+    if len(lines) != 1:
+        raise waves.MeasureError(f"{CODES_FILE}: {len(lines)} lines, expected one line of codes")
+
+    # ngspice's echo keeps the quotes around a list variable but not around a single value
+    text = lines[0]
+    if len(text) > 1 and text[0] == text[-1] == '"':
+        text = text[1:-1]
+    try:
+        codes = [code_number(word) for word in text.split()]
+    except (ValueError, argparse.ArgumentTypeError) as error:
+        raise waves.MeasureError(f"{CODES_FILE}: garbled code list {lines[0][:60]!r} ({error})") from None
+    if not codes:
+        raise waves.MeasureError(f"{CODES_FILE}: no codes in {lines[0][:60]!r}")
+    if len(set(codes)) != len(codes):
+        raise waves.MeasureError(f"{CODES_FILE}: code list {lines[0][:60]!r} repeats a code")
+    return codes
+
+
+def tran_code(folder, code, args, report):
+    name = f"tran_c{code}.raw"
+    time, ip, in_, qp, qn, supply = load(
+        folder, name, ["time", "v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)", "i(vsup)"])
+    check_stop(name, time, args.stop_ns)
+    stop = time[-1]
+    start = stop - args.window_ns * 1e-9
+    if start < time[0]:
+        raise waves.MeasureError(
+            f"run is {(stop - time[0]) * 1e9:.3f} ns long, shorter than the {args.window_ns:g} ns window")
+
+    pair = waves.measure_pair(time, differential(ip, in_), differential(qp, qn), start, stop)
+    if pair.freq is None:
+        report.line(f"code {code}: {NOT_LOCKED} ({pair.reason})")
+        report.figure("quadrature", 0, 0)
+        raise waves.MeasureError("I does not oscillate, so no other figure is measured")
+
+    report.figure("freq_ghz", pair.freq / 1e9, 5)
+    if pair.lag is None:
+        report.fail(f"code {code}: phase_error_deg and amp_ratio_db not measured ({pair.reason})")
+    else:
+        report.figure("phase_error_deg", pair.phase_error, 3)
+        report.figure("amp_ratio_db", pair.amp_ratio_db, 4)
+    report.figure("swing_mvpp", pair.swing * 1e3, 1)
+    tran_power(time, supply, pair, code, report)
+
+    if pair.reason:
+        report.line(f"code {code}: {NOT_LOCKED} ({pair.reason})")
+    report.figure("quadrature", 0 if pair.reason else 1, 0)
+
+
+def tran_power(time, supply, pair, code, report):
+    try:
+        vdd = supply_voltage()
+    except waves.MeasureError as error:
+        report.fail(f"code {code}: power_mw not measured ({error})")
+        return
+    current = waves.time_mean(*waves.clip(time, supply, pair.start, pair.stop))
+    if current >= 0:
+        report.fail(f"code {code}: power_mw not measured, vsup delivers no power "
+                    f"(mean i(vsup) {current * 1e3:.4f} mA, negative expected)")
+        return
+    report.figure("power_mw", -vdd * current * 1e3, 3)
+
+
+# tune
+
+def run_tune(args, folder, report):
+    step = args.step_ns * 1e-9
+    settle = args.settle_ns * 1e-9
+    if not 0 <= settle < step:
+        report.fail(f"--settle-ns {args.settle_ns:g} must lie in [0, --step-ns {args.step_ns:g})")
+        return
+    try:
+        time, ip, in_, qp, qn = load(
+            folder, "tune.raw", ["time", "v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"])
+    except raw.RawError as error:
+        report.fail(str(error))
+        return
+    end = CODES * step
+    if time[-1] < end - 1e-3 * step:
+        report.fail(f"tune.raw ends at {time[-1] * 1e9:.3f} ns, before code {CODES - 1} "
+                    f"is measured up to {end * 1e9:.3f} ns")
+        return
+
+    i = differential(ip, in_)
+    q = differential(qp, qn)
+    freqs = []
+    unlocked = []
+    for code in range(CODES):
+        window_stop = min((code + 1) * step, time[-1])
+        try:
+            pair = waves.measure_pair(time, i, q, code * step + settle, window_stop)
+        except waves.MeasureError as error:
+            report.fail(f"code {code}: {error}")
+            return
+        if pair.reason:
+            report.line(f"code {code}: {NOT_LOCKED} ({pair.reason})")
+            unlocked.append(code)
+        else:
+            report.line(f"code {code}: {pair.freq / 1e9:.4f} GHz, locked")
+            freqs.append(pair.freq)
+
+    if unlocked:
+        listed = ", ".join(map(str, unlocked))
+        report.fail(f"{'code' if len(unlocked) == 1 else 'codes'} {listed} {NOT_LOCKED}, "
+                    f"so no tuning figure is printed")
+        return
+    top, bottom, step_max = waves.tuning_figures(freqs)
+    report.figure("f_top_ghz", top / 1e9, 5)
+    report.figure("f_bottom_ghz", bottom / 1e9, 5)
+    report.figure("step_max_pct", step_max, 3)
+
+
+# startup
+
+def run_startup(args, folder, report):
+    for start in STARTS:
+        report.line(f"startup {start}:")
+        try:
+            startup_one(folder, start, args.stop_ns, report)
+        except (raw.RawError, waves.MeasureError) as error:
+            report.fail(f"startup {start}: {error}")
+
+
+def startup_one(folder, start, stop_ns, report):
+    name = f"startup_{start}.raw"
+    time, en, ip, in_, qp, qn = load(
+        folder, name, ["time", "v(en)", "v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"])
+    check_stop(name, time, stop_ns)
+    vdd = supply_voltage()
+    try:
+        enabled = waves.level_crossing(time, en, vdd / 2)
+    except waves.MeasureError as error:
+        raise waves.MeasureError(f"en {error}") from None
+    i = differential(ip, in_)
+    q = differential(qp, qn)
+
+    try:
+        i_settled = waves.settle_time(time, i, enabled, "I")
+        q_settled = waves.settle_time(time, q, enabled, "Q")
+    except waves.MeasureError as error:
+        report.fail(f"startup {start}: settle_ns not measured ({error})")
+    else:
+        report.line(f"startup {start}: en at {enabled * 1e9:.2f} ns, I settled "
+                    f"{(i_settled - enabled) * 1e9:.2f} ns later, Q {(q_settled - enabled) * 1e9:.2f} ns later")
+        report.figure("settle_ns", (waves.later(i_settled, q_settled) - enabled) * 1e9, 2)
+
+    fault = waves.lead_fault(time, i, q, enabled)
+    if fault:
+        report.line(f"startup {start}: I does not lead Q ({fault})")
+    report.figure("i_leads_q", 0 if fault else 1, 0)
+
+
+# pn
+
+def run_pn(args, folder, report):
+    try:
+        result = pn.estimate(folder)
+    except (raw.RawError, waves.MeasureError) as error:
+        report.fail(str(error))
+        return
+
+    for node in result.nodes:
+        white = 100 * node.white_power / result.power
+        flicker = 100 * node.flicker_power / result.power
+        report.line(f"{node.name} node: white {white:.1f} %, flicker {flicker:.1f} % of the phase noise")
+    counts = ", ".join(f"{sum(injection.node == node.name for injection in result.injections)} into the "
+                       f"{node.name} node" for node in result.nodes)
+    report.line(f"{len(result.injections)} injections used ({counts})")
+    report.line("l1m_dbc is an estimate from .noise densities and the simulated impulse sensitivity, "
+                "not a periodic noise analysis")
+    report.figure("l1m_dbc", result.l1m_dbc, 2)
+
+
+# Command line
+
+def code_number(text):
+    code = int(text)
+    if not 0 <= code < CODES:
+        raise argparse.ArgumentTypeError(f"code {code} is outside 0 to {CODES - 1}")
+    return code
+
+
+def positive(text):
+    value = float(text)
+    if not math.isfinite(value) or value <= 0:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive number")
+    return value
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python3 -m spurquad.post")
+    kinds = top.add_subparsers(dest="kind", required=True)
+
+    tran = kinds.add_parser("tran", help="tran_hi, tran_lo and mc benches")
+    tran.add_argument("--codes", type=code_number, nargs="+", help=f"default: the codes in {CODES_FILE}")
+    tran.add_argument("--window-ns", type=positive, default=20.0)
+    tran.add_argument("--stop-ns", type=positive, help="fail when a run ends before this time")
+
+    tune = kinds.add_parser("tune", help="tune_hi and tune_lo benches")
+    tune.add_argument("--step-ns", type=positive, default=40.0)
+    tune.add_argument("--settle-ns", type=float, default=25.0)
+
+    startup = kinds.add_parser("startup", help="startup bench")
+    startup.add_argument("--stop-ns", type=positive, help="fail when a run ends before this time")
+    kinds.add_parser("pn", help="pn bench")
+    return top
+
+
+RUNNERS = {"tran": run_tran, "tune": run_tune, "startup": run_startup, "pn": run_pn}
+
+
+def main(argv=None):
+    command_line = parser()
+    args = command_line.parse_args(argv)
+    report = Report(args.kind)
+
+    try:
+        folder = run_folder()
+    except waves.MeasureError as error:
+        report.fail(str(error))
+        return 1
+    RUNNERS[args.kind](args, folder, report)
+    return 1 if report.failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
