@@ -37,8 +37,8 @@ lhold_gb choke_gb xdut.xcpl_qi.gb 1
 * free-running cycle, no injection
 tran 5p 50n
 let drain = v(xdut.dip) - v(xdut.din)
-meas tran rise_first when drain=0 rise=30
-meas tran rise_last when drain=0 rise=40
+meas tran rise_first when drain=0 rise=30 > /dev/null
+meas tran rise_last when drain=0 rise=40 > /dev/null
 let period = (rise_last - rise_first)/10
 let origin = rise_last
 echo "period_s,$&period" > pn_cycle.csv
@@ -52,12 +52,12 @@ let count = length(fraction)
 let index = 0
 while index < count
   let at_time = origin + fraction[index]*period
-  meas tran frozen_ta find v(xdut.ta) at=$&at_time
-  meas tran frozen_tb find v(xdut.tb) at=$&at_time
-  meas tran frozen_dp find v(xdut.dip) at=$&at_time
-  meas tran frozen_dn find v(xdut.din) at=$&at_time
-  meas tran frozen_ga find v(xdut.xcpl_qi.ga) at=$&at_time
-  meas tran frozen_gb find v(xdut.xcpl_qi.gb) at=$&at_time
+  meas tran frozen_ta find v(xdut.ta) at=$&at_time > /dev/null
+  meas tran frozen_tb find v(xdut.tb) at=$&at_time > /dev/null
+  meas tran frozen_dp find v(xdut.dip) at=$&at_time > /dev/null
+  meas tran frozen_dn find v(xdut.din) at=$&at_time > /dev/null
+  meas tran frozen_ga find v(xdut.xcpl_qi.ga) at=$&at_time > /dev/null
+  meas tran frozen_gb find v(xdut.xcpl_qi.gb) at=$&at_time > /dev/null
   let phase = fraction[index]
   set phase_text = "$&phase"
   alter vhold_ta dc = $&frozen_ta

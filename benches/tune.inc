@@ -1,4 +1,6 @@
-* All 16 codes stepped in one transient, one code each step_time
+* All 16 codes stepped in one transient, one code each step_time. A bank unit
+* that turns on waits for its weak pull-down to drain its inner nodes, which
+* takes tens of nanoseconds, so each step waits 45 ns before it is measured.
 .param en_start=1 en_at=1n
 
 * code bits as a binary count, 100 ps edges at the step boundaries

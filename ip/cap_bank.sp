@@ -1,88 +1,87 @@
-* cap_bank: switched cmim timing capacitance between the timing nodes ta and tb
+* cap_bank: switched cmim timing capacitance between ta and tb
 
-* Every cmim has its bottom plate (MINUS) on ta or tb, and its top plate on
-* the switch side, so the bottom plates can be merged into one Metal5 plate
-* per timing node and the inner nodes stay small.
+* Every cmim has its bottom plate (MINUS) on ta or tb, so those plates can be
+* merged into one Metal5 plate per timing node and the inner nodes stay light.
 
 * Code unit, high range
-.subckt cap_bank_unit ta tb na nb code vss cu=12.9f
+.subckt cap_bank_unit ta tb na nb code vss cu=13.1f
 .param side={floor(sqrt(2*cu/1.5e-15)*200+0.5)/200*1e-6}
 
 * capacitors, 2 Cu each
 xca na ta cap_cmim w={side} l={side}
 xcb nb tb cap_cmim w={side} l={side}
 
-* switch, corner Ron Cu near 10 GHz at tt
-xsw na code nb vss sg13_lv_nmos w=0.6u l=0.13u
-+ as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* switch, Ron Cu corner 8 GHz at ss_cold, 10 GHz at tt
+xsw na code nb vss sg13_lv_nmos w=1.1u l=0.13u
++ as=0.374p ad=0.374p ps=2.88u pd=2.88u
 
-* inner route and share of the bit bus, estimated
+* inner route and bit bus share, estimated
 cwa na vss 0.2f
 cwb nb vss 0.2f
 .ends
 
-* Code unit, low range only
-* The switch conducts only when both code and lo are 1, so no inverter is
-* needed. The lo device sits on the na side, which keeps na light on the
-* high range; instances alternate sides to balance ta and tb.
-.subckt cap_bank_unit_low ta tb na nb code lo vss cu=12.9f
+* Code unit, low range
+* The switch conducts only when code and lo are both 1, so no inverter is
+* needed. The lo device sits on the na side to keep na light on the high
+* range, and the instances alternate sides to balance ta and tb.
+.subckt cap_bank_unit_low ta tb na nb code lo vss cu=13.1f
 .param side={floor(sqrt(2*cu/1.5e-15)*200+0.5)/200*1e-6}
 
 * capacitors, 2 Cu each
 xca na ta cap_cmim w={side} l={side}
 xcb nb tb cap_cmim w={side} l={side}
 
-* series switch, each device twice as wide as the high-range switch
-xsl na lo mid vss sg13_lv_nmos w=0.8u l=0.13u
-+ as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xsc mid code nb vss sg13_lv_nmos w=0.8u l=0.13u
-+ as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* series switch, Ron Cu corner 7 GHz at ss_cold
+xsl na lo mid vss sg13_lv_nmos w=1.8u l=0.13u
++ as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xsc mid code nb vss sg13_lv_nmos w=1.8u l=0.13u
++ as=0.612p ad=0.612p ps=4.28u pd=4.28u
 
-* inner route and share of the bit bus, estimated
+* inner route and bit bus share, estimated
 cwa na vss 0.2f
 cwb nb vss 0.2f
 .ends
 
 * Range capacitor, on for lo = 1
-.subckt cap_bank_range ta tb na nb lo vss crange=390f
+.subckt cap_bank_range ta tb na nb lo vss crange=406f
 .param side={floor(sqrt(2*crange/1.5e-15)*200+0.5)/200*1e-6}
 
 * capacitors, 2 Crange each
 xca na ta cap_cmim w={side} l={side}
 xcb nb tb cap_cmim w={side} l={side}
 
-* switch, corner Ron Crange near 5 GHz at ss and cold
-xsw na lo nb vss sg13_lv_nmos w=10u l=0.13u ng=5
-+ as=2.2p ad=2.2p ps=14.2u pd=14.2u
+* switch, Ron Crange corner near 5 GHz at ss_cold, nine times the top of the
+* low range; junction areas from the kit's finger formula
+xsw na lo nb vss sg13_lv_nmos w=24u l=0.13u ng=12
 
 * inner route, estimated
 cwa na vss 0.5f
 cwb nb vss 0.5f
 .ends
 
-* Inner-node steering for one bit
-* Minimum PMOS keepers connect the bit's inner buses to the hold rails when
-* the bit is off. The rails follow ta and tb through every open unit, so one
-* weak device per rail holds them all with little loss; a long keeper on each
-* bus would put half its channel charge on the bus instead. The pull-down
-* acts on na only, because the closed switch carries nb with it.
+* Bus hold for one bit
+* Minimum keepers tie an open bit's buses to the hold rails. The rails follow
+* ta and tb through every open unit, so one weak device per rail holds them
+* all. A long keeper on each bus would put half its channel charge there and
+* cost about 3 fF of grounded capacitance per bus. The pull-down acts on na
+* alone, because the closed switch carries nb with it.
 .subckt cap_bank_hold na nb code hold_a hold_b vdd vss lpull=15u
 
-* keepers, on for code 0
+* keepers, minimum size
 xka na code hold_a vdd sg13_lv_pmos w=0.15u l=0.13u
 + as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xkb nb code hold_b vdd sg13_lv_pmos w=0.15u l=0.13u
 + as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* pull-down, on for code 1, 200 kohm for each unit on the bus
+* pull-down, 200 kohm over the bus's unit count at ff and cold
 xpd na code vss vss sg13_lv_nmos w=0.15u l={lpull}
 + as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends
 
-* Inner-node steering for one low-range bit
+* Bus hold for one low-range bit
 .subckt cap_bank_hold_low na nb code lo hold_a hold_b vdd vss lpull=7.5u
 
-* keepers, on when code or lo is 0
+* keepers, minimum size, on when code or lo is 0
 xkal na lo hold_a vdd sg13_lv_pmos w=0.15u l=0.13u
 + as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xkac na code hold_a vdd sg13_lv_pmos w=0.15u l=0.13u
@@ -92,7 +91,7 @@ xkbl nb lo hold_b vdd sg13_lv_pmos w=0.15u l=0.13u
 xkbc nb code hold_b vdd sg13_lv_pmos w=0.15u l=0.13u
 + as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* pull-down, on when code and lo are 1
+* pull-down, on when code and lo are 1, sized as in cap_bank_hold
 xpdl na lo pd vss sg13_lv_nmos w=0.15u l={lpull}
 + as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xpdc pd code vss vss sg13_lv_nmos w=0.15u l={lpull}
@@ -101,10 +100,11 @@ xpdc pd code vss vss sg13_lv_nmos w=0.15u l={lpull}
 
 .subckt cap_bank ta tb lo code0 code1 code2 code3 vdd vss
 
-* Cu is the differential weight of one code step. Low-range units are klow
-* times Cu, and the range capacitor krange times Cfix; retune these two for
-* the low range, whose regeneration delay does not scale with C.
-.param cu=13.1f cfix=208f krange=1.95 klow=1
+* Cu is the differential weight of one code step, and every cmim follows
+* from these values. Retune the low range with krange (Crange over Cfix) and
+* klow (low-range unit over Cu), because the regeneration delay of the core
+* does not scale with C.
+.param cu=23.9f cfix=283f krange=3.44 klow=1
 .param cfix_side={floor(sqrt(cfix/2/1.5e-15)*200+0.5)/200*1e-6}
 
 * fixed capacitor, halves flipped so each node carries one bottom plate
@@ -139,7 +139,7 @@ xsh1 h1a h1b code1 hold_a hold_b vdd vss cap_bank_hold lpull=7.5u
 xsh2 h2a h2b code2 hold_a hold_b vdd vss cap_bank_hold lpull=3.75u
 xsh3 h3a h3b code3 hold_a hold_b vdd vss cap_bank_hold lpull=1.9u
 
-* low-range units, same weights, sides alternated
+* low-range units, weights 1, 2, 4, 8
 xl0a ta tb l0a l0b code0 lo vss cap_bank_unit_low cu={cu*klow}
 xl1a ta tb l1a l1b code1 lo vss cap_bank_unit_low cu={cu*klow}
 xl1b tb ta l1b l1a code1 lo vss cap_bank_unit_low cu={cu*klow}
@@ -165,8 +165,8 @@ xsl3 l3a l3b code3 lo hold_a hold_b vdd vss cap_bank_hold_low lpull=0.95u
 xrange ta tb ra rb lo vss cap_bank_range crange={krange*cfix}
 xsr ra rb lo hold_a hold_b vdd vss cap_bank_hold lpull=0.5u
 
-* Wiring and merged bottom plates, estimated. Metal5 to substrate is about
-* 0.5% of the cmim value above it, plus fringe and the route to the core.
+* Wiring and merged bottom plates, estimated: Metal5 to substrate is about
+* 0.5% of the cmim above it, plus 5 fF of fringe and route to the core.
 .param cplate={0.005*(cfix/2+30*cu*(1+klow)+2*krange*cfix)+5e-15}
 cwa ta vss {cplate}
 cwb tb vss {cplate}

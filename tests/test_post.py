@@ -13,7 +13,6 @@ import pytest
 import synth
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASES = os.path.join(ROOT, "tests", "cases")
 FIGURE = re.compile(r"^([a-z_0-9]+) = (-?[0-9]+(\.[0-9]+)?)$")
 TRAN_FIGURES = ["freq_ghz", "phase_error_deg", "amp_ratio_db", "swing_mvpp", "power_mw", "quadrature"]
 
