@@ -2,6 +2,8 @@ pn: phase noise estimate at 1 MHz from 1 GHz, impulse sensitivity and .noise at 
 .param lo_level=0 en_start=1 en_at=1n
 .include $ROOT/benches/testbench.inc
 .include $ROOT/benches/static_code.inc
+* code 6, the one nearest 1 GHz at tt
+.param code_level0=0 code_level1={vdd} code_level2={vdd} code_level3=0
 
 ikick 0 xdut.ta pwl(0 0 0.5n 0 0.6n 50u 0.9n 50u 1n 0)
 
@@ -15,25 +17,33 @@ irising_d 0 xdut.dip pulse(0 0 1 1p 1p 1p 1)
 ifalling_d 0 xdut.dip pulse(0 0 1 1p 1p 1p 1)
 
 * Frozen bias for .noise. The core nodes are held through a noiseless 1 ohm,
-* whose voltage is the node's short-circuit noise current. The coupling gates are
-* held through 1 H so their rppd noise still reaches them. All are open
-* (1e12 ohm) in the transients.
+* whose voltage is the node's short-circuit noise current, and are open
+* (1e12 ohm) in the transients. The coupling gates are held through 1 H, so
+* their rppd noise still reaches them. In the transients the chokes sit at vcg,
+* where they change no bias and are open at the oscillation frequency. An open
+* resistor in series with them would make a picosecond time constant, which
+* stops the transient at its first step.
 vhold_ta hold_ta 0 0
 vhold_tb hold_tb 0 0
 vhold_dp hold_dp 0 0
 vhold_dn hold_dn 0 0
-vhold_ga hold_ga 0 0
-vhold_gb hold_gb 0 0
+vhold_ga hold_ga 0 {vdd-0.2}
+vhold_gb hold_gb 0 {vdd-0.2}
 rhold_ta hold_ta xdut.ta 1e12 noisy=0
 rhold_tb hold_tb xdut.tb 1e12 noisy=0
 rhold_dp hold_dp xdut.dip 1e12 noisy=0
 rhold_dn hold_dn xdut.din 1e12 noisy=0
-rhold_ga hold_ga choke_ga 1e12 noisy=0
-rhold_gb hold_gb choke_gb 1e12 noisy=0
-lhold_ga choke_ga xdut.xcpl_qi.ga 1
-lhold_gb choke_gb xdut.xcpl_qi.gb 1
+lhold_ga hold_ga xdut.xcpl_qi.ga 1
+lhold_gb hold_gb xdut.xcpl_qi.gb 1
 
 .control
+* chokes at vcg
+op
+let gate_bias = v(xdut.vcg)
+set gate_text = "$&gate_bias"
+alter vhold_ga dc = $gate_text
+alter vhold_gb dc = $gate_text
+
 * free-running cycle, no injection
 tran 5p 50n
 let drain = v(xdut.dip) - v(xdut.din)
@@ -70,8 +80,6 @@ while index < count
   alter rhold_tb = 1
   alter rhold_dp = 1
   alter rhold_dn = 1
-  alter rhold_ga = 1
-  alter rhold_gb = 1
   noise v(hold_ta, xdut.ta) vvg lin 2 1e6 1e9
   setplot previous
   let low = onoise_spectrum[0]
@@ -90,8 +98,8 @@ alter rhold_ta = 1e12
 alter rhold_tb = 1e12
 alter rhold_dp = 1e12
 alter rhold_dn = 1e12
-alter rhold_ga = 1e12
-alter rhold_gb = 1e12
+alter vhold_ga dc = $gate_text
+alter vhold_gb dc = $gate_text
 
 * injections 10 cycles apart, 2 fC each (100 uA for 20 ps), the fine ones
 * 1/64 of a cycle apart from 2/64 before to 2/64 after each switching instant.

@@ -3,6 +3,8 @@ startup: enable with four seeded kicks (I alone, Q alone, in phase, Q a quarter 
 .csparam startup_stop=70e-9
 .include $ROOT/benches/testbench.inc
 .include $ROOT/benches/static_code.inc
+* code 8
+.param code_level0=0 code_level1=0 code_level2=0 code_level3={vdd}
 
 * Seeded gaussian current, gated to the 1.5 ns after enable. Its size is set
 * from the .noise density of the timing nodes below. The delayed copy puts

@@ -1,5 +1,6 @@
 * Whole-circuit transient at codes 0, 8 and 15, or at the one code given
 .param en_start=1 en_at=1n code=-1
+.param code_level0=0 code_level1=0 code_level2=0 code_level3=0
 .csparam only_code={code} supply={vdd}
 
 * The circuit comes up balanced, so I is kicked on purpose.

@@ -1,6 +1,6 @@
 tune_lo: all 16 codes of the low range in one transient
-.param lo_level=1 step_time=60n
-.csparam tune_stop=960e-9
+.param lo_level=1 step_time=150n
+.csparam tune_stop=2.4e-6
 .include $ROOT/benches/testbench.inc
 .include $ROOT/benches/tune.inc
 .end

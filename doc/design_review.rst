@@ -123,3 +123,36 @@ of the plan.
      - Row amplitude_mismatch holds mc.amp_ratio_db within 0.3 dB at three
        sigma over the 30 seeds.
      - amplitude_mismatch
+   * - 16 (later)
+     - The bank's grounded share r is near 0.78 at the worst high-range code,
+       against the 0.9 budgeted. Switch junctions and overlap (about 0.8 fF per
+       um), cmim bottom plates and keepers add up to about a fifth of C_f.
+     - moderate
+     - None in the first cut. The swing and tuning rows hold at the three
+       corners with this r. Smaller unit switches trade it against their RC
+       corner.
+     - bank bench (r_min), swing and tune rows
+   * - 17 (later)
+     - A bank unit that turns on needs its inner bus drained through a pull-down
+       of at least 200 kohm a unit, whose saturation current limits the edge to
+       tens of nanoseconds, and past 100 ns at ss_cold. A tune bench with 25 ns
+       steps read codes before their units had engaged.
+     - moderate
+     - The tune benches hold each code for 135 ns before measuring it. Codes
+       are static pins, so in use this is a settling time after a code change.
+     - tune rows at every corner
+   * - 18 (later)
+     - The open bank buses follow ta and tb through their capacitors, so keeper
+       drains go up to 0.25 V above vdd and closed buses 0.16 V below vss.
+     - minor
+     - None. Conduction at these levels is negligible, and no level inside the
+       rails can be held without DC current.
+     - a scratch forward-bias deck run at the three corners, not kept
+   * - 19 (later)
+     - While disabled the follower sources float near 1 V. At enable they step
+       down about 0.46 V, which reaches the mixer gates as about 0.42 V of
+       common mode, decaying with the 5.5 ns bias RC.
+     - minor
+     - None in the first cut. The step is common mode and the mixer's switches
+       see it only as a bias transient.
+     - startup bench (differential only)

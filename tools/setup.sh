@@ -14,6 +14,6 @@ if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then
     exit 1
 fi
 
-if ! python3 -c "import numpy, scipy, pytest" >/dev/null 2>&1; then
+if ! python3 -c "import numpy, scipy, pytest, matplotlib" >/dev/null 2>&1; then
     python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 fi

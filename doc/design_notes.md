@@ -20,6 +20,18 @@ Each entry is a failure met while building the first circuit, with its cause and
 
 **meas lines counted as figures.** A `meas` result prints as `name = value`, which the sign-off tool reads as a figure. The decks index vectors instead, or print only what is a figure.
 
+## Bank
+
+**Long keepers on every inner node.** The first bank put a 200 kohm PMOS keeper and NMOS pull-down on each inner node of each unit. The kit puts half of a conducting device's channel charge on its drain, so a 4.3 um PMOS adds about 3 fF and a 15 um NMOS about 11 fF of grounded capacitance, and with some 46 of them on each timing node at code 0 we estimated r near 0.6. Each bit's inner nodes now form one bus, held by minimum keepers onto two shared hold rails with a single weak device each, and one pull-down per bit sized at 200 kohm for every unit on the bus.
+
+**Code changes settling in a microsecond.** A single shared 200 kohm low rail took about 1 us to settle after a code change, and switching one bit bumped the other closed buses to 0.49 V. The pull-downs are now one per bit.
+
+**Tune benches reading codes before their units engaged.** A bit that turns on must have its bus drained by a pull-down of at least 200 kohm a unit. That device's saturation current is only about its overdrive over twice its resistance, so the edge takes tens of nanoseconds at tt and more than 100 ns at ss_cold. With 25 ns of settling the first tune run reported code 8 unlocked, with I and Q 0.12% apart. With 45 ns tt still failed at code 8, and with 85 ns ss_cold locked every code but showed a 4.8% step from code 8 to 9, because the eight units of bit 3 had not fully engaged. The tune benches now hold each code for 150 ns and measure the last 15 ns. In use the code is a static pin, so this is a settling time after a code change.
+
+**Band 20% high and too narrow.** The first bank values (Cu 13.1 fF, Cfix 208 fF) put the high range at 1.38 to 1.04 GHz, a ratio of 1.34. The core adds a large fixed share to the period (about 430 ps at tt from the regeneration delay and its own parasitics), so the bank needed both more capacitance and a larger code weight. With Cu 23.9 fF, Cfix 283 fF and Crange 3.44 Cfix the high range runs 1.18 to 0.81 GHz and the low range 0.56 to 0.43 GHz at tt. The unit switches were widened in proportion to keep their RC corner, and the range switch went to 24 um.
+
+**Grounded share below 0.9 on the high range.** Switch junctions and overlap (about 0.8 fF per um of width), cmim bottom plates and the keepers put r near 0.78 at the worst high-range code, against the 0.9 the plan budgets. The low range stays near 0.9. The swing and frequency rows are met at the three corners with this r, so it stays for the first cut.
+
 ## Benches
 
 **No charge reached the core in the first phase-noise run.** `alter @$source[pulse]` does not expand the variable, so the injection sources kept zero amplitude and the measured sensitivity was numerical noise, about 1e9 rad/C. The deck now writes `alter @{$source}[pulse]`, and the sensitivity came out near 1e13 rad/C, as the core's charge swing predicts.
@@ -27,3 +39,5 @@ Each entry is a failure met while building the first circuit, with its cause and
 **Fine injection points half a cycle off.** `compose` reads `0 -0.03125` as one subtraction, so the offsets of the fine blocks shifted by one entry. The offsets are now given as positive fractions of the cycle before.
 
 **The 1 ohm that holds a node adds its own noise.** At 0.13 nA/rtHz the holding resistor's thermal noise was ten times the devices' noise at the node. The resistors now carry `noisy=0`.
+
+**Sign-off read measure results as figures.** Every `meas` in a control section prints `name = value`, so the pn bench reported its frozen node voltages as figures. Its measures now end in `> /dev/null`.
