@@ -81,15 +81,7 @@ class Estimate:
 
 def read_lines(folder, name, header, count):
     """The rows after the header, split at commas, each with its line number."""
-    path = os.path.join(folder, name)
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = [line.strip() for line in handle.read().splitlines()]
-    except OSError as error:
-        raise waves.MeasureError(f"{name}: cannot read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise waves.MeasureError(f"{name}: garbled (not text)") from None
-
+    lines = waves.read_text_lines(folder, name)
     while lines and not lines[-1]:
         lines.pop()
     if not lines:
@@ -120,14 +112,7 @@ def number(name, line, text, label):
 
 
 def read_period(folder):
-    path = os.path.join(folder, CYCLE_FILE)
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = [line.strip() for line in handle.read().splitlines() if line.strip()]
-    except OSError as error:
-        raise waves.MeasureError(f"{CYCLE_FILE}: cannot read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise waves.MeasureError(f"{CYCLE_FILE}: garbled (not text)") from None
+    lines = [line for line in waves.read_text_lines(folder, CYCLE_FILE) if line]
     if len(lines) != 1:
         raise waves.MeasureError(f"{CYCLE_FILE}: {len(lines)} lines, expected one")
 

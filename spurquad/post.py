@@ -92,14 +92,7 @@ def run_tran(args, folder, report):
 
 
 def codes_from_file(folder):
-    path = os.path.join(folder, CODES_FILE)
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = [line.strip() for line in handle.read().splitlines() if line.strip()]
-    except OSError as error:
-        raise waves.MeasureError(f"{CODES_FILE}: cannot read ({error.strerror}) and no --codes given") from None
-    except UnicodeDecodeError:
-        raise waves.MeasureError(f"{CODES_FILE}: cannot read (not text) and no --codes given") from None
+    lines = [line for line in waves.read_text_lines(folder, CODES_FILE, " and no --codes given") if line]
     if len(lines) != 1:
         raise waves.MeasureError(f"{CODES_FILE}: {len(lines)} lines, expected one line of codes")
 

@@ -1,6 +1,7 @@
 """Frequency, phase, swing and settling measurements on sampled waveforms."""
 
 import math
+import os
 from dataclasses import dataclass
 
 import numpy as np
@@ -246,3 +247,15 @@ def lead_fault(time, i, q, start):
     q_edges = rising_crossings(span, q_values)
     q_edges = q_edges[(q_edges >= i_edges[0]) & (q_edges <= i_edges[-1])]
     return assess(span, i_values, q_values, i_edges, q_edges).reason
+
+
+def read_text_lines(folder, name, missing=""):
+    """Stripped lines of a small text file that a deck wrote; missing is added to a read error."""
+    path = os.path.join(folder, name)
+    try:
+        with open(path, encoding="ascii") as handle:
+            return [line.strip() for line in handle.read().splitlines()]
+    except OSError as error:
+        raise MeasureError(f"{name}: cannot read ({error.strerror}){missing}") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{name}: cannot read (not text){missing}") from None
