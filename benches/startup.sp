@@ -21,6 +21,18 @@ bkick_i 0 xdut.ta i=v(sigma)*v(window)*(v(i_now)*v(noise)+v(i_late)*v(noise_late
 bkick_q 0 xdut.qa i=v(sigma)*v(window)*v(q_now)*v(noise)
 
 .control
+* Without the transient fallback an operating point that does not converge
+* stops the deck, rather than starting it from a state that is not powered down.
+optran 0 1 1 0 0 0
+op
+unset disabled_bias
+set disabled_bias = "$&v(xdut.nbias)"
+strcmp missing "$disabled_bias" ""
+if $missing = 0
+  echo "Error: the disabled operating point did not converge"
+  quit 1
+end
+
 * noise of the running core, balanced, en high
 alterparam en_start=1
 reset

@@ -7,6 +7,8 @@
 ikick 0 xdut.ta pwl(0 0 0.5n 0 0.6n 50u 0.9n 50u 1n 0)
 
 .control
+* no transient fallback, so a failed operating point stops the deck
+optran 0 1 1 0 0 0
 op
 let m_ratio = @n.xdut.xcpl_iq.xma.nsg13_lv_nmos[gm] / @n.xdut.xcore_i.xma.nsg13_lv_nmos[gm]
 echo "m_ratio = $&m_ratio"

@@ -1,21 +1,21 @@
 * relax_core: source-coupled NMOS multivibrator, rsil loads, tails cut by en
 .subckt relax_core vdd vss en nbias dp dn ta tb
 
-* loads, 500 ohm each: 0.35 V core step at I_T 0.35 mA
-xrla vdd dp vss rsil w=1u l=64u
-xrlb vdd dn vss rsil w=1u l=64u
+* Junction areas are left at zero, so the kit computes them from w and ng.
 
-* Schmitt pair; L 0.3 um for low V_T at ss and cold, W for gm/I near 15 at 2 I_T
-xma dp dn ta vss sg13_lv_nmos w=40u l=0.3u ng=8
-xmb dn dp tb vss sg13_lv_nmos w=40u l=0.3u ng=8
+* loads
+xrla vdd dp vss rsil w=1u l=64u $ 500 ohm, 0.35 V core step at I_T 0.35 mA
+xrlb vdd dn vss rsil w=1u l=64u $ 500 ohm, 0.35 V core step at I_T 0.35 mA
 
-* tail switches, 30 mV drop at I_T
-xsa ta en sa vss sg13_lv_nmos w=10u l=0.13u ng=2
-xsb tb en sb vss sg13_lv_nmos w=10u l=0.13u ng=2
+* Schmitt pair
+xma dp dn ta vss sg13_lv_nmos w=40u l=0.3u ng=8 $ L 0.3 um for low V_T at ss and cold, W for gm/I near 12 at I_T
+xmb dn dp tb vss sg13_lv_nmos w=40u l=0.3u ng=8 $ L 0.3 um for low V_T at ss and cold, W for gm/I near 12 at I_T
 
-* tail sinks, 7 units each (I_T)
-xka sa nbias vss vss sg13_lv_nmos w=56u l=0.5u ng=14
-xkb sb nbias vss vss sg13_lv_nmos w=56u l=0.5u ng=14
+* tails
+xsa ta en sa vss sg13_lv_nmos w=10u l=0.13u ng=2 $ enable switch, 30 mV drop at I_T
+xsb tb en sb vss sg13_lv_nmos w=10u l=0.13u ng=2 $ enable switch, 30 mV drop at I_T
+xka sa nbias vss vss sg13_lv_nmos w=56u l=0.5u ng=14 $ seven units, I_T
+xkb sb nbias vss vss sg13_lv_nmos w=56u l=0.5u ng=14 $ seven units, I_T
 
 * wiring, estimated
 cwda dp vss 5f

@@ -30,6 +30,8 @@ Each entry is a failure met while building the first circuit, with its cause and
 
 **Band 20% high and too narrow.** The first bank values (Cu 13.1 fF, Cfix 208 fF) put the high range at 1.38 to 1.04 GHz, a ratio of 1.34. The core adds a large fixed share to the period (about 430 ps at tt from the regeneration delay and its own parasitics), so the bank needed both more capacitance and a larger code weight. With Cu 23.9 fF, Cfix 283 fF and Crange 3.44 Cfix the high range runs 1.18 to 0.81 GHz and the low range 0.56 to 0.43 GHz at tt. The unit switches were widened in proportion to keep their RC corner, and the range switch went to 24 um.
 
+**Low range short of 0.45 GHz at ff_hot.** With low-range units equal to the high-range ones, every code step doubled on the low range and the band ran 0.602 to 0.468 GHz at ff_hot, a span of only 1.28 against 1.35 at ss_cold, whose top was already down at 0.563 GHz. The top is set by the fixed and range capacitors, so the low-range units went to 1.6 Cu (klow) to stretch the bottom without moving the top, and their series switches to 2.9 um to keep the RC corner. At tt the low range now runs 0.564 to 0.404 GHz.
+
 **Grounded share below 0.9 on the high range.** Switch junctions and overlap (about 0.8 fF per um of width), cmim bottom plates and the keepers put r near 0.78 at the worst high-range code, against the 0.9 the plan budgets. The low range stays near 0.9. The swing and frequency rows are met at the three corners with this r, so it stays for the first cut.
 
 ## Benches
