@@ -26,34 +26,34 @@ spurquad is the quadrature LO generator of a low-IF receiver on IHP SG13G2. Two 
 
 ## Results
 
-All figures below are from the schematic (no layout is extracted yet), simulated by `signoff run signoff/spurquad.toml` in a clean clone on 2026-12-23 (signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0). The first column is the typical corner (tt, 1.20 V, 27 C, iref from a typical rsil), the second the worst value over tt, ss_cold and ff_hot. The low-range figures are from the run after the low-range code weight was raised (see doc/design_notes.md).
+Every figure below is from the schematic (no layout is extracted yet), from one `signoff run signoff/spurquad.toml` of commit f59a288 in a clean clone on 2026-12-23 (signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0). The run ended SIGNOFF OPEN. The tt column is the typical corner (tt, 1.20 V, 27 C, iref from a typical rsil), and the next column the worst value over tt, ss_cold and ff_hot.
 
-| bench | figure | tt | worst of three corners | limit |
+| bench | figure | tt | worst of the three corners | limit |
 |---|---|---|---|---|
-| tran_hi | frequency at codes 0, 8, 15 | 1.179, 0.941, 0.814 GHz | | |
-| tran_hi | phase error (Q lagging I by 90 degrees is 0) | 0.001 deg | 0.001 deg | within 2 deg |
+| tran_hi | frequency at codes 0, 8, 15 | 1.167, 0.935, 0.810 GHz | | |
+| tran_hi | phase error (0 when Q lags I by exactly 90 degrees) | 0.002 deg | 0.003 deg (ff_hot) | within 2 deg |
 | tran_hi | I/Q amplitude ratio | 0.000 dB | 0.000 dB | within 0.3 dB |
-| tran_hi | swing at the mixer gates, smaller of I and Q | 524 mVpp | 449 mVpp (ff_hot) | at least 400 mVpp |
+| tran_hi | swing at the mixer gates, smaller of I and Q | 527 mVpp | 454 mVpp (ff_hot) | at least 400 mVpp |
 | tran_hi | supply power | 5.45 mW | | at most 9 mW at tt |
-| tran_hi | coupling ratio m_ratio (not a limit) | 0.459 | | |
+| tran_hi | coupling ratio m_ratio (no limit) | 0.459 | | |
 | tran_lo | frequency at codes 0, 8, 15 | 0.564, 0.463, 0.404 GHz | | |
-| tran_lo | phase error | 0.002 deg | | within 2 deg |
-| tran_lo | swing at the mixer gates | 546 mVpp | | at least 400 mVpp |
-| tune_hi | highest and lowest of the 16 codes | 1.175, 0.813 GHz | 1.175 (tt), 0.847 (ff_hot) GHz | 1.1 and 0.9 GHz |
-| tune_hi | largest step between adjacent codes | 3.31 % | 3.31 % (tt) | at most 4 % |
-| tune_lo | highest and lowest of the 16 codes | TUNE_LO_TT | TUNE_LO_WORST | 0.55 and 0.45 GHz |
-| tune_lo | largest step between adjacent codes | TUNE_LO_STEP | TUNE_LO_STEP_WORST | at most 4 % |
-| startup | enable to 90% amplitude, worst of four kicks | 3.47 ns | 3.92 ns (ss_cold) | at most 50 ns |
+| tran_lo | phase error | 0.002 deg | 0.002 deg (tt) | within 2 deg |
+| tran_lo | swing at the mixer gates | 546 mVpp | 522 mVpp (ff_hot) | at least 400 mVpp |
+| tune_hi | highest and lowest of the 16 codes | 1.163, 0.810 GHz | 1.163 (tt), 0.842 (ff_hot) GHz | 1.1 and 0.9 GHz |
+| tune_hi | largest step between adjacent codes | 3.24 % | 3.24 % (tt) | at most 4 % |
+| tune_lo | highest and lowest of the 16 codes | 0.564, 0.404 GHz | 0.564 (tt), 0.443 (ff_hot) GHz | 0.55 and 0.45 GHz |
+| tune_lo | largest step between adjacent codes | 2.82 % | 3.02 % (ss_cold) | at most 4 % |
+| startup | enable to 90% amplitude, worst of the four kicks | 3.55 ns | 3.67 ns (ss_cold) | at most 50 ns |
 | startup | I leads Q after all four kicks | yes | yes | yes |
-| mc | phase error, mean plus and minus three sigma, 30 seeds | -0.93 to 0.73 deg | (tt only) | within 3 deg |
-| mc | I/Q amplitude ratio, mean plus and minus three sigma | -0.17 to 0.15 dB | (tt only) | within 0.3 dB |
-| pn | phase noise at 1 MHz from 1.00 GHz (code 6), estimate from .noise | -94.3 dBc/Hz | -92.8 dBc/Hz (ff_hot) | at most -85 dBc/Hz |
+| mc | phase error, mean plus and minus three sigma, 30 seeds | -0.93 to 0.74 deg | (tt only) | within 3 deg |
+| mc | I/Q amplitude ratio, mean plus and minus three sigma, 30 seeds | -0.17 to 0.15 dB | (tt only) | within 0.3 dB |
+| pn | phase noise at 1 MHz from 0.98 GHz (code 6, the code nearest 1 GHz), an estimate from .noise | -94.4 dBc/Hz | -92.8 dBc/Hz (ff_hot) | at most -85 dBc/Hz |
 
-The tune rows are not met for a typical die at either end of the temperature range (tt at -40 C and 85 C, rows of the project's own configuration). At 85 C the high range tops out at 1.016 GHz and at -40 C it bottoms out at 0.992 GHz, Between -40 C and 85 C the whole band of a typical die moves by a factor of 1.41, so covering 0.9 to 1.1 GHz at both ends would take a band ratio of about 1.72, against the 1.45 that the 16 codes give. The CI corners hide this, because they pair cold with wcs and hot with bcs passives. A static coarse trim is the planned fix. Every unmet row is listed in `signoff/pending`.
+The tune rows are not met for a typical die at either end of the temperature range (tt at -40 C and 85 C, rows of the project's own configuration). At 85 C the high range tops out at 1.005 GHz and at -40 C it bottoms out at 0.989 GHz. Between -40 C and 85 C the whole band of a typical die moves by a factor of about 1.41, so covering 0.9 to 1.1 GHz at both ends would take a band ratio of about 1.72, against the 1.44 that the 16 codes give. The CI corners hide this, because they pair cold with wcs and hot with bcs passives. A static coarse trim is the planned fix. Every unmet row and every part not built yet is listed in `signoff/pending`, which CI prints.
 
 ![I and Q at the mixer gates, tran_hi at tt, code 8](doc/tran_hi_tt_code8.png)
 
-The split mismatch runs (doc/mismatch_split.md, `make mc-split`, 30 seeds each) put the sigma of the phase error at 0.08 degrees with mismatch on the coupling pairs alone and 0.29 degrees with mismatch on everything else alone, so the cores' frequency matching sets the quadrature error, as the plan expected.
+The split mismatch runs ("Split mismatch runs" in doc, made by `make mc-split`, 30 seeds each, schematic, commit f59a288) put the sigma of the phase error at 0.08 degrees with mismatch on the coupling pairs alone and 0.29 degrees with mismatch on everything else alone. The cores' frequency matching therefore sets the quadrature error, as the plan expected.
 
 ## Pins
 
