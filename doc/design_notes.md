@@ -43,3 +43,5 @@ Each entry is a failure met while building the first circuit, with its cause and
 **The 1 ohm that holds a node adds its own noise.** At 0.13 nA/rtHz the holding resistor's thermal noise was ten times the devices' noise at the node. The resistors now carry `noisy=0`.
 
 **Sign-off read measure results as figures.** Every `meas` in a control section prints `name = value`, so the pn bench reported its frozen node voltages as figures. Its measures now end in `> /dev/null`.
+
+**Phase-noise transient stopped at its first step.** The first whole sign-off run lost the pn figure at tt with "timestep too small" at the choke node. Each coupling-gate choke (1 H) sat in series with a 1e12 ohm resistor to open it during the transients, which makes a 1 ps time constant. The resistor is gone, and in the transients the chokes are driven from the operating point's vcg, where they set the same gate bias as the rppd and are open at the oscillation frequency.
