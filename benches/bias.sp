@@ -3,7 +3,8 @@ bias_mirror testbench
 .include $ROOT/benches/stimulus.sp
 
 vsup vdd 0 {vdd}
-xref iref 0 iref_source
+vref_sup vdd_ref 0 {vdd}
+xref iref vdd_ref 0 iref_source
 xdut vdd 0 iref en nbias vcg vfb bias_mirror
 
 * Enable falls at 20 ns

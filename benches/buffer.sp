@@ -7,7 +7,8 @@ lo_buffer testbench
 vsup vdd 0 {vdd}
 
 * Bias
-xref iref 0 iref_source
+vref_sup vdd_ref 0 {vdd}
+xref iref vdd_ref 0 iref_source
 xbias vdd 0 iref en nbias vcg vfb bias_mirror
 ven ensrc 0 {vdd}
 ren ensrc en 1k

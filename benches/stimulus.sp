@@ -1,15 +1,22 @@
 * Testbench stimulus shared by the spurquad decks
 
-* Reference current: a bandgap-like voltage across a kit rsil resistor,
-* so iref tracks 1/R of rsil at the run's corner and temperature.
-* The copy leaves through 200 kohm and 0.5 pF, as from the receiver's
-* bias generator output.
-.subckt iref_source out vss
-vbg bg vss 0.1
-vsense bg sense 0
+* Reference current: a bandgap-like voltage across a kit rsil resistor, so
+* iref tracks 1/R of rsil at the run's corner and temperature, delivered by a
+* kit PMOS mirror from the run's supply as the receiver's bias generator does.
+* The loop amplifier belongs to that generator, not to the IP.
+* iref_fixed=1 replaces the rsil leg by a fixed 100 uA, and iref_scale
+* scales either one.
+.param iref_fixed=0 iref_scale=1
+.subckt iref_source out vdd vss
+vbg bg vss {0.1*iref_scale*(1-iref_fixed)}
 xrref sense vss vss rsil w=1u l=140u
-fcopy vss out vsense 1
-rout out vss 200k
+ifix sense vss {100u*iref_scale*iref_fixed}
+eloop drive vss sense bg 1e4
+rloop drive gate 1meg
+cloop gate vss 100p
+csense sense vss 0.2p
+xmref sense gate vdd vdd sg13_lv_pmos w=24u l=1u ng=4
+xmout out gate vdd vdd sg13_lv_pmos w=24u l=1u ng=4
 cout out vss 0.5p
 .ends
 

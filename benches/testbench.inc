@@ -8,7 +8,10 @@
 vsup vdd_pin 0 {vdd}
 rsup vdd_pin vdd 0.5
 
-xiref iref 0 iref_source
+* The reference generator has a supply of its own, so that vsup carries the
+* IP's current alone.
+vref_sup vdd_ref 0 {vdd}
+xiref iref vdd_ref 0 iref_source
 
 * static pins through 1 kohm, 100 ps edges
 ven en_src 0 pwl(0 {en_start*vdd} {en_at} {en_start*vdd} {en_at+100p} {vdd})
