@@ -15,11 +15,11 @@ ren ensrc en 1k
 vgate vgsrc 0 0.55
 rgate vgsrc vg 1k
 
-* Core drains, 0.34 V single-ended below vdd through the 400 ohm loads
-vdrivep drivep vdd pulse(0 -0.34 0 50p 50p {period/2-50p} {period})
-vdriven driven vdd pulse(-0.34 0 0 50p 50p {period/2-50p} {period})
-rloadp drivep inp 400
-rloadn driven inn 400
+* Core drains, 0.31 V single-ended below vdd through the 448 ohm loads
+vdrivep drivep vdd pulse(0 -0.31 0 50p 50p {period/2-50p} {period})
+vdriven driven vdd pulse(-0.31 0 0 50p 50p {period/2-50p} {period})
+rloadp drivep inp 448
+rloadn driven inn 448
 
 vbuffer vdd vddbuf 0
 xdut vddbuf 0 en nbias vfb vg inp inn outp outn lo_buffer

@@ -6,12 +6,57 @@
 * The circuit comes up balanced, so I is kicked on purpose.
 ikick 0 xdut.ta pwl(0 0 0.5n 0 0.6n 50u 0.9n 50u 1n 0)
 
+* Port forcing for the coupling ratio. Each core port is tied through 1 F to
+* an AC source, so the balanced operating point is untouched and every port
+* is an AC short. The capacitors are opened before the transients.
+vforce_ta force_ta 0 dc 0 ac 0
+vforce_tb force_tb 0 dc 0 ac 0
+vforce_qa force_qa 0 dc 0 ac 0
+vforce_qb force_qb 0 dc 0 ac 0
+vforce_dip force_dip 0 dc 0 ac 0
+vforce_din force_din 0 dc 0 ac 0
+cforce_ta force_ta xdut.ta 1
+cforce_tb force_tb xdut.tb 1
+cforce_qa force_qa xdut.qa 1
+cforce_qb force_qb xdut.qb 1
+cforce_dip force_dip xdut.dip 1
+cforce_din force_din xdut.din 1
+
 .control
 * no transient fallback, so a failed operating point stops the deck
 optran 0 1 1 0 0 0
 op
-let m_ratio = @n.xdut.xcpl_iq.xma.nsg13_lv_nmos[gm] / @n.xdut.xcore_i.xma.nsg13_lv_nmos[gm]
+let v_iref = v(iref)
+echo "v_iref = $&v_iref"
+
+* coupling ratio at the balanced point, 300 MHz, ten times the gate high-pass
+* core device: gate din driven, drain dip and source ta held
+alter vforce_din acmag = 1
+ac lin 1 300e6 300e6
+let core_gm = abs(real(i(vforce_dip)))
+set core_gm = "$&core_gm"
+setplot const
+destroy all
+
+* coupling device: qa and qb driven, gate gb seen through its cmim
+alter vforce_din acmag = 0
+alter vforce_qa acmag = 0.5
+alter vforce_qb acmag = 0.5
+alter vforce_qb acphase = 180
+ac lin 1 300e6 300e6
+let coupling_gm = 2*abs(real(i(vforce_dip)))
+let divider = real(v(xdut.xcpl_qi.gb)/v(xdut.qb))
+let m_eff = coupling_gm/$core_gm
+let m_ratio = m_eff/divider
 echo "m_ratio = $&m_ratio"
+echo "m_eff = $&m_eff"
+setplot const
+destroy all
+alter vforce_qa acmag = 0
+alter vforce_qb acmag = 0
+foreach port ta tb qa qb dip din
+  alter cforce_$port = 1e-21
+end
 
 set codes = ( 0 8 15 )
 if only_code >= 0

@@ -4,10 +4,10 @@
 * Junction areas are left at zero, so the kit computes them from w and ng.
 
 * gate coupling from the sensed timing nodes
-xcca sa ga cap_cmim w=8u l=8u $ 96 fF, high-pass near 30 MHz with the bias resistor
-xccb sb gb cap_cmim w=8u l=8u $ 96 fF, high-pass near 30 MHz with the bias resistor
-xrba ga vcg vss rppd w=0.5u l=96u $ 50 kohm, 5 ns bias RC, under the 10 ns start-up rule
-xrbb gb vcg vss rppd w=0.5u l=96u $ 50 kohm, 5 ns bias RC, under the 10 ns start-up rule
+xcca sa ga cap_cmim w=16.3u l=16.3u $ 0.4 pF against about 55 fF of gate passes 0.88 of the sensed triangle
+xccb sb gb cap_cmim w=16.3u l=16.3u $ 0.4 pF against about 55 fF of gate passes 0.88 of the sensed triangle
+xrba ga vcg vss rppd w=0.5u l=38u $ 20 kohm, bias RC near 9 ns, under the 10 ns start-up rule
+xrbb gb vcg vss rppd w=0.5u l=38u $ 20 kohm, bias RC near 9 ns, under the 10 ns start-up rule
 
 * pair
 xma dp ga tail vss sg13_lv_nmos w=20u l=0.3u ng=4 $ gm at I_C/2 near 0.46 of a core device at I_T

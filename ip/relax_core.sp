@@ -4,8 +4,8 @@
 * Junction areas are left at zero, so the kit computes them from w and ng.
 
 * loads
-xrla vdd dp vss rsil w=1u l=64u $ 500 ohm, 0.35 V core step at I_T 0.35 mA
-xrlb vdd dn vss rsil w=1u l=64u $ 500 ohm, 0.35 V core step at I_T 0.35 mA
+xrla vdd dp vss rsil w=1u l=64u $ 448 ohm, 0.31 V core step at I_T 0.35 mA
+xrlb vdd dn vss rsil w=1u l=64u $ 448 ohm, 0.31 V core step at I_T 0.35 mA
 
 * Schmitt pair
 xma dp dn ta vss sg13_lv_nmos w=40u l=0.3u ng=8 $ L 0.3 um for low V_T at ss and cold, W for gm/I near 12 at I_T
