@@ -32,10 +32,10 @@ xca na ta cap_cmim w={side} l={side}
 xcb nb tb cap_cmim w={side} l={side}
 
 * series switch, Ron Cu corner 7 GHz at ss_cold
-xsl na lo mid vss sg13_lv_nmos w=2.9u l=0.13u
-+ as=0.986p ad=0.986p ps=6.48u pd=6.48u
-xsc mid code nb vss sg13_lv_nmos w=2.9u l=0.13u
-+ as=0.986p ad=0.986p ps=6.48u pd=6.48u
+xsl na lo mid vss sg13_lv_nmos w=3.4u l=0.13u
++ as=1.156p ad=1.156p ps=7.48u pd=7.48u
+xsc mid code nb vss sg13_lv_nmos w=3.4u l=0.13u
++ as=1.156p ad=1.156p ps=7.48u pd=7.48u
 
 * inner route and bit bus share, estimated
 cwa na vss 0.2f
@@ -104,7 +104,7 @@ xpdc pd code vss vss sg13_lv_nmos w=0.15u l={lpull}
 * from these values. Retune the low range with krange (Crange over Cfix) and
 * klow (low-range unit over Cu), because the regeneration delay of the core
 * does not scale with C.
-.param cu=23.9f cfix=283f krange=3.44 klow=1.6
+.param cu=23.9f cfix=240f krange=3.67 klow=1.85
 .param cfix_side={floor(sqrt(cfix/2/1.5e-15)*200+0.5)/200*1e-6}
 
 * fixed capacitor, halves flipped so each node carries one bottom plate
