@@ -12,8 +12,8 @@ xca na ta cap_cmim w={side} l={side}
 xcb nb tb cap_cmim w={side} l={side}
 
 * switch, Ron Cu corner 8 GHz at ss_cold, 10 GHz at tt
-xsw na code nb vss sg13_lv_nmos w=1.1u l=0.13u
-+ as=0.374p ad=0.374p ps=2.88u pd=2.88u
+xsw na code nb vss sg13_lv_nmos w=0.55u l=0.13u
++ as=0.187p ad=0.187p ps=1.78u pd=1.78u
 
 * inner route and bit bus share, estimated
 cwa na vss 0.2f
@@ -32,10 +32,10 @@ xca na ta cap_cmim w={side} l={side}
 xcb nb tb cap_cmim w={side} l={side}
 
 * series switch, Ron Cu corner 7 GHz at ss_cold
-xsl na lo mid vss sg13_lv_nmos w=3.4u l=0.13u
-+ as=1.156p ad=1.156p ps=7.48u pd=7.48u
-xsc mid code nb vss sg13_lv_nmos w=3.4u l=0.13u
-+ as=1.156p ad=1.156p ps=7.48u pd=7.48u
+xsl na lo mid vss sg13_lv_nmos w=1.7u l=0.13u
++ as=0.578p ad=0.578p ps=4.08u pd=4.08u
+xsc mid code nb vss sg13_lv_nmos w=1.7u l=0.13u
++ as=0.578p ad=0.578p ps=4.08u pd=4.08u
 
 * inner route and bit bus share, estimated
 cwa na vss 0.2f
@@ -104,7 +104,7 @@ xpdc pd code vss vss sg13_lv_nmos w=0.15u l={lpull}
 * from these values. Retune the low range with krange (Crange over Cfix) and
 * klow (low-range unit over Cu), because the regeneration delay of the core
 * does not scale with C.
-.param cu=23.9f cfix=240f krange=3.67 klow=1.85
+.param cu=24.6f cfix=240f krange=3.67 klow=2.1
 .param cfix_side={floor(sqrt(cfix/2/1.5e-15)*200+0.5)/200*1e-6}
 
 * fixed capacitor, halves flipped so each node carries one bottom plate
