@@ -11,7 +11,7 @@
 xca na ta cap_cmim w={side} l={side}
 xcb nb tb cap_cmim w={side} l={side}
 
-* switch, Ron Cu corner 8 GHz at ss_cold, 10 GHz at tt
+* switch, Ron Cu corner near 4 GHz at ss_cold, 5 GHz at tt
 xsw na code nb vss sg13_lv_nmos w=0.55u l=0.13u
 + as=0.187p ad=0.187p ps=1.78u pd=1.78u
 
@@ -31,7 +31,7 @@ cwb nb vss 0.2f
 xca na ta cap_cmim w={side} l={side}
 xcb nb tb cap_cmim w={side} l={side}
 
-* series switch, Ron Cu corner 7 GHz at ss_cold
+* series switch, Ron Cu corner near 3 GHz at ss_cold
 xsl na lo mid vss sg13_lv_nmos w=1.7u l=0.13u
 + as=0.578p ad=0.578p ps=4.08u pd=4.08u
 xsc mid code nb vss sg13_lv_nmos w=1.7u l=0.13u

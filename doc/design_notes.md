@@ -6,7 +6,11 @@ Each entry is a failure met while building the first circuit, with its cause and
 
 **Small triangle and a core running at 2.3 GHz.** The first relaxation core (pair at 20 um / 0.2 um, 400 ohm loads, 340 fF) oscillated at 2.25 GHz with a timing triangle of only 43 mV. The pair sat in strong inversion at 2 I_T, so the overdrive needed to regenerate ate most of the 0.28 V core step. We widened the pair to 40 um at L = 0.3 um, where V_T is also about 0.1 V lower at ss and -40 C than at minimum length, and the triangle grew to 0.13 V.
 
-**Drain swing short of what the followers need.** With 400 ohm loads the drains swung about 0.46 Vpp differential at 1 GHz, which the follower and Cc divider (about 0.68 in all) turn into less than the 0.40 Vpp required at the mixer gates. The loads went to 500 ohm (rsil 1 um by 64 um), a 0.35 V core step, and the whole circuit now gives about 0.49 to 0.53 Vpp at the mixer gates at tt. The lowest drain moves down by 70 mV, which ss_cold must still carry.
+**Drain swing short of what the followers need.** With 400 ohm loads the drains swung about 0.46 Vpp differential at 1 GHz, which the follower and Cc divider (about 0.68 in all) turn into less than the 0.40 Vpp required at the mixer gates. The loads went to rsil of 1 um by 64 um (448 ohm, which the comment first gave as 500 ohm), a 0.31 V core step, and the whole circuit now gives about 0.49 to 0.53 Vpp at the mixer gates at tt. The lowest drain moves down by 70 mV, which ss_cold must still carry.
+
+**Coupling the other core sees.** The printed m_ratio of 0.459 was the gm ratio at the balanced point, but the coupling gate sat behind 96 fF of cmim against about 55 fF of its own gate, so the other core saw only 0.64 of it (m_eff 0.30). The gate cmim went to 0.4 pF, which passes 0.88 of the sensed triangle (m_eff 0.41 at tt), and the bias rppd to 20 kohm to keep the bias RC near 9 ns. The series load that the gate puts on the timing node grows only from 35 to 48 fF, because the gate's own capacitance bounds it. The stronger coupling raised the triangle and lowered every code by about 6%, so the bank was re-centred.
+
+**m_ratio from device probes.** tran read the gm of one coupling device and one core device with @device probes, which the extracted core renumbers. The ratio now comes from two AC runs at the balanced point with every core port tied through 1 F to an AC source: the core device's gm with din driven and dip, ta held, and the coupling pair's with qa and qb driven. The capacitors are set to 1e-21 F before the transients. With the first gate cmim the port value was 0.471 at tt against 0.459 from the probes, 3% apart.
 
 ## Buffers and bias
 
@@ -33,6 +37,20 @@ Each entry is a failure met while building the first circuit, with its cause and
 **Low range short of 0.45 GHz at ff_hot.** With low-range units equal to the high-range ones, every code step doubled on the low range and the band ran 0.602 to 0.468 GHz at ff_hot, a span of only 1.28 against 1.35 at ss_cold, whose top was already down at 0.563 GHz. The top is set by the fixed and range capacitors, so the low-range units went to 1.6 Cu (klow) to stretch the bottom without moving the top, and their series switches to 2.9 um to keep the RC corner. At tt the low range now runs 0.564 to 0.404 GHz.
 
 **Grounded share below 0.9 on the high range.** Switch junctions and overlap (about 0.8 fF per um of width), cmim bottom plates and the keepers put r near 0.78 at the worst high-range code, against the 0.9 the plan budgets. The low range stays near 0.9. The swing and frequency rows are met at the three corners with this r, so it stays for the first cut.
+
+## Tuning over temperature
+
+**No binary bank reaches 0.9 to 1.1 GHz at both frequency extremes.** To first order the period is T = 4 C_d (1 + r) R_L (1 - V_ov / V_step) + 2 t_d - 4 tau_s. The reference current follows 1/R of rsil, so I_T R_L and V_step hold still, and the frequency goes as 1/(R_L C) with the load resistor and the timing capacitance. rsil spans 6.02 to 7.98 ohm/sq (0.86 to 1.14 of typical) and rises 3100 ppm/K, so it is 0.79 of its 27 C value at -40 C and 1.18 at 85 C. cmim spans 0.9 to 1.1. Between ss with wcs passives at 85 C and ff with bcs passives at -40 C, R_L C moves by 1.48 / 0.61 = 2.4, and the measured frequency of one code by about 1.95, because the regeneration delay moves less. The locked rows tune_hi_top_hot and tune_hi_bottom_cold need a top of 1.1 GHz at the first point and a bottom of 0.9 GHz at the second, so the 16 codes must span 1.22 x 1.95 = 2.4. With binary weights the period grows by one step b per code from a at code 0, the largest frequency step is b / a at code 0 to 1, and the span is at most 1 + 15 b / a = 1.6 for a 4% step. Even a load with no temperature coefficient leaves process alone with a spread of about 1.45 in frequency, which needs a span of 1.77. The rows are out of reach for any 4-bit binary bank in this interface. A static coarse trim, two more bits that switch the fixed capacitance, would shift the band into place at each die and temperature, and is the mode that would close them.
+
+The three attempts below were each measured with tran_hi and tran_lo at codes 0, 1 and 15 (code 0 is the top, code 15 the bottom, and 0 to 1 the largest step) at ss with wcs passives at 85 C and ff with bcs passives at -40 C, schematic, on the circuit with the resized coupling gates. The starting bank (cfix 283 fF, Cu 23.9 fF, krange 3.44, klow 1.6) gave 0.569 to 0.813 GHz and 1.110 to 1.583 GHz on the high range there.
+
+| attempt | change | high range at ss, 85 C | high range at ff, -40 C | low range at ss, 85 C | low range at ff, -40 C | other rows |
+|---|---|---|---|---|---|---|
+| 1 | cfix 240 fF, krange 3.67, klow 1.85 (span widened to a 3.6% step) | 0.589 to 0.866 GHz | 1.148 to 1.684 GHz | 0.294 to 0.427 GHz | 0.566 to 0.830 GHz | met at tt, ss_cold, ff_hot |
+| 2 | unit switches halved (0.55 um, low-range pairs 1.7 um), Cu 24.6 fF, klow 2.1 | 0.598 to 0.882 GHz | 1.163 to 1.718 GHz | 0.281 to 0.426 GHz | 0.535 to 0.828 GHz | met at tt, ss_cold, ff_hot |
+| 3 | attempt 2 with each load split into rsil (1 by 32 um) and rppd (2 by 1.4 um) in series | 0.667 to 0.971 GHz | 0.995 to 1.512 GHz | 0.329 to 0.485 GHz | 0.439 to 0.696 GHz | tune_lo_top fails at ss_cold (0.529 GHz) |
+
+Attempt 2 is kept. Smaller unit switches put less junction capacitance on the timing nodes, and their larger series resistance shortens the period more at high codes, so the period is more nearly linear in the code and the same largest step buys a wider span (1.49 against 1.47 on the high range at tt). Attempt 3 cuts the load's temperature coefficient from 3100 to about 1600 ppm/K and nearly closes the high-range rows, but it breaks the rsil tracking that holds I_T R_L still, so the CI corners no longer cancel: ss_cold drops the low range to 0.529 GHz at code 0, and the swing at ss with wcs passives at 85 C falls to 461 mVpp. It also departs from the rsil loads that the specification names. The four hot and cold rows stay in signoff/pending with the figures of attempt 2.
 
 ## Benches
 
