@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who had only
 the specification and the plan. They worked concrete cases by hand and reported
 only faults they could show. The table keeps every finding with the fix that went
-into the plan and the test or run that must show it works. The rows marked as
-later findings came up while the first circuit was built or in a second reading
-of the plan.
+into the plan and the test or run that must show it works. Rows 14 to 28 came
+from a review of the first circuit and of the plan for the drawn core and the
+model. Rows 29 to 34 came up while the first circuit was built.
 
 .. list-table::
    :header-rows: 1
@@ -107,32 +107,139 @@ of the plan.
      - Injection on the drains too, five fine points around each switching
        instant, .noise densities on the drains.
      - phase_noise row
-   * - 14 (later)
+   * - 14
+     - A code moves by about 2.0 between ss with wcs passives at 85 C and ff
+       with bcs passives at -40 C, so no code reaches 0.9 to 1.1 GHz at
+       either. The CI corners pair cold with wcs and hot with bcs, which
+       hides it.
+     - fatal for those rows, out of reach by analysis
+     - Rows tune_*_hot and tune_*_cold held in the locked limits. Three bank
+       attempts recorded in the design notes (Tuning over temperature); the
+       rows stay pending with the band of the kept attempt.
+     - rows tune_*_hot and tune_*_cold, the design notes
+   * - 15
+     - The tune benches stepped the code in one transient. At ss, wcs, 85 C on
+       the low range code 4 had not engaged when it was measured.
+     - serious
+     - Each code is measured from its own operating point. The code-change
+       settling time is recorded by its own bench.
+     - tune rows at every corner, ``make settle`` (doc/settling.md)
+   * - 16
+     - The phase-noise estimate summed each node's squared contribution, which
+       misweights the mirror noise (all four tails in phase) and the coupling
+       gate rppd (both drains, opposite signs).
+     - serious
+     - Each source's contributions are combined with their signs before
+       squaring. iref comes from a real mirror, and the bias share is checked
+       as df/d(iref) times the mirror's noise.
+     - phase_noise and phase_noise_stretch rows, the bias check printed by pn
+   * - 17
+     - The coupling gate passed only 0.64 of the sensed triangle, so the
+       coupling the other core saw was about 0.30, not the printed 0.46.
+     - serious
+     - tran prints m_eff beside m_ratio. The gate cmim went to 0.4 pF and the
+       bias rppd to 20 kohm (m_eff 0.41, bias RC near 9 ns).
+     - m_eff printed by tran_hi and tran_lo at every corner
+   * - 18
+     - The iref pin sits near 0.74 V at ss_cold, and an ideal current source
+       in the testbench hid whether a real source has the compliance.
+     - serious
+     - iref comes from a kit PMOS mirror output at the run's supply. tran
+       prints the pin voltage (v_iref).
+     - tran and startup at ss_cold, v_iref
+   * - 19
+     - ss with bcs passives at -40 C carries about 1.33 times the reference
+       current, so the tail-sink drain is lowest there.
+     - moderate
+     - Recorded as a crossing. Sink and switch sizes kept for it.
+     - ``make crossings`` (doc/crossings.md)
+   * - 20
+     - The first-cut high range tops out 5.7% above 1.1 GHz, and about 25 fF
+       of extracted routing a drain would use up that margin.
+     - serious at the layout step
+     - The bank is re-centred on the extracted core.
+     - tune rows with the core extracted (not built yet)
+   * - 21
+     - Without mismatch the netlist maps onto itself under an I/Q swap, so the
+       corner rows read zero phase and amplitude error by construction.
+     - moderate
+     - Mismatch recorded at ss_cold, ff_hot and on the low range at code 15.
+     - ``make mc-record`` (doc/mismatch_corners.md)
+   * - 22
+     - The fixed timing capacitor sat in the bank, while the specification
+       places a timing capacitor in each core.
+     - moderate
+     - The fixed capacitor moves into the drawn core.
+     - the drawn core's LVS and core bench (not built yet)
+   * - 23
+     - Size comments that did not match their sizes (448 ohm loads given as
+       500 ohm, the coupling bias RC, the buffer bench's 400 ohm drive).
+     - minor
+     - Comments, design notes and the buffer bench corrected.
+     - reading
+   * - 24
+     - @device probes in whole-circuit decks, which the extracted netlist
+       renumbers, so a layout fault would crash tran instead of failing it.
+     - fatal at the layout step
+     - m_ratio and m_eff come from AC runs at the core ports. The coupling
+       gates are to be labelled in the drawn core's top cell.
+     - tran_hi and pn on the extracted core (not built yet)
+   * - 25
+     - LVS merges parallel cmim by area and perimeter, so drawn units must be
+       separate schematic instances, and dummies separate PCells.
+     - serious
+     - The drawn core's schematic repeats its units, from one parameter file
+       shared with the layout script.
+     - the drawn core's LVS (not built yet)
+   * - 26
+     - Series resistance in the timing path shortens the period by about
+       4 sum(R_k C_k^2) / C_tot, up to 5% at ss_cold, which no single delay
+       in the model absorbs.
+     - serious
+     - The model carries tau_s per code. The timing-node routes are strapped
+       under 1 ohm and bounded by hand.
+     - model_frequency at every corner (not built yet)
+   * - 27
+     - Model parameters taken from netlists without the fixed capacitor or
+       the drains' full load.
+     - serious
+     - Parameters from small-signal and period runs on the extracted core
+       with the bank and its real loads.
+     - model_frequency at every corner (not built yet)
+   * - 28
+     - The CI budget, about 170 core-minutes, would reach 290 to 350 with
+       the new rows, the model and the extracted netlists.
+     - serious
+     - Tune from each code's own operating point (about 3 minutes a run), pn
+       at about 4 minutes a corner, hot and cold tuning rows only at their
+       bounding points.
+     - the CI run time, under 30 minutes
+   * - 29
      - Temperature alone moves R_L C_T of one die by about 1.48 between -40 and
        85 C. The CI corners pair cold with wcs and hot with bcs, which cancels
        the drift, so a typical die at either end of the range was never tuned.
      - serious
-     - Tuning rows held at tt, -40 C and tt, 85 C in the project's own
-       configuration. A static coarse trim that shifts the 16-code band is the
-       planned fix and is not built yet.
-     - rows tune_*_tt_temp (listed as open until the trim exists)
-   * - 15 (later)
+     - The locked rows tune_*_hot and tune_*_cold (row 14) bound a typical
+       die at either end, and replace the configuration's own tt rows. A
+       typical die at -40 C and 85 C is recorded with the crossings.
+     - rows tune_*_hot and tune_*_cold, ``make crossings``
+   * - 30
      - The amplitude rows read the tran benches, which have no mismatch, so
        I and Q match by symmetry. A 4% tail offset alone gives 0.37 dB.
      - serious
-     - Row amplitude_mismatch holds mc.amp_ratio_db within 0.3 dB at three
-       sigma over the 30 seeds.
+     - The locked row amplitude_mismatch holds mc.amp_ratio_db within 0.3 dB
+       at three sigma over the 30 seeds.
      - amplitude_mismatch
-   * - 16 (later)
+   * - 31
      - The bank's grounded share r is near 0.78 at the worst high-range code,
        against the 0.9 budgeted. Switch junctions and overlap (about 0.8 fF per
        um), cmim bottom plates and keepers add up to about a fifth of C_f.
      - moderate
-     - None in the first cut. The swing and tuning rows hold at the three
-       corners with this r. Smaller unit switches trade it against their RC
-       corner.
+     - The swing and tuning rows hold at the three corners with this r. The
+       unit switches were halved in the second bank attempt over
+       temperature, which raises r and trades it against their RC corner.
      - bank bench (r_min), swing and tune rows
-   * - 17 (later)
+   * - 32
      - A bank unit that turns on needs its inner bus drained through a pull-down
        of at least 200 kohm a unit, whose saturation current limits the edge to
        tens of nanoseconds, and past 100 ns at ss_cold. A tune bench with 25 ns
@@ -141,14 +248,14 @@ of the plan.
      - The tune benches hold each code for 135 ns before measuring it. Codes
        are static pins, so in use this is a settling time after a code change.
      - tune rows at every corner
-   * - 18 (later)
+   * - 33
      - The open bank buses follow ta and tb through their capacitors, so keeper
        drains go up to 0.25 V above vdd and closed buses 0.16 V below vss.
      - minor
      - None. Conduction at these levels is negligible, and no level inside the
        rails can be held without DC current.
      - a scratch forward-bias deck run at the three corners, not kept
-   * - 19 (later)
+   * - 34
      - While disabled the follower sources float near 1 V. At enable they step
        down about 0.46 V, which reaches the mixer gates as about 0.42 V of
        common mode, decaying with the 5.5 ns bias RC.
