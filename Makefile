@@ -12,10 +12,14 @@ PYTHON ?= python3
 
 # CORNER names the process; ss and ff take the slow-cold and fast-hot corners
 corner_name = $(patsubst ss,ss_cold,$(patsubst ff,ff_hot,$(CORNER)))
+range_level = $(if $(filter lo,$(RANGE)),1,0)
+ifeq ($(filter hi lo,$(RANGE)),)
+$(error RANGE must be hi or lo, not $(RANGE))
+endif
 at_options = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 sim = signoff sim $(CONFIG)
 
-.PHONY: setup tran tune startup mc mc-split pn test signoff clean
+.PHONY: setup tran tune startup mc mc-corners mc-split crossings pn test signoff clean
 
 setup:
 	bash tools/setup.sh
@@ -32,11 +36,19 @@ startup: setup
 pn: setup
 	$(sim) pn --corner $(corner_name) $(at_options)
 
+# the mc bench judges high range code 8 at tt by default, as CI runs it
 mc: setup
-	$(sim) mc --samples $(SAMPLES)
+	$(sim) mc --samples $(SAMPLES) -j 2 --corner $(corner_name) $(at_options) --at lo_level=$(range_level) --at code=$(CODE)
+
+# records outside CI, two simulations at a time
+crossings: setup
+	$(PYTHON) tools/records.py crossings
+
+mc-corners: setup
+	$(PYTHON) tools/records.py mc-corners --samples $(SAMPLES)
 
 mc-split: setup
-	bash tools/mc_split.sh $(SAMPLES)
+	$(PYTHON) tools/records.py mc-split --samples $(SAMPLES)
 
 test: setup
 	$(PYTHON) -m pytest -q tests

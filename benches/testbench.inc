@@ -9,8 +9,11 @@ vsup vdd_pin 0 {vdd}
 rsup vdd_pin vdd 0.5
 
 * The reference generator has a supply of its own, so that vsup carries the
-* IP's current alone.
-vref_sup vdd_ref 0 {vdd}
+* IP's current alone. It needs a series resistance too. From an ideal source
+* the startup transients stop a nanosecond after enable with a timestep too
+* small on the source's branch.
+vref_sup vdd_ref_pin 0 {vdd}
+rref_sup vdd_ref_pin vdd_ref 0.5
 xiref iref vdd_ref 0 iref_source
 
 * static pins through 1 kohm, 100 ps edges

@@ -1,5 +1,8 @@
-* Whole-circuit transient at codes 0, 8 and 15, or at the one code given
-.param en_start=1 en_at=1n code=-1
+* Whole-circuit transient at codes 0, 8 and 15 (code -1), or at the one code
+* given. Each deck sets code ahead of this file. ngspice keeps the last .param
+* of a name and signoff puts the --at values after the deck, so --at code=N
+* wins over the deck's default.
+.param en_start=1 en_at=1n
 .param code_level0=0 code_level1=0 code_level2=0 code_level3=0
 .csparam only_code={code} supply={vdd}
 

@@ -1,5 +1,5 @@
 tran_hi: whole spurquad on the high range, codes 0, 8 and 15
-.param lo_level=0
+.param lo_level=0 code=-1
 .csparam tran_stop=60e-9
 .include $ROOT/benches/testbench.inc
 .include $ROOT/benches/static_code.inc

@@ -1,5 +1,5 @@
 tran_lo: whole spurquad on the low range, codes 0, 8 and 15
-.param lo_level=1
+.param lo_level=1 code=-1
 .csparam tran_stop=90e-9
 .include $ROOT/benches/testbench.inc
 .include $ROOT/benches/static_code.inc

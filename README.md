@@ -76,7 +76,15 @@ make tran     # whole circuit, RANGE=hi|lo CODE=n CORNER=tt|ss|ff VDD= T= (defau
 make test     # pytest on the measurement code
 ```
 
-Each installs the Python packages it needs (requirements.txt). `make tune`, `make startup`, `make mc`, `make pn` and `make mc-split` run the other benches, and `make signoff` the whole sign-off. CORNER=ss selects the slow corner (ss, wcs passives) and CORNER=ff the fast one (ff, bcs passives), and VDD and T override its supply and temperature.
+and the records outside CI, each written into doc/ by tools/records.py with at most two simulations at a time:
+
+```
+make crossings    # tran_hi, tran_lo, startup at the corner crossings, tune at tt, -40 and 85 C: doc/crossings.md
+make mc-corners   # mismatch bench, 30 seeds at ss_cold, ff_hot and low range code 15: doc/mismatch_corners.md
+make mc-split     # mismatch on the coupling pairs alone and on the rest alone, 30 seeds: doc/mismatch_split.md
+```
+
+Each installs the Python packages it needs (requirements.txt). `make tune`, `make startup`, `make mc` and `make pn` run the other benches, and `make signoff` the whole sign-off. CORNER=ss selects the slow corner (ss, wcs passives) and CORNER=ff the fast one (ff, bcs passives), and VDD and T override its supply and temperature. `make mc` takes CORNER, RANGE and CODE as `make tran` does, and SAMPLES (default 30). Its defaults are the CI row's (tt, high range, code 8). A record made with fewer samples than the CI row's 30, or for some conditions only (`python3 tools/records.py crossings --only ss_hot`), goes to build/records/ and never into doc/.
 
 The project needs these tools on the machine: ngspice 45 with the kit's OSDI models, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/spurquad.toml` simulates every bench at the tt, ss_cold and ff_hot corners and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints at the end of every run.
 
@@ -87,6 +95,7 @@ The project needs these tools on the machine: ngspice 45 with the kit's OSDI mod
 | ip/ | one SPICE subcircuit a block, and the top level spurquad.sp |
 | benches/ | ngspice decks of the benches, and the shared testbench |
 | spurquad/ | the measurements (numpy) that every bench runs as its post script |
-| tests/ | pytest of the measurements, with inputs in tests/cases and planted faults in tests/faults |
+| tests/ | pytest of the measurements and of the record generator, with inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | design review, design notes, the split mismatch record |
+| doc/ | design review, design notes, the crossings and mismatch records |
+| tools/ | setup, the waveform plot and the generator of the records |

@@ -45,3 +45,5 @@ Each entry is a failure met while building the first circuit, with its cause and
 **Sign-off read measure results as figures.** Every `meas` in a control section prints `name = value`, so the pn bench reported its frozen node voltages as figures. Its measures now end in `> /dev/null`.
 
 **Phase-noise transient stopped at its first step.** The first whole sign-off run lost the pn figure at tt with "timestep too small" at the choke node. Each coupling-gate choke (1 H) sat in series with a 1e12 ohm resistor to open it during the transients, which makes a 1 ps time constant. The resistor is gone, and in the transients the chokes are driven from the operating point's vcg, where they set the same gate bias as the rppd and are open at the oscillation frequency.
+
+**Start-up stopped a nanosecond after enable.** Once iref came from a kit PMOS mirror on a supply of its own, every start-up transient stopped with "timestep too small" on that supply's branch (vref_sup), 0.5 to 1.4 ns after enable, at tt as at ss_cold, so the startup bench printed no figure. The tran benches start enabled and were not affected. With an ideal current source in place of the mirror the same transient runs, and it also runs with 0.5 ohm in series with the reference supply, as the IP's own supply has. The testbench now gives the reference supply that resistance, and startup at tt settles in 3.56 ns again.
