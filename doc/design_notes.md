@@ -18,6 +18,8 @@ Each entry is a failure met while building the first circuit, with its cause and
 
 **A failed operating point passes silently.** ngspice falls back to a transient operating point when the DC one fails, and `.option nooptran` is accepted without effect. The bias and buffer decks now run `optran 0 1 1 0 0 0` and stop with an error when nbias has no value.
 
+**Swing below 400 mVpp at ff, 1.08 V, 85 C.** The crossings record (Crossings of the sign-off corners, tran_hi) gives 380.5 mVpp at code 0 (1.19 GHz) with bcs passives and a low supply, 427 and 444 mVpp at codes 8 and 15. The same corner at 1.32 V gave 454 mVpp. One diagnostic run of code 0 at that point put the differential drain swing at 590 mVpp, the follower gates at 536 mVpp (0.91, as sized), the follower sources at 417 mVpp and the mixer gates at 381 mVpp, so most of the loss is the follower's gain of 0.78 at the top frequency. The follower gate peaks at 1.11 V on a 1.08 V supply. This is not fixed yet. A wider follower or more sink current at the top of the band are the candidates, and the swing at ss_cold must be checked again with either.
+
 **meas lines counted as figures.** A `meas` result prints as `name = value`, which the sign-off tool reads as a figure. The decks index vectors instead, or print only what is a figure.
 
 ## Bank
