@@ -55,7 +55,9 @@ The tune rows are not met for a typical die at either end of the temperature ran
 
 The split mismatch runs ("Split mismatch runs" in doc, made by `make mc-split`, 30 seeds each, schematic, commit f59a288) put the sigma of the phase error at 0.08 degrees with mismatch on the coupling pairs alone and 0.29 degrees with mismatch on everything else alone. The cores' frequency matching therefore sets the quadrature error, as the plan expected.
 
-The crossings record ("Crossings of the sign-off corners" in doc, made by `make crossings`, schematic, commit ee8700e) runs tran_hi, tran_lo and startup at the seven crossings and the tune benches at tt, -40 C and 85 C. Every run locked in quadrature and started with I leading. Apart from the four tuning misses above, one figure misses: the high-range swing at ff with bcs passives, 1.08 V and 85 C is 380.5 mVpp at code 0, against 400 mVpp. The frequencies at the crossings of process and passives (0.58 to 1.71 GHz on the high range) show again how far one code moves.
+The crossings record ("Crossings of the sign-off corners" in doc, made by `make crossings`, schematic, commit ee8700e) runs tran_hi, tran_lo and startup at the seven crossings and the tune benches at tt, -40 C and 85 C. Every run locked in quadrature and started with I leading. Apart from the four tuning misses above, one figure misses: the high-range swing at ff with bcs passives, 1.08 V and 85 C is 380.5 mVpp at code 0, against 400 mVpp. Across the crossings the high range runs from 0.58 GHz (ff with wcs passives at 85 C, code 15) to 1.71 GHz (ff at -40 C, code 0), which shows again how far one code moves.
+
+The mismatch record ("Mismatch at the corners" in doc, made by `make mc-corners`, 30 seeds a case, schematic, commit 05141e1) holds the phase error within -0.56 to 0.79 deg at ss_cold, -0.99 to 1.34 deg at ff_hot and -1.05 to 1.30 deg on the low range at code 15 (mean plus and minus three sigma, limit 3 deg), and the amplitude ratio within 0.18 dB everywhere (limit 0.3 dB).
 
 ## Pins
 
