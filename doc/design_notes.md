@@ -22,6 +22,8 @@ Each entry is a failure met while building the first circuit, with its cause and
 
 **A failed operating point passes silently.** ngspice falls back to a transient operating point when the DC one fails, and `.option nooptran` is accepted without effect. The bias and buffer decks now run `optran 0 1 1 0 0 0` and stop with an error when nbias has no value.
 
+**Swing below 400 mVpp at ff, 1.08 V, 85 C.** The crossings record (Crossings of the sign-off corners, tran_hi) gives 380.5 mVpp at code 0 (1.19 GHz) with bcs passives and a low supply, 427 and 444 mVpp at codes 8 and 15. The same corner at 1.32 V gave 454 mVpp. One diagnostic run of code 0 at that point put the differential drain swing at 590 mVpp, the follower gates at 536 mVpp (0.91, as sized), the follower sources at 417 mVpp and the mixer gates at 381 mVpp, so most of the loss is the follower's gain of 0.78 at the top frequency. The follower gate peaks at 1.11 V on a 1.08 V supply. This is not fixed yet. A wider follower or more sink current at the top of the band are the candidates, and the swing at ss_cold must be checked again with either.
+
 **meas lines counted as figures.** A `meas` result prints as `name = value`, which the sign-off tool reads as a figure. The decks index vectors instead, or print only what is a figure.
 
 ## Bank
@@ -63,3 +65,5 @@ Attempt 2 is kept. Smaller unit switches put less junction capacitance on the ti
 **Sign-off read measure results as figures.** Every `meas` in a control section prints `name = value`, so the pn bench reported its frozen node voltages as figures. Its measures now end in `> /dev/null`.
 
 **Phase-noise transient stopped at its first step.** The first whole sign-off run lost the pn figure at tt with "timestep too small" at the choke node. Each coupling-gate choke (1 H) sat in series with a 1e12 ohm resistor to open it during the transients, which makes a 1 ps time constant. The resistor is gone, and in the transients the chokes are driven from the operating point's vcg, where they set the same gate bias as the rppd and are open at the oscillation frequency.
+
+**Start-up stopped a nanosecond after enable.** Once iref came from a kit PMOS mirror on a supply of its own, every start-up transient stopped with "timestep too small" on that supply's branch (vref_sup), 0.5 to 1.4 ns after enable, at tt as at ss_cold, so the startup bench printed no figure. The tran benches start enabled and were not affected. With an ideal current source in place of the mirror the same transient runs, and it also runs with 0.5 ohm in series with the reference supply, as the IP's own supply has. The testbench now gives the reference supply that resistance, and startup at tt settles in 3.56 ns again.
