@@ -33,8 +33,8 @@ rhold_ta hold_ta xdut.ta 1e12 noisy=0
 rhold_tb hold_tb xdut.tb 1e12 noisy=0
 rhold_dp hold_dp xdut.dip 1e12 noisy=0
 rhold_dn hold_dn xdut.din 1e12 noisy=0
-lhold_ga hold_ga xdut.xcpl_qi.ga 1
-lhold_gb hold_gb xdut.xcpl_qi.gb 1
+lhold_ga hold_ga xdut.xqcore.ga_qi 1
+lhold_gb hold_gb xdut.xqcore.gb_qi 1
 
 .control
 * chokes at vcg
@@ -66,8 +66,8 @@ while index < count
   meas tran frozen_tb find v(xdut.tb) at=$&at_time > /dev/null
   meas tran frozen_dp find v(xdut.dip) at=$&at_time > /dev/null
   meas tran frozen_dn find v(xdut.din) at=$&at_time > /dev/null
-  meas tran frozen_ga find v(xdut.xcpl_qi.ga) at=$&at_time > /dev/null
-  meas tran frozen_gb find v(xdut.xcpl_qi.gb) at=$&at_time > /dev/null
+  meas tran frozen_ga find v(xdut.xqcore.ga_qi) at=$&at_time > /dev/null
+  meas tran frozen_gb find v(xdut.xqcore.gb_qi) at=$&at_time > /dev/null
   let phase = fraction[index]
   set phase_text = "$&phase"
   alter vhold_ta dc = $&frozen_ta

@@ -48,7 +48,7 @@ alter vforce_qb acmag = 0.5
 alter vforce_qb acphase = 180
 ac lin 1 300e6 300e6
 let coupling_gm = 2*abs(real(i(vforce_dip)))
-let divider = real(v(xdut.xcpl_qi.gb)/v(xdut.qb))
+let divider = real(v(xdut.xqcore.gb_qi)/v(xdut.qb))
 let m_eff = coupling_gm/$core_gm
 let m_ratio = m_eff/divider
 echo "m_ratio = $&m_ratio"

@@ -101,15 +101,10 @@ xpdc pd code vss vss sg13_lv_nmos w=0.15u l={lpull}
 .subckt cap_bank ta tb lo code0 code1 code2 code3 vdd vss
 
 * Cu is the differential weight of one code step, and every cmim follows
-* from these values. Retune the low range with krange (Crange over Cfix) and
-* klow (low-range unit over Cu), because the regeneration delay of the core
-* does not scale with C.
-.param cu=24.6f cfix=240f krange=3.67 klow=2.1
-.param cfix_side={floor(sqrt(cfix/2/1.5e-15)*200+0.5)/200*1e-6}
-
-* fixed capacitor, halves flipped so each node carries one bottom plate
-xcfa ta tb cap_cmim w={cfix_side} l={cfix_side}
-xcfb tb ta cap_cmim w={cfix_side} l={cfix_side}
+* from these values. The fixed timing capacitance sits in qcore. Retune the
+* low range with crange and klow (low-range unit over Cu), because the
+* regeneration delay of the core does not scale with C.
+.param cu=24.6f crange=881f klow=2.1
 
 * hold rails, above 200 kohm at every corner
 xrha hold_a vss vdd vdd sg13_lv_pmos w=0.15u l=5u
@@ -162,12 +157,12 @@ xsl2 l2a l2b code2 lo hold_a hold_b vdd vss cap_bank_hold_low lpull=1.9u
 xsl3 l3a l3b code3 lo hold_a hold_b vdd vss cap_bank_hold_low lpull=0.95u
 
 * range capacitor
-xrange ta tb ra rb lo vss cap_bank_range crange={krange*cfix}
+xrange ta tb ra rb lo vss cap_bank_range crange={crange}
 xsr ra rb lo hold_a hold_b vdd vss cap_bank_hold lpull=0.5u
 
 * Wiring and merged bottom plates, estimated: Metal5 to substrate is about
 * 0.5% of the cmim above it, plus 5 fF of fringe and route to the core.
-.param cplate={0.005*(cfix/2+30*cu*(1+klow)+2*krange*cfix)+5e-15}
+.param cplate={0.005*(30*cu*(1+klow)+2*crange)+5e-15}
 cwa ta vss {cplate}
 cwb tb vss {cplate}
 .ends

@@ -3,15 +3,12 @@
 
 xbias vdd vss iref en nbias vcg vfb bias_mirror
 
-* cores and their banks
-xcore_i vdd vss en nbias dip din ta tb relax_core
-xcore_q vdd vss en nbias dqp dqn qa qb relax_core
+* cores, timing capacitors and coupling: Q to I crossed, I to Q straight, so Q lags I
+xqcore vdd vss en nbias vcg dip din dqp dqn ta tb qa qb qcore
+
+* switched timing capacitance
 xbank_i ta tb lo code0 code1 code2 code3 vdd vss cap_bank
 xbank_q qa qb lo code0 code1 code2 code3 vdd vss cap_bank
-
-* I to Q straight, Q to I crossed: Q lags I
-xcpl_iq vdd vss en nbias vcg ta tb dqp dqn coupling_pair
-xcpl_qi vdd vss en nbias vcg qa qb din dip coupling_pair
 
 * mixer drivers
 xbuf_i vdd vss en nbias vfb vg dip din lo_ip lo_in lo_buffer

@@ -9,6 +9,7 @@ from spurquad import pn, raw, waves
 
 CODES = 16
 CODES_FILE = "tran_codes.txt"
+CORE_FILE = "core.raw"
 STARTS = ("i_alone", "q_alone", "in_phase", "q_ahead")
 NOT_LOCKED = "not locked in quadrature"
 
@@ -86,7 +87,7 @@ def run_tran(args, folder, report):
     for code in codes:
         report.line(f"code {code}:")
         try:
-            tran_code(folder, code, args, report)
+            measure_run(folder, f"tran_c{code}.raw", f"code {code}", args, report)
         except (raw.RawError, waves.MeasureError) as error:
             report.fail(f"code {code}: {error}")
 
@@ -111,8 +112,7 @@ def codes_from_file(folder):
     return codes
 
 
-def tran_code(folder, code, args, report):
-    name = f"tran_c{code}.raw"
+def measure_run(folder, name, label, args, report):
     time, ip, in_, qp, qn, supply = load(
         folder, name, ["time", "v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)", "i(vsup)"])
     check_stop(name, time, args.stop_ns)
@@ -124,36 +124,45 @@ def tran_code(folder, code, args, report):
 
     pair = waves.measure_pair(time, differential(ip, in_), differential(qp, qn), start, stop)
     if pair.freq is None:
-        report.line(f"code {code}: {NOT_LOCKED} ({pair.reason})")
+        report.line(f"{label}: {NOT_LOCKED} ({pair.reason})")
         report.figure("quadrature", 0, 0)
         raise waves.MeasureError("I does not oscillate, so no other figure is measured")
 
     report.figure("freq_ghz", pair.freq / 1e9, 5)
     if pair.lag is None:
-        report.fail(f"code {code}: phase_error_deg and amp_ratio_db not measured ({pair.reason})")
+        report.fail(f"{label}: phase_error_deg and amp_ratio_db not measured ({pair.reason})")
     else:
         report.figure("phase_error_deg", pair.phase_error, 3)
         report.figure("amp_ratio_db", pair.amp_ratio_db, 4)
     report.figure("swing_mvpp", pair.swing * 1e3, 1)
-    tran_power(time, supply, pair, code, report)
+    tran_power(time, supply, pair, label, report)
 
     if pair.reason:
-        report.line(f"code {code}: {NOT_LOCKED} ({pair.reason})")
+        report.line(f"{label}: {NOT_LOCKED} ({pair.reason})")
     report.figure("quadrature", 0 if pair.reason else 1, 0)
 
 
-def tran_power(time, supply, pair, code, report):
+def tran_power(time, supply, pair, label, report):
     try:
         vdd = supply_voltage()
     except waves.MeasureError as error:
-        report.fail(f"code {code}: power_mw not measured ({error})")
+        report.fail(f"{label}: power_mw not measured ({error})")
         return
     current = waves.time_mean(*waves.clip(time, supply, pair.start, pair.stop))
     if current >= 0:
-        report.fail(f"code {code}: power_mw not measured, vsup delivers no power "
+        report.fail(f"{label}: power_mw not measured, vsup delivers no power "
                     f"(mean i(vsup) {current * 1e3:.4f} mA, negative expected)")
         return
     report.figure("power_mw", -vdd * current * 1e3, 3)
+
+
+# core
+
+def run_core(args, folder, report):
+    try:
+        measure_run(folder, CORE_FILE, "core", args, report)
+    except (raw.RawError, waves.MeasureError) as error:
+        report.fail(f"core: {error}")
 
 
 # tune
@@ -291,6 +300,10 @@ def parser():
     tran.add_argument("--window-ns", type=positive, default=20.0)
     tran.add_argument("--stop-ns", type=positive, help="fail when a run ends before this time")
 
+    core = kinds.add_parser("core", help="core bench of qcore alone")
+    core.add_argument("--window-ns", type=positive, default=20.0)
+    core.add_argument("--stop-ns", type=positive, help="fail when the run ends before this time")
+
     tune = kinds.add_parser("tune", help="tune_hi and tune_lo benches")
     tune.add_argument("--step-ns", type=positive, default=40.0)
     tune.add_argument("--settle-ns", type=float, default=25.0)
@@ -301,7 +314,7 @@ def parser():
     return top
 
 
-RUNNERS = {"tran": run_tran, "tune": run_tune, "startup": run_startup, "pn": run_pn}
+RUNNERS = {"tran": run_tran, "core": run_core, "tune": run_tune, "startup": run_startup, "pn": run_pn}
 
 
 def main(argv=None):

@@ -501,3 +501,25 @@ def test_reason_lines_carry_no_figure(tmp_path):
     assert run.values("quadrature") == [0, 0]
     assert len(run.figures) == 10
     assert len([line for line in run.lines if "not locked in quadrature" in line]) == 2
+
+
+# core
+
+@pytest.mark.parametrize("lag, quadrature", [(91.5, 1), (-90.0, 0)])
+def test_core(tmp_path, lag, quadrature):
+    synth.write(tmp_path, "core.raw", synth.tran(1.4e9, lag, 0.30, 0.26, current=2.0e-3))
+    run = post(tmp_path, "core", "--stop-ns", "30")
+    assert run.code == 0, run.stderr
+    assert run.value("freq_ghz") == pytest.approx(1.4, abs=2e-5)
+    assert run.value("swing_mvpp") == pytest.approx(520, abs=0.6)
+    assert run.value("quadrature") == quadrature
+    if quadrature:
+        assert run.value("phase_error_deg") == pytest.approx(1.5, abs=2e-3)
+
+
+def test_core_missing_file(tmp_path):
+    write_tran(tmp_path, 0, synth.tran(1.4e9))
+    run = post(tmp_path, "core")
+    assert run.code != 0
+    assert run.figures == []
+    assert "core.raw" in run.stderr

@@ -283,3 +283,17 @@ def test_freeze_sets_mm_ok_ahead_of_the_comment(tmp_path):
     plain.write_text(".subckt plain a\nc1 a 0 1f\n.ends\n")
     with pytest.raises(records.RecordError, match="no kit device"):
         records.freeze(str(plain))
+
+
+def test_freeze_splits_qcore_instances(tmp_path):
+    lines = ["xmia1 dip din ta vss sg13_lv_nmos w=20u l=0.3u ng=4",
+             "xcia1 ta tb cap_cmim w=3.16u l=3.16u",
+             "xciqa1 dqp ga_iq t_iq vss sg13_lv_nmos w=10u l=0.3u ng=2",
+             "xgqia qa ga_qi cap_cmim w=16.3u l=16.3u",
+             "xkqi1 k_qi nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=2"]
+    for pattern, coupling_frozen in ((records.COUPLING, True), (records.CORE, False)):
+        block = tmp_path / "qcore.sp"
+        block.write_text(".subckt qcore\n" + "\n".join(lines) + "\n.ends\n")
+        records.freeze(str(block), pattern)
+        frozen = ["mm_ok=0" in line for line in block.read_text().splitlines()[1:6]]
+        assert frozen == [not coupling_frozen] * 2 + [coupling_frozen] * 3

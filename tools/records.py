@@ -300,12 +300,16 @@ MISMATCH_CORNERS = (
     Condition("tt_low_range", "tt", (("lo_level", "1"), ("code", "15")), ("mc",), words="low range, code 15"),
 )
 
-# Each split case freezes the mismatch of the blocks named
+# Each split case freezes the mismatch of the devices named, as a block and a
+# pattern of instance names. In qcore the coupling pairs' instances carry iq or
+# qi after one letter (xgiqa, xciqa1, xkqi1), and the cores' do not.
+COUPLING = r"^x[a-z](iq|qi)"
+CORE = r"^x(?![a-z](iq|qi))"
 MISMATCH_SPLIT = (
     Condition("coupling_alone", "tt", (), ("mc",),
-              frozen=("relax_core", "cap_bank", "lo_buffer", "bias_mirror"),
+              frozen=(("qcore", CORE), ("cap_bank", ""), ("lo_buffer", ""), ("bias_mirror", "")),
               words="mismatch on the coupling pairs alone"),
-    Condition("cores_alone", "tt", (), ("mc",), frozen=("coupling_pair",),
+    Condition("cores_alone", "tt", (), ("mc",), frozen=(("qcore", COUPLING),),
               words="mismatch on the cores, banks, buffers and mirror alone"),
 )
 
@@ -665,15 +669,16 @@ def required_samples(rows):
     return counts.pop()
 
 
-def freeze(path):
-    """Sets mm_ok=0 on every kit device line of a block file, ahead of any trailing comment."""
+def freeze(path, instances=""):
+    """Sets mm_ok=0 on the kit device lines of a block file whose instance names match, ahead of any trailing comment."""
     device = re.compile(r"^x[^$]*(sg13_lv_nmos|sg13_lv_pmos|rsil|rppd|cap_cmim)")
+    selected = re.compile(instances)
     line_parts = re.compile(r"^([^$]*[^ $])( *\$.*)?$")
     with open(path) as handle:
         lines = handle.read().splitlines()
     changed = 0
     for index, line in enumerate(lines):
-        if device.match(line):
+        if device.match(line) and selected.match(line):
             lines[index] = line_parts.sub(lambda match: f"{match.group(1)} mm_ok=0{match.group(2) or ''}", line)
             changed += 1
     if not changed:
@@ -689,8 +694,8 @@ def project_copy(condition, folder):
     os.makedirs(copy)
     for name in ("ip", "benches", "signoff", "spurquad"):
         shutil.copytree(os.path.join(ROOT, name), os.path.join(copy, name))
-    for block in condition.frozen:
-        freeze(os.path.join(copy, "ip", f"{block}.sp"))
+    for block, instances in condition.frozen:
+        freeze(os.path.join(copy, "ip", f"{block}.sp"), instances)
     return copy
 
 
