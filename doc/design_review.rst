@@ -138,9 +138,10 @@ of the plan.
        tens of nanoseconds, and past 100 ns at ss_cold. A tune bench with 25 ns
        steps read codes before their units had engaged.
      - moderate
-     - The tune benches hold each code for 135 ns before measuring it. Codes
-       are static pins, so in use this is a settling time after a code change.
-     - tune rows at every corner
+     - Codes are static pins, so the tune benches measure each code from its
+       own operating point, and the settle record measures the time a code
+       change takes.
+     - tune rows at every corner; the settle record (make settle)
    * - 18 (later)
      - The open bank buses follow ta and tb through their capacitors, so keeper
        drains go up to 0.25 V above vdd and closed buses 0.16 V below vss.

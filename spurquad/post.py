@@ -9,6 +9,8 @@ from spurquad import pn, raw, waves
 
 CODES = 16
 CODES_FILE = "tran_codes.txt"
+CASES_FILE = "settle_cases.txt"
+SETTLE_CASES = {"lo_3_4": ("low", 3, 4), "lo_7_8": ("low", 7, 8), "hi_7_8": ("high", 7, 8)}
 STARTS = ("i_alone", "q_alone", "in_phase", "q_ahead")
 NOT_LOCKED = "not locked in quadrature"
 
@@ -159,34 +161,19 @@ def tran_power(time, supply, pair, code, report):
 # tune
 
 def run_tune(args, folder, report):
-    step = args.step_ns * 1e-9
-    settle = args.settle_ns * 1e-9
-    if not 0 <= settle < step:
-        report.fail(f"--settle-ns {args.settle_ns:g} must lie in [0, --step-ns {args.step_ns:g})")
+    if args.window_ns >= args.stop_ns:
+        report.fail(f"--window-ns {args.window_ns:g} must be shorter than --stop-ns {args.stop_ns:g}")
         return
-    try:
-        time, ip, in_, qp, qn = load(
-            folder, "tune.raw", ["time", "v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"])
-    except raw.RawError as error:
-        report.fail(str(error))
-        return
-    end = CODES * step
-    if time[-1] < end - 1e-3 * step:
-        report.fail(f"tune.raw ends at {time[-1] * 1e9:.3f} ns, before code {CODES - 1} "
-                    f"is measured up to {end * 1e9:.3f} ns")
-        return
-
-    i = differential(ip, in_)
-    q = differential(qp, qn)
     freqs = []
     unlocked = []
+    missing = []
     for code in range(CODES):
-        window_stop = min((code + 1) * step, time[-1])
         try:
-            pair = waves.measure_pair(time, i, q, code * step + settle, window_stop)
-        except waves.MeasureError as error:
+            pair = tune_code(folder, code, args)
+        except (raw.RawError, waves.MeasureError) as error:
             report.fail(f"code {code}: {error}")
-            return
+            missing.append(code)
+            continue
         if pair.reason:
             report.line(f"code {code}: {NOT_LOCKED} ({pair.reason})")
             unlocked.append(code)
@@ -194,15 +181,105 @@ def run_tune(args, folder, report):
             report.line(f"code {code}: {pair.freq / 1e9:.4f} GHz, locked")
             freqs.append(pair.freq)
 
+    if missing:
+        report.fail(f"{code_list(missing)} not measured, so no tuning figure is printed")
     if unlocked:
-        listed = ", ".join(map(str, unlocked))
-        report.fail(f"{'code' if len(unlocked) == 1 else 'codes'} {listed} {NOT_LOCKED}, "
-                    f"so no tuning figure is printed")
+        report.fail(f"{code_list(unlocked)} {NOT_LOCKED}, so no tuning figure is printed")
+    if missing or unlocked:
         return
     top, bottom, step_max = waves.tuning_figures(freqs)
     report.figure("f_top_ghz", top / 1e9, 5)
     report.figure("f_bottom_ghz", bottom / 1e9, 5)
     report.figure("step_max_pct", step_max, 3)
+
+
+def tune_code(folder, code, args):
+    name = f"tune_c{code}.raw"
+    time, ip, in_, qp, qn = load(folder, name, ["time", "v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"])
+    check_stop(name, time, args.stop_ns)
+    return last_window(time, differential(ip, in_), differential(qp, qn), time[-1], args.window_ns)
+
+
+def last_window(time, i, q, stop, window_ns):
+    start = stop - window_ns * 1e-9
+    if start < time[0]:
+        raise waves.MeasureError(f"{(stop - time[0]) * 1e9:.3f} ns of run before {stop * 1e9:.3f} ns, "
+                                 f"shorter than the {window_ns:g} ns window")
+    return waves.measure_pair(time, i, q, start, stop)
+
+
+def code_list(codes):
+    return f"{'code' if len(codes) == 1 else 'codes'} {', '.join(map(str, codes))}"
+
+
+# settle
+
+def run_settle(args, folder, report):
+    try:
+        cases = cases_from_file(folder)
+    except waves.MeasureError as error:
+        report.fail(str(error))
+        return
+    for name in cases:
+        try:
+            settle_case(folder, name, args, report)
+        except (raw.RawError, waves.MeasureError) as error:
+            report.fail(f"settle {name}: {error}")
+
+
+def cases_from_file(folder):
+    lines = [line for line in waves.read_text_lines(folder, CASES_FILE) if line]
+    if len(lines) != 1:
+        raise waves.MeasureError(f"{CASES_FILE}: {len(lines)} lines, expected one line of cases")
+    text = lines[0]
+    if len(text) > 1 and text[0] == text[-1] == '"':
+        text = text[1:-1]
+    cases = text.split()
+    unknown = [name for name in cases if name not in SETTLE_CASES]
+    if unknown or not cases:
+        raise waves.MeasureError(f"{CASES_FILE}: garbled case list {lines[0][:60]!r}, "
+                                 f"expected names among {', '.join(SETTLE_CASES)}")
+    if len(set(cases)) != len(cases):
+        raise waves.MeasureError(f"{CASES_FILE}: case list {lines[0][:60]!r} repeats a case")
+    return cases
+
+
+def settle_case(folder, name, args, report):
+    band, old, new = SETTLE_CASES[name]
+    change = args.change_ns * 1e-9
+
+    # settled value of the new code, from its own operating point
+    reference_name = f"settle_{name}_ref.raw"
+    time, ip, in_, qp, qn = load(folder, reference_name, ["time", "v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"])
+    check_stop(reference_name, time, args.reference_stop_ns)
+    target = last_window(time, differential(ip, in_), differential(qp, qn), time[-1], args.window_ns)
+    if target.reason:
+        raise waves.MeasureError(f"code {new} from its own operating point is {NOT_LOCKED} ({target.reason})")
+
+    change_name = f"settle_{name}.raw"
+    time, ip, in_, qp, qn = load(folder, change_name, ["time", "v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"])
+    check_stop(change_name, time, args.stop_ns)
+    if time[-1] <= change:
+        raise waves.MeasureError(f"{change_name} ends at {time[-1] * 1e9:.3f} ns, before the code change "
+                                 f"at {args.change_ns:g} ns")
+    i = differential(ip, in_)
+    q = differential(qp, qn)
+    before = last_window(time, i, q, change, args.window_ns)
+    if before.reason:
+        raise waves.MeasureError(f"code {old} is {NOT_LOCKED} before the change ({before.reason})")
+
+    result = waves.settling(time, i, q, change, target.freq)
+    length = (time[-1] - change) * 1e9
+    summary = (f"settle {name}: {band} range, code {old} at {before.freq / 1e9:.4f} GHz to code {new} "
+               f"at {target.freq / 1e9:.4f} GHz, ")
+    if result.after is None:
+        report.line(summary + f"not settled within {length:.0f} ns of the change ({result.reason})")
+        report.figure(f"settled_{name}", 0, 0)
+        return
+    report.line(summary + f"settled {result.after * 1e9:.1f} ns after the change, "
+                          f"run {length:.0f} ns after the change")
+    report.figure(f"settled_{name}", 1, 0)
+    report.figure(f"settle_{name}_ns", result.after * 1e9, 1)
 
 
 # startup
@@ -292,8 +369,14 @@ def parser():
     tran.add_argument("--stop-ns", type=positive, help="fail when a run ends before this time")
 
     tune = kinds.add_parser("tune", help="tune_hi and tune_lo benches")
-    tune.add_argument("--step-ns", type=positive, default=40.0)
-    tune.add_argument("--settle-ns", type=float, default=25.0)
+    tune.add_argument("--stop-ns", type=positive, default=35.0, help="fail when a code's run ends before this time")
+    tune.add_argument("--window-ns", type=positive, default=18.0)
+
+    settle = kinds.add_parser("settle", help="settle bench")
+    settle.add_argument("--change-ns", type=positive, default=30.0)
+    settle.add_argument("--stop-ns", type=positive, default=430.0, help="fail when a change run ends before this time")
+    settle.add_argument("--reference-stop-ns", type=positive, default=35.0)
+    settle.add_argument("--window-ns", type=positive, default=18.0)
 
     startup = kinds.add_parser("startup", help="startup bench")
     startup.add_argument("--stop-ns", type=positive, help="fail when a run ends before this time")
@@ -301,7 +384,7 @@ def parser():
     return top
 
 
-RUNNERS = {"tran": run_tran, "tune": run_tune, "startup": run_startup, "pn": run_pn}
+RUNNERS = {"tran": run_tran, "tune": run_tune, "settle": run_settle, "startup": run_startup, "pn": run_pn}
 
 
 def main(argv=None):

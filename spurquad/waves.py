@@ -14,6 +14,8 @@ LAG_MAX = 100.0
 HYSTERESIS = 0.1
 FINAL_CYCLES = 10
 SETTLED_FRACTION = 0.9
+SETTLE_CYCLES = 10
+SETTLE_TOLERANCE = 2e-3
 
 
 class MeasureError(ValueError):
@@ -247,6 +249,58 @@ def lead_fault(time, i, q, start):
     q_edges = rising_crossings(span, q_values)
     q_edges = q_edges[(q_edges >= i_edges[0]) & (q_edges <= i_edges[-1])]
     return assess(span, i_values, q_values, i_edges, q_edges).reason
+
+
+# Code-change settling
+
+@dataclass
+class Settling:
+    after: float = None
+    reason: str = ""
+
+
+def settling(time, i, q, change, target, tolerance=SETTLE_TOLERANCE, cycles=SETTLE_CYCLES):
+    """Time from change until I and Q stay locked in quadrature within tolerance of target.
+
+    Windows of cycles I cycles slide one cycle at a time from the change. The
+    pair has settled at the end of the first window from which every later
+    window passes, and that run of windows must cover at least 2 cycles I
+    cycles, or the end of the run is not taken as settled.
+    """
+    span, i_values = clip(time, i, change, time[-1])
+    q_values = clip(time, q, change, time[-1])[1]
+    i_edges = rising_crossings(span, i_values)
+    q_edges = rising_crossings(span, q_values)
+    windows = len(i_edges) - cycles
+    if windows < cycles + 1:
+        return Settling(reason=f"I has {max(len(i_edges) - 1, 0)} whole cycles after the change, "
+                               f"fewer than {2 * cycles}")
+
+    faults = []
+    for k in range(windows):
+        window_i = i_edges[k:k + cycles + 1]
+        window_q = q_edges[(q_edges >= window_i[0]) & (q_edges <= window_i[-1])]
+        faults.append(window_fault(span, i_values, q_values, window_i, window_q, target, tolerance))
+
+    if faults[-1]:
+        return Settling(reason=f"last {cycles} cycles: {faults[-1]}")
+    failing = [k for k, fault in enumerate(faults) if fault]
+    first = failing[-1] + 1 if failing else 0
+    if windows - first < cycles + 1:
+        return Settling(reason=f"settled only over the last {windows - first + cycles - 1} cycles, "
+                               f"fewer than {2 * cycles}")
+    return Settling(after=i_edges[first + cycles] - change)
+
+
+def window_fault(time, i, q, i_edges, q_edges, target, tolerance):
+    pair = assess(time, i, q, i_edges, q_edges)
+    if pair.reason:
+        return pair.reason
+    offset = pair.freq / target - 1
+    if abs(offset) > tolerance:
+        return (f"I at {pair.freq / 1e9:.4f} GHz, {100 * offset:+.2f}% from the settled "
+                f"{target / 1e9:.4f} GHz")
+    return ""
 
 
 def read_text_lines(folder, name, missing=""):

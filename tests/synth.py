@@ -69,23 +69,36 @@ def swap(vectors, first, second):
     return swapped
 
 
-def stepped_phase(time, freqs, step, settle, detune=1.0):
-    """Phase of a source that changes frequency every step and runs detuned while settling."""
+def tune_code(freq, q_shift=1.0, lag=90.0, duration=35e-9, settle=17e-9, detune=0.8):
+    """One code from its own operating point: I runs detuned and Q unlocked for settle, then I at freq."""
+    time = time_grid(duration, step=20e-12)
     middle = (time[:-1] + time[1:]) / 2
-    code = np.minimum((middle // step).astype(int), len(freqs) - 1)
-    settling = middle - code * step < settle
-    freq = np.asarray(freqs)[code] * np.where(settling, detune, 1.0)
-    return np.concatenate(([0.0], np.cumsum(2 * math.pi * freq * np.diff(time))))
+    running = np.where(middle < settle, detune, 1.0) * freq
+    i_phase = np.concatenate(([0.0], np.cumsum(2 * math.pi * running * np.diff(time))))
+    wander = np.where(time < settle, 2 * math.pi * 0.05 * freq * time, 0.0)
+    offset = 2 * math.pi * (q_shift - 1) * freq * time
+    return outputs(time, i_phase, i_phase + wander + offset - math.radians(lag))
 
 
-def tune(freqs, step=40e-9, settle=25e-9, q_shifts=None, lag=90.0, duration=None):
-    """Every code in one run, with Q detuned by q_shifts within each code's own step."""
-    time = time_grid(duration or len(freqs) * step, step=20e-12)
-    i_phase = stepped_phase(time, freqs, step, settle, detune=0.8)
-    code = np.minimum((time // step).astype(int), len(freqs) - 1)
-    shift = np.asarray(q_shifts or [1.0] * len(freqs))[code] - 1
-    offset = 2 * math.pi * shift * np.asarray(freqs)[code] * (time - code * step)
-    return outputs(time, i_phase, i_phase + offset - math.radians(lag))
+def code_change(old, new, change=30e-9, engage=60e-9, tau=20e-9, duration=430e-9, lag=90.0,
+                early_lag=90.0, lag_from=0.0):
+    """A code change at change: I jumps to 1.2 old, steps to new at change + engage and closes in with tau.
+
+    Q lags I by early_lag from the step to new until lag_from, and by lag at other times.
+    """
+    time = time_grid(duration, step=20e-12)
+    middle = (time[:-1] + time[1:]) / 2
+    after = middle - change - engage
+    freq = np.where(middle < change, old,
+                    np.where(after < 0, 1.2 * old, new * (1 + 0.05 * np.exp(-np.maximum(after, 0) / tau))))
+    i_phase = np.concatenate(([0.0], np.cumsum(2 * math.pi * freq * np.diff(time))))
+    q_lag = np.radians(np.where((time >= change + engage) & (time < lag_from), early_lag, lag))
+    return outputs(time, i_phase, i_phase - q_lag)
+
+
+def code_change_settles(change=30e-9, engage=60e-9, tau=20e-9, tolerance=2e-3):
+    """When code_change's frequency comes within tolerance of new, measured from the change."""
+    return engage + tau * math.log(0.05 / tolerance)
 
 
 def startup(i_tau, q_tau, lag=90.0, freq=1e9, enable_at=5e-9, duration=80e-9, vdd=1.2):

@@ -333,14 +333,24 @@ def test_unknown_kind(tmp_path):
 # tune
 
 HIGH_RANGE = [1.12e9 / 1.036 ** code for code in range(16)]
+LOW_RANGE = [0.56e9 / 1.028 ** code for code in range(16)]
+
+
+def write_tune(folder, freqs, skip=(), **settings):
+    """One raw file a code; settings maps a name of synth.tune_code to one value a code."""
+    for code, freq in enumerate(freqs):
+        if code in skip:
+            continue
+        mine = {name: values[code] for name, values in settings.items()}
+        synth.write(folder, f"tune_c{code}.raw", synth.tune_code(freq, **mine))
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_tune(tmp_path, order):
     freqs = list(HIGH_RANGE[::order])
     freqs[6] *= 1.01
-    synth.write(tmp_path, "tune.raw", synth.tune(freqs))
-    run = post(tmp_path, "tune", "--step-ns", "40", "--settle-ns", "25")
+    write_tune(tmp_path, freqs)
+    run = post(tmp_path, "tune", "--stop-ns", "35", "--window-ns", "18")
     assert run.code == 0, run.stderr
     lines = [line for line in run.lines if " = " not in line]
     assert len(lines) == 16
@@ -354,57 +364,175 @@ def test_tune(tmp_path, order):
 
 
 def test_tune_default_timing(tmp_path):
-    synth.write(tmp_path, "tune.raw", synth.tune(HIGH_RANGE))
+    write_tune(tmp_path, LOW_RANGE)
     run = post(tmp_path, "tune")
     assert run.code == 0, run.stderr
-    assert run.value("f_bottom_ghz") == pytest.approx(HIGH_RANGE[-1] / 1e9, abs=2e-5)
+    assert run.value("f_top_ghz") == pytest.approx(LOW_RANGE[0] / 1e9, abs=2e-5)
+    assert run.value("f_bottom_ghz") == pytest.approx(LOW_RANGE[-1] / 1e9, abs=2e-5)
 
 
-def test_tune_settling_is_skipped(tmp_path):
-    synth.write(tmp_path, "tune.raw", synth.tune(HIGH_RANGE, step=40e-9, settle=30e-9))
-    assert post(tmp_path, "tune", "--settle-ns", "30").code == 0
-    run = post(tmp_path, "tune", "--settle-ns", "20")
+def test_tune_start_is_skipped(tmp_path):
+    write_tune(tmp_path, HIGH_RANGE, settle=[20e-9] * 16)
+    assert post(tmp_path, "tune", "--window-ns", "15").code == 0
+    run = post(tmp_path, "tune", "--window-ns", "18")
     assert run.code != 0
-    assert "not locked" in run.stdout
+    assert run.figures == []
+    assert run.stdout.count("not locked in quadrature (not locked: I at") == 16
 
 
 @pytest.mark.parametrize("code, q_shift", [(0, 1.01), (9, 0.5), (15, 1.003)])
 def test_tune_unlocked_code(tmp_path, code, q_shift):
     q_shifts = [1.0] * 16
     q_shifts[code] = q_shift
-    synth.write(tmp_path, "tune.raw", synth.tune(HIGH_RANGE, q_shifts=q_shifts))
+    write_tune(tmp_path, HIGH_RANGE, q_shift=q_shifts)
     run = post(tmp_path, "tune")
     assert run.code != 0
     assert run.figures == []
     assert sum("locked in quadrature" in line for line in run.lines) == 1
     assert f"code {code}: not locked in quadrature (not locked" in run.stdout
-    assert "no tuning figure" in run.stderr
+    assert f"code {code} not locked in quadrature, so no tuning figure is printed" in run.stderr
+
+
+# The window must tell a locked pair from two cores 0.1% apart at the bottom
+# of the low range, where it holds the fewest cycles.
+@pytest.mark.parametrize("q_shift, locked", [(1.0015, False), (0.9985, False), (1.0005, True), (0.9995, True)])
+def test_tune_lock_resolution(tmp_path, q_shift, locked):
+    q_shifts = [1.0] * 16
+    q_shifts[15] = q_shift
+    write_tune(tmp_path, LOW_RANGE, q_shift=q_shifts)
+    run = post(tmp_path, "tune")
+    assert (run.code == 0) == locked
+    assert ("code 15: not locked in quadrature" in run.stdout) != locked
 
 
 def test_tune_q_leading(tmp_path):
-    synth.write(tmp_path, "tune.raw", synth.tune(HIGH_RANGE, lag=-90))
+    write_tune(tmp_path, HIGH_RANGE, lag=[-90] * 16)
     run = post(tmp_path, "tune")
     assert run.code != 0
     assert run.figures == []
     assert run.stdout.count("Q leading") == 16
 
 
-def test_tune_short_run(tmp_path):
-    synth.write(tmp_path, "tune.raw", synth.tune(HIGH_RANGE, duration=600e-9))
+@pytest.mark.parametrize("code", [0, 7, 15])
+def test_tune_missing_code(tmp_path, code):
+    write_tune(tmp_path, HIGH_RANGE, skip=[code])
     run = post(tmp_path, "tune")
     assert run.code != 0
     assert run.figures == []
-    assert "before code 15" in run.stderr
+    assert len(run.lines) == 15
+    assert f"code {code}: " in run.stderr and f"tune_c{code}.raw" in run.stderr and "cannot read" in run.stderr
+    assert f"code {code} not measured, so no tuning figure is printed" in run.stderr
 
 
-def test_tune_truncated(tmp_path):
-    synth.write(tmp_path, "tune.raw", synth.tune(HIGH_RANGE))
-    path = tmp_path / "tune.raw"
-    path.write_bytes(path.read_bytes()[:-100])
+def test_tune_short_run(tmp_path):
+    write_tune(tmp_path, HIGH_RANGE)
+    synth.write(tmp_path, "tune_c4.raw", synth.tune_code(HIGH_RANGE[4], duration=30e-9, settle=10e-9))
     run = post(tmp_path, "tune")
     assert run.code != 0
+    assert run.figures == []
+    assert "code 4: tune_c4.raw ends at 30.000 ns, before the run's stop at 35 ns" in run.stderr
+
+
+def test_tune_window_longer_than_run(tmp_path):
+    write_tune(tmp_path, HIGH_RANGE)
+    run = post(tmp_path, "tune", "--window-ns", "40", "--stop-ns", "30")
+    assert run.code != 0
+    assert run.figures == []
+    assert "--window-ns 40 must be shorter than --stop-ns 30" in run.stderr
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda content: content[:-100], "truncated"),
+    (lambda content: content.replace(b"No. Points:", b"No. Pts:", 1), "lacks no. points"),
+    (lambda content: content[:300] + b"\x00garbage\x00" + content[300:], "bytes after"),
+])
+def test_tune_broken_code(tmp_path, spoil, message):
+    write_tune(tmp_path, HIGH_RANGE)
+    path = tmp_path / "tune_c11.raw"
+    path.write_bytes(spoil(path.read_bytes()))
+    run = post(tmp_path, "tune")
+    assert run.code != 0
+    assert run.figures == []
+    assert len(run.lines) == 15
+    assert "code 11: " in run.stderr and message in run.stderr
+
+
+# settle
+
+SETTLE_CASES = {"lo_3_4": (0.45e9, 0.44e9), "lo_7_8": (0.47e9, 0.46e9), "hi_7_8": (0.96e9, 0.935e9)}
+
+
+def write_settle(folder, cases=SETTLE_CASES, **settings):
+    for name, (old, new) in cases.items():
+        synth.write(folder, f"settle_{name}_ref.raw", synth.tune_code(new))
+        synth.write(folder, f"settle_{name}.raw", synth.code_change(old, new, **settings))
+    (folder / "settle_cases.txt").write_text(" ".join(cases) + "\n")
+
+
+def test_settle(tmp_path):
+    write_settle(tmp_path)
+    run = post(tmp_path, "settle")
+    assert run.code == 0, run.stderr
+    assert [name for name, _ in run.figures] == [f"{kind}_{name}{unit}" for name in SETTLE_CASES
+                                                 for kind, unit in (("settled", ""), ("settle", "_ns"))]
+    expected = synth.code_change_settles() * 1e9
+    for name, (old, new) in SETTLE_CASES.items():
+        window = 10 / new * 1e9
+        assert expected <= run.value(f"settle_{name}_ns") <= expected + window
+        assert run.value(f"settled_{name}") == 1
+    assert run.lines[0].startswith("settle lo_3_4: low range, code 3 at 0.4500 GHz to code 4 at 0.4400 GHz, "
+                                   "settled ")
+    assert run.lines[0].endswith(" ns after the change, run 400 ns after the change")
+
+
+def test_settle_waits_for_quadrature(tmp_path):
+    write_settle(tmp_path, {"hi_7_8": SETTLE_CASES["hi_7_8"]}, early_lag=0, lag_from=330e-9)
+    run = post(tmp_path, "settle")
+    assert run.code == 0, run.stderr
+    assert 300 <= run.value("settle_hi_7_8_ns") <= 300 + 12 / 0.935
+
+
+def test_settle_not_within_the_run(tmp_path):
+    write_settle(tmp_path, {"lo_3_4": SETTLE_CASES["lo_3_4"]}, engage=200e-9, tau=100e-9)
+    run = post(tmp_path, "settle")
+    assert run.code == 0, run.stderr
+    assert run.figures == [("settled_lo_3_4", 0)]
+    assert "not settled within 400 ns of the change (last 10 cycles: I at 0.44" in run.stdout
+    assert "GHz, +0.7" in run.stdout and "% from the settled 0.4400 GHz)" in run.stdout
+
+
+def test_settle_reference_unlocked(tmp_path):
+    write_settle(tmp_path, {"lo_7_8": SETTLE_CASES["lo_7_8"]})
+    synth.write(tmp_path, "settle_lo_7_8_ref.raw", synth.tune_code(0.46e9, lag=0))
+    run = post(tmp_path, "settle")
+    assert run.code != 0
+    assert run.figures == []
+    assert "settle lo_7_8: code 8 from its own operating point is not locked in quadrature (in phase" in run.stderr
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "0 lines, expected one line of cases"),
+    ("lo_3_4 lo_9_10\n", "garbled case list"),
+    ("hi_7_8 hi_7_8\n", "repeats a case"),
+])
+def test_settle_cases_file_unreadable(tmp_path, text, message):
+    write_settle(tmp_path)
+    (tmp_path / "settle_cases.txt").write_text(text)
+    run = post(tmp_path, "settle")
+    assert run.code != 0
     assert run.lines == []
-    assert "truncated" in run.stderr
+    assert run.stderr.startswith("settle: settle_cases.txt: ") and message in run.stderr
+
+
+def test_settle_missing_and_short(tmp_path):
+    write_settle(tmp_path)
+    os.remove(tmp_path / "settle_lo_3_4.raw")
+    synth.write(tmp_path, "settle_hi_7_8.raw", synth.code_change(0.96e9, 0.935e9, duration=300e-9))
+    run = post(tmp_path, "settle")
+    assert run.code != 0
+    assert [name for name, _ in run.figures] == ["settled_lo_7_8", "settle_lo_7_8_ns"]
+    assert "settle lo_3_4: " in run.stderr and "settle_lo_3_4.raw" in run.stderr and "cannot read" in run.stderr
+    assert "settle hi_7_8: settle_hi_7_8.raw ends at 300.000 ns, before the run's stop at 430 ns" in run.stderr
 
 
 # startup

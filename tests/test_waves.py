@@ -269,3 +269,44 @@ def test_rising_crossings_of_a_level():
     # lifted by 50 mV, the sine rises through 0 earlier by asin(0.05 / 0.3) radians
     early = waves.rising_crossings(time, offset, level=0.0) - waves.rising_crossings(time, i, level=0.0)
     assert np.allclose(early, -math.asin(0.05 / 0.3) / (2 * math.pi) * 1e-9, atol=2e-14)
+
+
+# Code-change settling
+
+def change_run(**settings):
+    vectors = synth.code_change(0.96 * GHZ, 0.935 * GHZ, **settings)
+    time = vectors["time"]
+    i = vectors["v(lo_ip)"] - vectors["v(lo_in)"]
+    q = vectors["v(lo_qp)"] - vectors["v(lo_qn)"]
+    return time, i, q
+
+
+@pytest.mark.parametrize("tolerance", [2e-3, 5e-3])
+def test_settling_known_answer(tolerance):
+    time, i, q = change_run()
+    result = waves.settling(time, i, q, 30e-9, 0.935 * GHZ, tolerance=tolerance)
+    expected = synth.code_change_settles(tolerance=tolerance)
+    assert result.reason == ""
+    assert expected <= result.after <= expected + 10 / (0.935 * GHZ)
+
+
+def test_settling_against_the_wrong_target():
+    time, i, q = change_run()
+    result = waves.settling(time, i, q, 30e-9, 0.93 * GHZ)
+    assert result.after is None
+    assert "-0.54% from the settled 0.9300 GHz" in result.reason or "+0.54% from the settled 0.9300 GHz" in result.reason
+
+
+def test_settling_needs_a_settled_tail():
+    # settles about 15 cycles before the end, short of the 20 the record asks for
+    time, i, q = change_run(engage=60e-9, tau=1e-9, duration=109.5e-9)
+    result = waves.settling(time, i, q, 30e-9, 0.935 * GHZ)
+    assert result.after is None
+    assert "settled only over the last" in result.reason
+
+
+def test_settling_without_cycles():
+    time, i, q = change_run(duration=40e-9)
+    result = waves.settling(time, i, q, 30e-9, 0.935 * GHZ)
+    assert result.after is None
+    assert "fewer than 20" in result.reason
