@@ -1,7 +1,7 @@
 settle: code-change settling, low range 3 to 4 and 7 to 8 on both ranges
 .param en_start=1 en_at=1n settle_case=-1
 .param lo_level=1 from_code=3 to_code=4
-.param change_at=30n edge=100p settle_after=400n
+.param change_at=30n edge=100p settle_after=1u
 .csparam only_case={settle_case} reference_stop=35e-9 settle_stop={change_at+settle_after}
 .include $ROOT/benches/testbench.inc
 

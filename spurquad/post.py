@@ -374,7 +374,7 @@ def parser():
 
     settle = kinds.add_parser("settle", help="settle bench")
     settle.add_argument("--change-ns", type=positive, default=30.0)
-    settle.add_argument("--stop-ns", type=positive, default=430.0, help="fail when a change run ends before this time")
+    settle.add_argument("--stop-ns", type=positive, default=1030.0, help="fail when a change run ends before this time")
     settle.add_argument("--reference-stop-ns", type=positive, default=35.0)
     settle.add_argument("--window-ns", type=positive, default=18.0)
 

@@ -471,7 +471,7 @@ def write_settle(folder, cases=SETTLE_CASES, **settings):
 
 def test_settle(tmp_path):
     write_settle(tmp_path)
-    run = post(tmp_path, "settle")
+    run = post(tmp_path, "settle", "--stop-ns", "430")
     assert run.code == 0, run.stderr
     assert [name for name, _ in run.figures] == [f"{kind}_{name}{unit}" for name in SETTLE_CASES
                                                  for kind, unit in (("settled", ""), ("settle", "_ns"))]
@@ -487,14 +487,14 @@ def test_settle(tmp_path):
 
 def test_settle_waits_for_quadrature(tmp_path):
     write_settle(tmp_path, {"hi_7_8": SETTLE_CASES["hi_7_8"]}, early_lag=0, lag_from=330e-9)
-    run = post(tmp_path, "settle")
+    run = post(tmp_path, "settle", "--stop-ns", "430")
     assert run.code == 0, run.stderr
     assert 300 <= run.value("settle_hi_7_8_ns") <= 300 + 12 / 0.935
 
 
 def test_settle_not_within_the_run(tmp_path):
     write_settle(tmp_path, {"lo_3_4": SETTLE_CASES["lo_3_4"]}, engage=200e-9, tau=100e-9)
-    run = post(tmp_path, "settle")
+    run = post(tmp_path, "settle", "--stop-ns", "430")
     assert run.code == 0, run.stderr
     assert run.figures == [("settled_lo_3_4", 0)]
     assert "not settled within 400 ns of the change (last 10 cycles: I at 0.44" in run.stdout
@@ -504,7 +504,7 @@ def test_settle_not_within_the_run(tmp_path):
 def test_settle_reference_unlocked(tmp_path):
     write_settle(tmp_path, {"lo_7_8": SETTLE_CASES["lo_7_8"]})
     synth.write(tmp_path, "settle_lo_7_8_ref.raw", synth.tune_code(0.46e9, lag=0))
-    run = post(tmp_path, "settle")
+    run = post(tmp_path, "settle", "--stop-ns", "430")
     assert run.code != 0
     assert run.figures == []
     assert "settle lo_7_8: code 8 from its own operating point is not locked in quadrature (in phase" in run.stderr
@@ -518,7 +518,7 @@ def test_settle_reference_unlocked(tmp_path):
 def test_settle_cases_file_unreadable(tmp_path, text, message):
     write_settle(tmp_path)
     (tmp_path / "settle_cases.txt").write_text(text)
-    run = post(tmp_path, "settle")
+    run = post(tmp_path, "settle", "--stop-ns", "430")
     assert run.code != 0
     assert run.lines == []
     assert run.stderr.startswith("settle: settle_cases.txt: ") and message in run.stderr
@@ -528,11 +528,19 @@ def test_settle_missing_and_short(tmp_path):
     write_settle(tmp_path)
     os.remove(tmp_path / "settle_lo_3_4.raw")
     synth.write(tmp_path, "settle_hi_7_8.raw", synth.code_change(0.96e9, 0.935e9, duration=300e-9))
-    run = post(tmp_path, "settle")
+    run = post(tmp_path, "settle", "--stop-ns", "430")
     assert run.code != 0
     assert [name for name, _ in run.figures] == ["settled_lo_7_8", "settle_lo_7_8_ns"]
     assert "settle lo_3_4: " in run.stderr and "settle_lo_3_4.raw" in run.stderr and "cannot read" in run.stderr
     assert "settle hi_7_8: settle_hi_7_8.raw ends at 300.000 ns, before the run's stop at 430 ns" in run.stderr
+
+
+def test_settle_default_run_length(tmp_path):
+    write_settle(tmp_path, {"hi_7_8": SETTLE_CASES["hi_7_8"]})
+    run = post(tmp_path, "settle")
+    assert run.code != 0
+    assert run.figures == []
+    assert "settle_hi_7_8.raw ends at 430.000 ns, before the run's stop at 1030 ns" in run.stderr
 
 
 # startup

@@ -11,9 +11,9 @@ record = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(record)
 
 SETTLED = ("settle lo_3_4: low range, code 3 at 0.3897 GHz to code 4 at 0.3793 GHz, "
-           "settled 234.4 ns after the change, run 400 ns after the change")
+           "settled 234.4 ns after the change, run 1000 ns after the change")
 UNSETTLED = ("settle hi_7_8: high range, code 7 at 0.9585 GHz to code 8 at 0.9350 GHz, not settled within "
-             "400 ns of the change (last 10 cycles: I at 0.9378 GHz, +0.30% from the settled 0.9350 GHz)")
+             "1000 ns of the change (last 10 cycles: I at 0.9378 GHz, +0.30% from the settled 0.9350 GHz)")
 CORNERS = {"tt": dict(process="tt", vdd=1.2, temp=27),
            "ss_cold": dict(process="ss", vdd=1.08, temp=-40, res="wcs")}
 
@@ -22,20 +22,20 @@ def test_settled_line():
     result = record.parse_post_log(f"{SETTLED}\nsettled_lo_3_4 = 1\nsettle_lo_3_4_ns = 234.4\n", "lo_3_4")
     assert (result.band, result.old, result.new) == ("low", 3, 4)
     assert (result.old_ghz, result.new_ghz) == (0.3897, 0.3793)
-    assert (result.after_ns, result.run_ns, result.failed) == (234.4, 400, "")
+    assert (result.after_ns, result.run_ns, result.failed) == (234.4, 1000, "")
 
 
 def test_unsettled_line():
     result = record.parse_post_log(f"{UNSETTLED}\nsettled_hi_7_8 = 0\n", "hi_7_8")
     assert result.after_ns is None
-    assert result.run_ns == 400
+    assert result.run_ns == 1000
     assert result.reason == "last 10 cycles: I at 0.9378 GHz, +0.30% from the settled 0.9350 GHz"
 
 
 @pytest.mark.parametrize("line", [
     SETTLED.replace("234.4 ns", "long"),
     SETTLED.replace("code 3 at 0.3897", "code 3 at 0,3897"),
-    SETTLED.replace("run 400 ns", "run 100 ns"),
+    SETTLED.replace("run 1000 ns", "run 100 ns"),
     SETTLED[:-20],
 ])
 def test_garbled_line(line):
@@ -76,7 +76,7 @@ def test_table():
     rows = [line for line in text.splitlines() if line.startswith("| ") and not line.startswith("| condition")]
     assert rows == [
         "| ss_cold at 85 C (ss, 1.08 V, 85 C, wcs passives) | low range, 3 to 4 | 0.3897 | 0.3793 | 234.4 ns |",
-        "| tt (tt, 1.20 V, 27 C) | high range, 7 to 8 | 0.9585 | 0.9350 | not settled within 400 ns "
+        "| tt (tt, 1.20 V, 27 C) | high range, 7 to 8 | 0.9585 | 0.9350 | not settled within 1000 ns "
         "(last 10 cycles: I at 0.9378 GHz, +0.30% from the settled 0.9350 GHz) |",
         "| tt (tt, 1.20 V, 27 C) | low range, 7 to 8 |  |  | run failed: the operating point at code 7 did not converge |",
     ]
@@ -89,3 +89,11 @@ def test_deck_error_comes_first(tmp_path):
     (run / "run.log").write_text("Doing analysis\nError: the operating point at code 7 did not converge\n")
     result = record.read_run(str(tmp_path), "lo_7_8")
     assert result.failed == "Error: the operating point at code 7 did not converge"
+
+
+def test_run_of_another_length(tmp_path):
+    run = tmp_path / "spec" / "settle" / "tt_settle_case_0.0"
+    run.mkdir(parents=True)
+    (run / "post.log").write_text(SETTLED.replace("run 1000 ns", "run 400 ns") + "\n")
+    result = record.read_run(str(tmp_path), "lo_3_4")
+    assert result.failed == "run of 400 ns after the change, expected 1000 ns"

@@ -17,6 +17,7 @@ LIMITS = "signoff/spurquad.limits.toml"
 REPORT = "doc/settling.md"
 WORK = "build/settle"
 PARALLEL = 2
+RUN_AFTER_NS = 1000
 
 # (corner, temperature or None for the corner's own)
 CONDITIONS = [("tt", None), ("ss_cold", None), ("ff_hot", None), ("ss_cold", 85), ("ff_hot", -40)]
@@ -94,6 +95,8 @@ def read_run(folder, case):
     # a deck that stopped early explains the post script's missing files
     if result.failed:
         result.failed = deck_error(folder) or result.failed
+    elif result.run_ns != RUN_AFTER_NS:
+        result.failed = f"run of {result.run_ns} ns after the change, expected {RUN_AFTER_NS} ns"
     return result
 
 
@@ -175,7 +178,7 @@ def render(rows, corners, commit, date):
         "weak pull-down (above 200 kohm a unit) to drain its inner bus. The settle bench of "
         "benches/records.toml starts each case from the old code's operating point, kicks the I core, "
         "and changes the code pins 30 ns later through the testbench's pin drive (1 kohm, 100 ps edges). "
-        "The run goes on for 400 ns after the change, with 10 ps steps.",
+        f"The run goes on for {RUN_AFTER_NS} ns after the change, with 10 ps steps.",
         "",
         "The settling time runs from the start of the pin edge to the end of the first window of "
         "10 I cycles from which every later window is locked in quadrature (one frequency within 0.1%, "

@@ -76,7 +76,7 @@ make tran     # whole circuit, RANGE=hi|lo CODE=n CORNER=tt|ss|ff VDD= T= (defau
 make test     # pytest on the measurement code
 ```
 
-Each installs the Python packages it needs (requirements.txt). `make tune`, `make startup`, `make mc`, `make pn` and `make mc-split` run the other benches, and `make signoff` the whole sign-off. CORNER=ss selects the slow corner (ss, wcs passives) and CORNER=ff the fast one (ff, bcs passives), and VDD and T override its supply and temperature. `make settle` records how long the outputs take to settle after a code change, at tt, ss_cold, ff_hot, ss_cold at 85 C and ff_hot at -40 C, and writes doc/settling.md (15 runs of about 2.5 minutes, two at a time). No row judges it, so CI does not run it.
+Each installs the Python packages it needs (requirements.txt). `make tune`, `make startup`, `make mc`, `make pn` and `make mc-split` run the other benches, and `make signoff` the whole sign-off. CORNER=ss selects the slow corner (ss, wcs passives) and CORNER=ff the fast one (ff, bcs passives), and VDD and T override its supply and temperature. `make settle` records how long the outputs take to settle after a code change, at tt, ss_cold, ff_hot, ss_cold at 85 C and ff_hot at -40 C, and writes doc/settling.md (15 runs of about 6 minutes, two at a time). No row judges it, so CI does not run it.
 
 The project needs these tools on the machine: ngspice 45 with the kit's OSDI models, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/spurquad.toml` simulates every bench at the tt, ss_cold and ff_hot corners and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints at the end of every run.
 
