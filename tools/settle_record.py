@@ -5,6 +5,7 @@ import datetime
 import glob
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -131,6 +132,9 @@ def run_folder(corner, temp, case):
 
 def simulate(corner, temp, case):
     folder = run_folder(corner, temp, case)
+
+    # an earlier run's log must never stand in for a run that did not start
+    shutil.rmtree(folder, ignore_errors=True)
     command = ["signoff", "sim", CONFIG, "settle", "--corner", corner, "-j", "1",
                "--at", f"settle_case={CASES.index(case)}", "--out", folder]
     if temp is not None:

@@ -34,6 +34,8 @@ Each entry is a failure met while building the first circuit, with its cause and
 
 **Grounded share below 0.9 on the high range.** Switch junctions and overlap (about 0.8 fF per um of width), cmim bottom plates and the keepers put r near 0.78 at the worst high-range code, against the 0.9 the plan budgets. The low range stays near 0.9. The swing and frequency rows are met at the three corners with this r, so it stays for the first cut.
 
+**Hold rails pulled down by bits that turn off.** On the low range a change from code 7 to 8 took about 740 ns at tt to come within 0.2% of code 8's own frequency, and 400 ns after the change it still ran 0.3 to 0.7% fast at tt, ss_cold, ss at 85 C and ff at -40 C. The eight units of bit 3 had engaged by then (their bus was within 30 mV of ground 300 ns after the change at tt). The delay is in the bits that turn off. Their buses start at ground, and as their keepers close they share charge with the two hold rails, which fell from 1.23 V to about 0.52 V (the timing nodes' mean) at tt. Each rail is recharged by a single weak PMOS above 200 kohm, so the rails and the open buses climbed back by only about 0.06 V per 100 ns and were still 50 mV short after 2 us. On the high range the open low-range buses keep the rails near 1.1 V, and the same change settles in about 110 ns at tt. The tuning rows do not see this, because the code is a static pin and every code is measured from its own operating point. The bank is unchanged for now, and the settle record (Code-change settling) tracks the change time at five conditions.
+
 ## Benches
 
 **No charge reached the core in the first phase-noise run.** `alter @$source[pulse]` does not expand the variable, so the injection sources kept zero amplitude and the measured sensitivity was numerical noise, about 1e9 rad/C. The deck now writes `alter @{$source}[pulse]`, and the sensitivity came out near 1e13 rad/C, as the core's charge swing predicts.
@@ -45,3 +47,7 @@ Each entry is a failure met while building the first circuit, with its cause and
 **Sign-off read measure results as figures.** Every `meas` in a control section prints `name = value`, so the pn bench reported its frozen node voltages as figures. Its measures now end in `> /dev/null`.
 
 **Phase-noise transient stopped at its first step.** The first whole sign-off run lost the pn figure at tt with "timestep too small" at the choke node. Each coupling-gate choke (1 H) sat in series with a 1e12 ohm resistor to open it during the transients, which makes a 1 ps time constant. The resistor is gone, and in the transients the chokes are driven from the operating point's vcg, where they set the same gate bias as the rppd and are open at the oscillation frequency.
+
+**Tune benches still short at ss and 85 C.** With 150 ns a code, tune_lo at ss with wcs passives and 85 C measured code 4 before the units of bit 2 had engaged (I at 0.3933 GHz, Q at 0.3946 GHz, not locked), so its rows got no figure. The settle record puts that change (3 to 4) at about 230 ns there. Compared code by code at tt with the same 20 ps step, the stepped bench also read the low range's codes 8 to 15 0.1 to 0.45% high, because bit 3 was still engaging, while every other code agreed within 0.06%. The tune benches now set each code statically, start it from its own operating point, kick I and run 35 ns, and measure the last 18 ns. A run at tt takes about 3 minutes instead of 6 to 7.5, and every code locks at all seven tuning conditions.
+
+**Frequencies read low with 20 ps steps.** The stepped tune bench used a 20 ps step and read the top of the high range at 1.163 GHz at tt, where tran_hi at 10 ps read 1.167 GHz. The period converges with about the square of the largest step. At code 0 of the high range, 20, 10 and 5 ps give 1.1629, 1.1671 and 1.1682 GHz, and at code 15 0.8097, 0.8104 and 0.8106 GHz. The low range moves by less than 0.1% between 20 and 10 ps. The tune and settle benches now use 10 ps, as the tran benches do, which still reads the top of the high range about 0.1% low.
