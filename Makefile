@@ -19,7 +19,7 @@ endif
 at_options = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 sim = signoff sim $(CONFIG)
 
-.PHONY: setup tran tune startup mc mc-corners mc-split crossings pn test signoff clean
+.PHONY: setup tran tune settle startup mc mc-corners mc-split crossings pn test signoff clean
 
 setup:
 	bash tools/setup.sh
@@ -27,8 +27,12 @@ setup:
 tran: setup
 	$(sim) tran_$(RANGE) --corner $(corner_name) $(at_options) --at code=$(CODE)
 
+# the hot and cold tuning rows: make tune CORNER=ss T=85, make tune CORNER=ff T=-40
 tune: setup
 	$(sim) tune_$(RANGE) --corner $(corner_name) $(at_options)
+
+settle: setup
+	$(PYTHON) tools/settle_record.py
 
 startup: setup
 	$(sim) startup --corner $(corner_name) $(at_options)

@@ -245,9 +245,10 @@ model. Rows 29 to 34 came up while the first circuit was built.
        tens of nanoseconds, and past 100 ns at ss_cold. A tune bench with 25 ns
        steps read codes before their units had engaged.
      - moderate
-     - The tune benches hold each code for 135 ns before measuring it. Codes
-       are static pins, so in use this is a settling time after a code change.
-     - tune rows at every corner
+     - Codes are static pins, so the tune benches measure each code from its
+       own operating point, and the settle record measures the time a code
+       change takes.
+     - tune rows at every corner; the settle record (make settle)
    * - 33
      - The open bank buses follow ta and tb through their capacitors, so keeper
        drains go up to 0.25 V above vdd and closed buses 0.16 V below vss.
@@ -263,3 +264,13 @@ model. Rows 29 to 34 came up while the first circuit was built.
      - None in the first cut. The step is common mode and the mixer's switches
        see it only as a bias transient.
      - startup bench (differential only)
+   * - 35
+     - A code change that turns bank bits off shares their buses' charge with
+       the two hold rails, each recharged by one weak PMOS. On the low range a
+       change from code 7 to 8 takes about 740 ns at tt to settle within 0.2%,
+       against about 110 ns on the high range.
+     - minor
+     - None in this cut: the code pins are static and every tuning row is
+       measured from its own operating point. A stronger hold-rail pull-up
+       would shorten it.
+     - the settle record (make settle, Code-change settling)
