@@ -1,6 +1,15 @@
 startup: enable with four seeded kicks (I alone, Q alone, in phase, Q a quarter period ahead)
 .param lo_level=0 en_start=0 en_at=5n
 .csparam startup_stop=70e-9
+
+* While disabled the timing nodes are held only by subthreshold leakage,
+* which at ss and -40 C is too small for the operating point to converge.
+* 10 Gohm to ground (50 pA at 0.5 V) gives the solver a path. A 1e12 ohm
+* rshunt on every node also converges, but cuts the time step threefold.
+rleak_ta xdut.ta 0 10g
+rleak_tb xdut.tb 0 10g
+rleak_qa xdut.qa 0 10g
+rleak_qb xdut.qb 0 10g
 .include $ROOT/benches/testbench.inc
 .include $ROOT/benches/static_code.inc
 * code 8

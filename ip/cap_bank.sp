@@ -103,8 +103,10 @@ xpdc pd code vss vss sg13_lv_nmos w=0.15u l={lpull}
 * Cu is the differential weight of one code step, and every cmim follows
 * from these values. The fixed timing capacitance sits in qcore. Retune the
 * low range with crange and klow (low-range unit over Cu), because the
-* regeneration delay of the core does not scale with C.
-.param cu=24.6f crange=881f klow=2.1
+* regeneration delay of the core does not scale with C. Each low-range bit
+* weighs about 0.15 Cu less than binary at ss_cold, so klow is held to 1.7 to
+* keep the step from code 3 to 4 under 4% there.
+.param cu=24.6f crange=881f klow=1.7
 
 * hold rails, above 200 kohm at every corner
 xrha hold_a vss vdd vdd sg13_lv_pmos w=0.15u l=5u

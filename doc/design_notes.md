@@ -42,6 +42,8 @@ Each entry is a failure met while building the first circuit, with its cause and
 
 **Hold rails pulled down by bits that turn off.** On the low range a change from code 7 to 8 took about 740 ns at tt to come within 0.2% of code 8's own frequency, and 400 ns after the change it still ran 0.3 to 0.7% fast at tt, ss_cold, ss at 85 C and ff at -40 C. The eight units of bit 3 had engaged by then (their bus was within 30 mV of ground 300 ns after the change at tt). The delay is in the bits that turn off. Their buses start at ground, and as their keepers close they share charge with the two hold rails, which fell from 1.23 V to about 0.52 V (the timing nodes' mean) at tt. Each rail is recharged by a single weak PMOS above 200 kohm, so the rails and the open buses climbed back by only about 0.06 V per 100 ns and were still 50 mV short after 2 us. On the high range the open low-range buses keep the rails near 1.1 V, and the same change settles in about 110 ns at tt. The tuning rows do not see this, because the code is a static pin and every code is measured from its own operating point. The bank is unchanged for now, and the settle record (Code-change settling) tracks the change time at five conditions.
 
+**Low-range step over 4% at ss_cold.** Once every code was measured from its own operating point, the low range at ss_cold stepped 4.17% from code 3 to 4 (klow 2.1, on qcore's schematic), where the stepped bench had read 3.65%. A least-squares fit of the period against the four bits gives weights of 1 : 2.18 : 4.49 : 9.06 at ss_cold and 1 : 2.10 : 4.24 : 8.50 at ff_hot, so each bit weighs a roughly constant 0.07 to 0.15 of a unit less than binary, and the steps where a high bit turns on and the lower ones turn off come out largest. Swapping the two pull-downs of the low-range hold, to take the lo-gated one off the bus, left the step at 4.16%, so that is not the source. klow went back to 1.7, which gives 3.77% at ss_cold and 3.03% at ff_hot, with the low range still reaching 0.420 GHz at ff_hot (signoff sim of tune_lo, schematic). It costs the low range's bottom at ff and -40 C, which rises from 0.535 to 0.559 GHz; that row is out of reach in any case (below).
+
 ## Tuning over temperature
 
 **No binary bank reaches 0.9 to 1.1 GHz at both frequency extremes.** To first order the period is T = 4 C_d (1 + r) R_L (1 - V_ov / V_step) + 2 t_d - 4 tau_s. The reference current follows 1/R of rsil, so I_T R_L and V_step hold still, and the frequency goes as 1/(R_L C) with the load resistor and the timing capacitance. rsil spans 6.02 to 7.98 ohm/sq (0.86 to 1.14 of typical) and rises 3100 ppm/K, so it is 0.79 of its 27 C value at -40 C and 1.18 at 85 C. cmim spans 0.9 to 1.1. Between ss with wcs passives at 85 C and ff with bcs passives at -40 C, R_L C moves by 1.48 / 0.61 = 2.4, and the measured frequency of one code by about 1.95, because the regeneration delay moves less. The locked rows tune_hi_top_hot and tune_hi_bottom_cold need a top of 1.1 GHz at the first point and a bottom of 0.9 GHz at the second, so the 16 codes must span 1.22 x 1.95 = 2.4. With binary weights the period grows by one step b per code from a at code 0, the largest frequency step is b / a at code 0 to 1, and the span is at most 1 + 15 b / a = 1.6 for a 4% step. Even a load with no temperature coefficient leaves process alone with a spread of about 1.45 in frequency, which needs a span of 1.77. The rows are out of reach for any 4-bit binary bank in this interface. A static coarse trim, two more bits that switch the fixed capacitance, would shift the band into place at each die and temperature, and is the mode that would close them.
@@ -54,7 +56,7 @@ The three attempts below were each measured with tran_hi and tran_lo at codes 0,
 | 2 | unit switches halved (0.55 um, low-range pairs 1.7 um), Cu 24.6 fF, klow 2.1 | 0.598 to 0.882 GHz | 1.163 to 1.718 GHz | 0.281 to 0.426 GHz | 0.535 to 0.828 GHz | met at tt, ss_cold, ff_hot |
 | 3 | attempt 2 with each load split into rsil (1 by 32 um) and rppd (2 by 1.4 um) in series | 0.667 to 0.971 GHz | 0.995 to 1.512 GHz | 0.329 to 0.485 GHz | 0.439 to 0.696 GHz | tune_lo_top fails at ss_cold (0.529 GHz) |
 
-Attempt 2 is kept. Smaller unit switches put less junction capacitance on the timing nodes, and their larger series resistance shortens the period more at high codes, so the period is more nearly linear in the code and the same largest step buys a wider span (1.49 against 1.47 on the high range at tt). Attempt 3 cuts the load's temperature coefficient from 3100 to about 1600 ppm/K and nearly closes the high-range rows, but it breaks the rsil tracking that holds I_T R_L still, so the CI corners no longer cancel: ss_cold drops the low range to 0.529 GHz at code 0, and the swing at ss with wcs passives at 85 C falls to 461 mVpp. It also departs from the rsil loads that the specification names. The four hot and cold rows stay in signoff/pending with the figures of attempt 2.
+Attempt 2 is kept, with klow later taken back to 1.7 to hold the low range's largest step at ss_cold under 4% (Bank, above). Smaller unit switches put less junction capacitance on the timing nodes, and their larger series resistance shortens the period more at high codes, so the period is more nearly linear in the code and the same largest step buys a wider span (1.49 against 1.47 on the high range at tt). Attempt 3 cuts the load's temperature coefficient from 3100 to about 1600 ppm/K and nearly closes the high-range rows, but it breaks the rsil tracking that holds I_T R_L still, so the CI corners no longer cancel: ss_cold drops the low range to 0.529 GHz at code 0, and the swing at ss with wcs passives at 85 C falls to 461 mVpp. It also departs from the rsil loads that the specification names. The four hot and cold rows stay in signoff/pending with the figures of attempt 2.
 
 ## Benches
 
@@ -69,6 +71,8 @@ Attempt 2 is kept. Smaller unit switches put less junction capacitance on the ti
 **Phase-noise transient stopped at its first step.** The first whole sign-off run lost the pn figure at tt with "timestep too small" at the choke node. Each coupling-gate choke (1 H) sat in series with a 1e12 ohm resistor to open it during the transients, which makes a 1 ps time constant. The resistor is gone, and in the transients the chokes are driven from the operating point's vcg, where they set the same gate bias as the rppd and are open at the oscillation frequency.
 
 **Start-up stopped a nanosecond after enable.** Once iref came from a kit PMOS mirror on a supply of its own, every start-up transient stopped with "timestep too small" on that supply's branch (vref_sup), 0.5 to 1.4 ns after enable, at tt as at ss_cold, so the startup bench printed no figure. The tran benches start enabled and were not affected. With an ideal current source in place of the mirror the same transient runs, and it also runs with 0.5 ohm in series with the reference supply, as the IP's own supply has. The testbench now gives the reference supply that resistance, and startup at tt settles in 3.56 ns again.
+
+**Disabled operating point lost at ss_cold.** The first sign-off run on qcore printed no start-up figure at ss_cold, because the operating point with en low did not converge (gmin and source stepping both failed). With the tails off, the timing nodes are held only by subthreshold leakage from the drains, which is too small at ss and -40 C. An `rshunt` of 1e12 ohm on every node made it converge but cut the time step threefold, so a start-up run took about 10 minutes. The bench now puts 10 Gohm from each timing node to ground (50 pA at 0.5 V), and startup at ss_cold settles in 3.39 to 4.74 ns, in a run of 5 minutes.
 
 **Tune benches still short at ss and 85 C.** With 150 ns a code, tune_lo at ss with wcs passives and 85 C measured code 4 before the units of bit 2 had engaged (I at 0.3933 GHz, Q at 0.3946 GHz, not locked), so its rows got no figure. The settle record puts that change (3 to 4) at about 230 ns there. Compared code by code at tt with the same 20 ps step, the stepped bench also read the low range's codes 8 to 15 0.1 to 0.45% high, because bit 3 was still engaging, while every other code agreed within 0.06%. The tune benches now set each code statically, start it from its own operating point, kick I and run 35 ns, and measure the last 18 ns. A run at tt takes about 3 minutes instead of 6 to 7.5, and every code of both ranges locks at tt, ss_cold, ff_hot, ss at 85 C and ff at -40 C.
 
