@@ -1,4 +1,12 @@
-"""Phase noise of the I core from its impulse sensitivity and frozen-bias .noise densities."""
+"""Phase noise of the locked pair from its impulse sensitivity and the noise of the ISF-weighted node currents.
+
+The cycle deck measures the ISF of the I core's timing node and drain by charge
+injection. The noise deck holds every core node at its voltage at one frozen
+phase and takes the noise of the ISF-weighted sum of their short-circuit
+currents, so each source's contributions to the nodes it reaches add with their
+signs before squaring. The bias path is split off through its transfer from nbias
+and checked a second way, as df/d(iref) times the noise referred to the iref pin.
+"""
 
 import math
 import os
@@ -8,35 +16,63 @@ import numpy as np
 
 from spurquad import raw, waves
 
-# The limit is quoted at 1 MHz, which is where .noise samples density_1mhz.
 OFFSET_HZ = 1e6
 
-# tb and din mirror ta and dip, and the Q core mirrors the I core.
-MIRRORS = 4
+# Each node's ISF is a measured one shifted by a fraction of a cycle: b half a
+# cycle from a, and Q a quarter cycle behind I.
+SYMMETRY = {
+    "ta": ("ta", 0.0), "tb": ("ta", 0.5), "qa": ("ta", -0.25), "qb": ("ta", 0.25),
+    "dip": ("dip", 0.0), "din": ("dip", 0.5), "dqp": ("dip", -0.25), "dqn": ("dip", 0.25),
+}
+MEASURED = ("ta", "dip")
+NODES = tuple(SYMMETRY)
+GATES = ("ga_iq", "gb_iq", "ga_qi", "gb_qi")
+NODE_VECTORS = {name: f"v(xdut.{name})" for name in NODES}
+GATE_VECTORS = {name: f"v(xdut.xqcore.{name})" for name in GATES}
 
-NODES = {"_t": "timing", "_d": "drain"}
-PHASES_PER_NODE = 24
-INJECTIONS = 52
-MIN_INJECTIONS = 3
+# Nets whose noise is followed on its own, with the signs of its transfer kept
+# across the cycle: the bias, and the gate bias and rppd of the coupling pairs.
+SPLIT_NETS = {"nbias": "xdut.nbias", "vcg": "xdut.vcg", **{name: f"xdut.xqcore.{name}" for name in GATES}}
+PAIRS = [(first, second) for index, first in enumerate(SPLIT_NETS) for second in list(SPLIT_NETS)[index:]]
+
+# 16 phases a cycle and four around each switching instant of I and Q
+FINE = (-1 / 32, -1 / 64, 1 / 64, 1 / 32)
+NOISE_PHASES = np.array(sorted(set(np.round(
+    [step / 16 for step in range(16)]
+    + [(centre + offset) % 1.0 for centre in (0.0, 0.25, 0.5, 0.75) for offset in FINE], 9))))
+
+MIN_INJECTIONS = 16
+SPOT_TOLERANCE = 0.1
 
 # trapezoid current pulse, 10 ps rise, 10 ps flat, 10 ps fall
 PULSE_S = 30e-12
 CENTROID_S = 15e-12
 
-# fit windows in cycles, residual limit as a fraction of the period
-BEFORE = 5.0
-SETTLE = 5.0
-AFTER = 9.5
-MIN_FIT = 3
-RESIDUAL_LIMIT = 1e-3
-PERIOD_TOLERANCE = 0.01
+# Crossings are fitted from FIT_START on, leaving out SETTLE cycles after each
+# injection. The background is a cubic spline with a knot every KNOT_CYCLES.
+FIT_START_S = 8e-9
+SETTLE = 1.5
+KNOT_CYCLES = 12
+MIN_SEGMENT = 2
+RESIDUAL_LIMIT = 2e-4
 
-CYCLE_FILE = "pn_cycle.csv"
-NOISE_FILE = "pn_noise.csv"
+# the reference step and the window its period is compared in
+REFERENCE_STEP_A = 1e-6
+REFERENCE_WINDOW_S = (12e-9, 25e-9)
+
+# the noise deck's gains are the ISF in rad/pC
+GAIN_SCALE = 1e-12
+
 SCHEDULE_FILE = "pn_schedule.csv"
 INJECT_FILE = "pn_inject.raw"
-NOISE_HEADER = "node,phase,density_1mhz,density_1ghz"
+REFERENCE_FILE = "pn_reference.raw"
+NOISE_FILE = "pn_noise.csv"
+TRANSFER_FILE = "pn_transfer.csv"
+SPLIT_FILE = "pn_split.csv"
 SCHEDULE_HEADER = "source,time_s,charge_c"
+NOISE_HEADER = "phase,sum_1mhz,sum_1ghz"
+TRANSFER_HEADER = "net,phase,real_1mhz,imag_1mhz,real_1ghz,imag_1ghz"
+SPLIT_HEADER = "first,second,density_1mhz,density_1ghz"
 
 
 @dataclass
@@ -51,36 +87,64 @@ class Injection:
 
 
 @dataclass
-class Node:
-    name: str
-    phases: np.ndarray
-    white: np.ndarray
-    flicker: np.ndarray
-    h: np.ndarray = None
-    white_power: float = None
-    flicker_power: float = None
+class Spot:
+    node: str
+    phase: float
+    h: float
+    predicted: float
+    error: float
 
-    @property
-    def power(self):
-        return self.white_power + self.flicker_power
+
+@dataclass
+class Cycle:
+    period: float
+    injections: list
+    isf: dict
+    spots: list
+    frozen: dict
+    tuning: float
+    scale: float = 0.0
 
 
 @dataclass
 class Estimate:
-    period: float
-    nodes: list
-    injections: list = field(default_factory=list)
-    l1m_dbc: float = None
+    white: float
+    slow: float
+    split: float
+    bias: float
+    check: float
 
     @property
-    def power(self):
-        return sum(node.power for node in self.nodes)
+    def total(self):
+        # The bias path enters with the larger of its two figures.
+        return self.white + self.slow + self.split + max(self.check - self.bias, 0.0)
+
+    @property
+    def l1m_dbc(self):
+        return phase_noise_dbc(self.total)
+
+    @property
+    def bias_share_dbc(self):
+        return phase_noise_dbc(self.bias)
+
+    @property
+    def bias_check_dbc(self):
+        return phase_noise_dbc(self.check)
 
 
-# csv files written by the deck's echo lines
+# Hajimiri and Lee, "A general theory of phase noise in electrical oscillators",
+# IEEE JSSC 1998, with h the ISF over q_max in rad/C and power the phase
+# diffusion rate in rad^2/s per unit bandwidth.
+def phase_noise_dbc(power):
+    if power <= 0:
+        raise waves.MeasureError("zero phase noise power")
+    return 10 * math.log10(power / (2 * (2 * math.pi * OFFSET_HZ) ** 2))
 
-def read_lines(folder, name, header, count):
-    """The rows after the header, split at commas, each with its line number."""
+
+# csv files written by the decks' echo lines
+
+def read_rows(folder, name, header, count=None):
+    """The rows after the header as lists of numbers, each with its line number."""
     lines = waves.read_text_lines(folder, name)
     while lines and not lines[-1]:
         lines.pop()
@@ -88,7 +152,7 @@ def read_lines(folder, name, header, count):
         raise waves.MeasureError(f"{name}: empty")
     if lines[0] != header:
         raise waves.MeasureError(f"{name}: header is {lines[0][:60]!r}, expected {header!r}")
-    if len(lines) - 1 != count:
+    if count is not None and len(lines) - 1 != count:
         raise waves.MeasureError(f"{name}: {len(lines) - 1} rows, expected {count}")
 
     columns = header.count(",") + 1
@@ -111,58 +175,17 @@ def number(name, line, text, label):
     return value
 
 
-def read_period(folder):
-    lines = [line for line in waves.read_text_lines(folder, CYCLE_FILE) if line]
-    if len(lines) != 1:
-        raise waves.MeasureError(f"{CYCLE_FILE}: {len(lines)} lines, expected one")
-
-    label, _, text = lines[0].partition(",")
-    if label.strip() != "period_s":
-        raise waves.MeasureError(f"{CYCLE_FILE}: garbled line {lines[0][:60]!r}, expected period_s first")
-    period = number(CYCLE_FILE, 1, text.strip(), "period_s")
-    if period <= 0:
-        raise waves.MeasureError(f"{CYCLE_FILE}: period_s must be positive, not {text.strip()}")
-    return period
-
-
-def read_densities(folder):
-    found = {name: [] for name in NODES.values()}
-    for line, (node, *texts) in read_lines(folder, NOISE_FILE, NOISE_HEADER, 2 * PHASES_PER_NODE):
-        if node not in found:
-            raise waves.MeasureError(f"{NOISE_FILE} line {line}: node {node[:30]!r} is neither "
-                                     f"{' nor '.join(found)}")
-        phase, low, high = (number(NOISE_FILE, line, text, label) for text, label in
-                            zip(texts, ("phase", "density_1mhz", "density_1ghz")))
-        if not 0 <= phase < 1:
-            raise waves.MeasureError(f"{NOISE_FILE} line {line}: phase {phase:g} is outside 0 to 1")
-        if low < 0 or high < 0:
-            raise waves.MeasureError(f"{NOISE_FILE} line {line}: negative noise density")
-        found[node].append((phase, low, high))
-
-    nodes = []
-    for name, rows in found.items():
-        if len(rows) != PHASES_PER_NODE:
-            raise waves.MeasureError(f"{NOISE_FILE}: {len(rows)} rows for the {name} node, "
-                                     f"expected {PHASES_PER_NODE}")
-        phases, low, high = np.array(sorted(rows)).T
-        if np.any(np.diff(phases) <= 0):
-            raise waves.MeasureError(f"{NOISE_FILE}: the {name} node repeats a phase")
-
-        # 1 GHz is taken as the white floor, the excess at 1 MHz as flicker
-        white = high**2
-        flicker = np.maximum(low**2 - high**2, 0.0)
-        nodes.append(Node(name, phases, white, flicker))
-    return nodes
+def numbers(name, header, line, fields):
+    return [number(name, line, text, label) for text, label in zip(fields, header.split(","))]
 
 
 def read_schedule(folder):
     injections = []
-    for line, (source, time_text, charge_text) in read_lines(folder, SCHEDULE_FILE, SCHEDULE_HEADER,
-                                                            INJECTIONS):
-        node = NODES.get(source[-2:].lower())
-        if node is None:
-            raise waves.MeasureError(f"{SCHEDULE_FILE} line {line}: source {source[:30]!r} ends in "
-                                     f"neither {' nor '.join(NODES)}")
+    for line, (source, time_text, charge_text) in read_rows(folder, SCHEDULE_FILE, SCHEDULE_HEADER):
+        node = source.lower().removeprefix("iinject_")
+        if node not in SYMMETRY or node == source.lower():
+            raise waves.MeasureError(f"{SCHEDULE_FILE} line {line}: source {source[:30]!r} injects into "
+                                     f"no core node")
         start = number(SCHEDULE_FILE, line, time_text, "time_s")
         charge = number(SCHEDULE_FILE, line, charge_text, "charge_c")
         if start < 0:
@@ -171,78 +194,207 @@ def read_schedule(folder):
             raise waves.MeasureError(f"{SCHEDULE_FILE} line {line}: zero charge")
         injections.append(Injection(source, line, node, start + CENTROID_S, charge))
 
-    for name in NODES.values():
+    for name in MEASURED:
         count = sum(injection.node == name for injection in injections)
         if count < MIN_INJECTIONS:
-            raise waves.MeasureError(f"{SCHEDULE_FILE}: {count} injections into the {name} node, "
+            raise waves.MeasureError(f"{SCHEDULE_FILE}: {count} injections into {name}, "
                                      f"at least {MIN_INJECTIONS} needed")
+    times = [injection.time for injection in injections]
+    if any(second <= first for first, second in zip(times[:-1], times[1:])):
+        raise waves.MeasureError(f"{SCHEDULE_FILE}: injection times do not increase")
     return injections
 
 
-def read_crossings(folder):
-    data = raw.read(os.path.join(folder, INJECT_FILE))
+def drain_crossings(data):
     time = data.vector("time")
     drain = data.vector("v(xdut.dip)") - data.vector("v(xdut.din)")
-
-    # The differential is symmetric about 0, and 0 is the level the deck
-    # took its bias phases from.
     return time, waves.rising_crossings(time, drain, level=0.0)
 
 
 # Impulse sensitivity
 
-def check_spacing(injections, period):
-    ordered = sorted(injections, key=lambda injection: injection.time)
-    gap = max(AFTER * period, BEFORE * period + PULSE_S)
-    for first, second in zip(ordered[:-1], ordered[1:]):
-        if second.time - first.time <= gap:
-            raise waves.MeasureError(
-                f"{SCHEDULE_FILE} lines {first.line} and {second.line}: injections {first.time * 1e9:.3f} ns "
-                f"and {second.time * 1e9:.3f} ns are closer than the {gap * 1e9:.3f} ns their fits need")
+def spline_basis(cycles, knots):
+    """Cubic spline in the truncated power basis, on cycles scaled to knot spacings."""
+    x = cycles / KNOT_CYCLES
+    columns = [np.ones_like(x), x, x**2, x**3]
+    columns += [np.clip(x - knot, 0, None) ** 3 for knot in knots]
+    return np.column_stack(columns)
 
 
-def fit_line(cycles, times, period, label):
-    slope, intercept = np.polyfit(cycles, times, 1)
-    residual = np.abs(times - (intercept + slope * cycles)).max()
+def sensitivities(crossings, injections, period):
+    """Phase and h of every injection, from one fit of the rising crossings.
+
+    The crossings are a smooth background, which takes up the slow drift of the
+    period, plus one step at each injection. Crossings within SETTLE cycles
+    after an injection are left out.
+    """
+    times = np.array([injection.time for injection in injections])
+    before = np.searchsorted(times, crossings)
+    since = crossings - np.where(before > 0, times[np.maximum(before - 1, 0)], -np.inf)
+    until = np.where(before < len(times), times[np.minimum(before, len(times) - 1)], np.inf) - crossings
+    use = (crossings > FIT_START_S) & (since > SETTLE * period) & (until > CENTROID_S)
+
+    segments = np.bincount(before[use], minlength=len(times) + 1)
+    short = np.flatnonzero(segments < MIN_SEGMENT)
+    if short.size:
+        index = short[0]
+        where = "before the first injection" if index == 0 else \
+            f"after injection {injections[index - 1].source} ({SCHEDULE_FILE} line {injections[index - 1].line})"
+        raise waves.MeasureError(f"{segments[index]} settled rising crossings {where}, "
+                                 f"at least {MIN_SEGMENT} needed")
+
+    cycles = np.arange(len(crossings), dtype=float)
+    span = cycles[use][-1] - cycles[use][0]
+    knots = np.arange(1, span / KNOT_CYCLES) + cycles[use][0] / KNOT_CYCLES
+    steps = (before[use][:, None] > np.arange(len(times))[None, :]).astype(float)
+    matrix = np.hstack([spline_basis(cycles[use], knots), steps])
+    solution, *_ = np.linalg.lstsq(matrix, crossings[use], rcond=None)
+    residual = np.abs(crossings[use] - matrix @ solution).max()
     if residual > RESIDUAL_LIMIT * period:
-        raise waves.MeasureError(f"crossings {label} stray {residual * 1e12:.3f} ps from a line")
-    if abs(slope / period - 1) > PERIOD_TOLERANCE:
-        raise waves.MeasureError(f"crossings {label} repeat every {slope * 1e12:.2f} ps, "
-                                 f"not the period of {period * 1e12:.2f} ps")
-    return slope, intercept
+        raise waves.MeasureError(f"rising crossings stray {residual * 1e12:.3f} ps from the fit, "
+                                 f"more than {RESIDUAL_LIMIT * period * 1e12:.3f} ps")
+
+    jumps = solution[-len(times):]
+    for injection, jump in zip(injections, jumps):
+        last = np.searchsorted(crossings, injection.time) - 1
+        if last < 0:
+            raise waves.MeasureError(f"no rising crossing before injection {injection.source} "
+                                     f"({SCHEDULE_FILE} line {injection.line})")
+        injection.phase = ((injection.time - crossings[last]) / period) % 1.0
+        injection.h = -2 * math.pi * jump / period / injection.charge
+    return residual
 
 
-def sensitivity(crossings, period, injection):
-    when = injection.time
-    where = f"injection {injection.source} at {when * 1e9:.3f} ns ({SCHEDULE_FILE} line {injection.line})"
-    last = np.searchsorted(crossings, when) - 1
-    if last < 0:
-        raise waves.MeasureError(f"no rising crossing before {where}")
+def periodic_isf(injections):
+    """phase -> h by periodic linear interpolation of one node's injections."""
+    ordered = sorted((injection.phase, injection.h) for injection in injections)
+    phases, h = np.array(ordered).T
+    if np.any(np.diff(phases) <= 0):
+        raise waves.MeasureError(f"two injections into {injections[0].node} at one phase")
+    return lambda phase: np.interp(np.asarray(phase) % 1.0, phases, h, period=1.0)
 
-    # A crossing while the pulse is on has taken part of the kick, so it is
-    # counted for the phase but left out of the fit.
-    before = (crossings >= when - BEFORE * period) & (crossings < when - CENTROID_S)
-    after = (crossings > when + SETTLE * period) & (crossings < when + AFTER * period)
-    for mask, label in ((before, "before"), (after, "after")):
-        if mask.sum() < MIN_FIT:
-            raise waves.MeasureError(f"{mask.sum()} rising crossings in the fit window {label} {where}, "
-                                     f"at least {MIN_FIT} needed")
 
-    # A lost or doubled cycle would shift every later count by one.
-    span = crossings[np.flatnonzero(before)[0]:np.flatnonzero(after)[-1] + 1]
-    steps = np.diff(span) / period
-    if np.any((steps < 0.5) | (steps > 1.5)):
-        raise waves.MeasureError(f"a cycle is lost or doubled around {where}")
+def node_isf(measured, node, phases):
+    base, shift = SYMMETRY[node]
+    return measured[base](np.asarray(phases) + shift)
 
-    cycles = np.arange(len(crossings)) - last
-    slope_before, start_before = fit_line(cycles[before], crossings[before], period, f"before {where}")
-    slope_after, start_after = fit_line(cycles[after], crossings[after], period, f"after {where}")
 
-    # both lines are read at the injection itself
-    at = (when - crossings[last]) / period
-    shift = (start_after + slope_after * at) - (start_before + slope_before * at)
-    injection.phase = at % 1.0
-    injection.h = -2 * math.pi * shift / period / injection.charge
+def spot_checks(measured, injections):
+    spots = []
+    for injection in injections:
+        if injection.node in MEASURED:
+            continue
+        predicted = float(node_isf(measured, injection.node, injection.phase))
+        peak = np.abs(measured[SYMMETRY[injection.node][0]](NOISE_PHASES)).max()
+        spots.append(Spot(injection.node, injection.phase, injection.h, predicted,
+                          abs(injection.h - predicted) / peak))
+    if not spots:
+        raise waves.MeasureError(f"{SCHEDULE_FILE}: no spot injection checks the symmetry")
+    return spots
+
+
+def check_spots(spots):
+    misses = [spot for spot in spots if spot.error > SPOT_TOLERANCE]
+    if misses:
+        raise waves.MeasureError(f"the spot injection into {misses[0].node} at phase {misses[0].phase:.4f} differs "
+                                 f"from the symmetric ISF by {100 * misses[0].error:.1f} % of the peak, more than "
+                                 f"{100 * SPOT_TOLERANCE:.0f} %")
+
+
+# Frozen phases and the reference step
+
+def frozen_voltages(data, crossings, first_injection):
+    """Every held net's voltage at each noise phase of the last free cycle before the first injection."""
+    last = np.searchsorted(crossings, first_injection - CENTROID_S) - 1
+    if last < 1 or crossings[last] < FIT_START_S:
+        raise waves.MeasureError(f"{INJECT_FILE}: no settled free-running cycle before the first injection")
+    start, stop = crossings[last - 1], crossings[last]
+    times = start + NOISE_PHASES * (stop - start)
+    time = data.vector("time")
+    return {name: np.interp(times, time, data.vector(vector))
+            for name, vector in {**NODE_VECTORS, **GATE_VECTORS}.items()}
+
+
+def window_period(crossings, label):
+    start, stop = REFERENCE_WINDOW_S
+    inside = crossings[(crossings >= start) & (crossings <= stop)]
+    if inside.size < 5:
+        raise waves.MeasureError(f"{label}: {inside.size} rising crossings between {start * 1e9:g} and "
+                                 f"{stop * 1e9:g} ns, at least 5 needed")
+    slope, _ = np.polyfit(np.arange(inside.size), inside, 1)
+    return slope
+
+
+def tuning_slope(folder, crossings):
+    """df/d(iref) in Hz/A, from the period with and without the reference step."""
+    _, stepped = drain_crossings(raw.read(os.path.join(folder, REFERENCE_FILE)))
+    nominal = window_period(crossings, INJECT_FILE)
+    with_step = window_period(stepped, REFERENCE_FILE)
+    return (1 / with_step - 1 / nominal) / REFERENCE_STEP_A
+
+
+def read_cycle(folder):
+    injections = read_schedule(folder)
+    data = raw.read(os.path.join(folder, INJECT_FILE))
+    _, crossings = drain_crossings(data)
+    free = crossings[(crossings > FIT_START_S) & (crossings < injections[0].time)]
+    if free.size < 5:
+        raise waves.MeasureError(f"{INJECT_FILE}: {free.size} free-running cycles before the first injection")
+    period = float(np.mean(np.diff(free[-5:])))
+
+    sensitivities(crossings, injections, period)
+    measured = {name: periodic_isf([injection for injection in injections if injection.node == name])
+                for name in MEASURED}
+    isf = {node: node_isf(measured, node, NOISE_PHASES) for node in NODES}
+    spots = spot_checks(measured, injections)
+    frozen = frozen_voltages(data, crossings, injections[0].time)
+    return Cycle(period, injections, isf, spots, frozen, tuning_slope(folder, crossings))
+
+
+# Noise deck
+
+def noise_control(cycle):
+    """Control lines of the noise deck: the split nets' own noise, then one noise run and one ac run
+    a split net at each phase."""
+    # ac lin 2 returns only its first frequency, so ac runs by decades, 1 GHz being the fourth point.
+    lines = ["optran 0 1 1 0 0 0", "alter vvg acmag = 0",
+             f'echo "{NOISE_HEADER}" > {NOISE_FILE}', f'echo "{TRANSFER_HEADER}" > {TRANSFER_FILE}']
+    for index, phase in enumerate(NOISE_PHASES):
+        lines.append(f"* phase {phase:.6f}")
+        for name in NODES + GATES:
+            lines.append(f"alter vhold_{name} dc = {cycle.frozen[name][index]:.6f}")
+        for name in NODES:
+            lines.append(f"alter esum_{name} gain = {cycle.isf[name][index] * GAIN_SCALE:.6e}")
+        if index == 0:
+            lines += split_control()
+        lines += ["noise v(sum) vvg lin 2 1e6 1e9", "setplot previous",
+                  "let low = onoise_spectrum[0]", "let high = onoise_spectrum[1]",
+                  f'echo "{phase:.6f},$&low,$&high" >> {NOISE_FILE}']
+        for name in SPLIT_NETS:
+            lines += [f"alter iinject_{name} acmag = 1", "ac dec 1 1e6 1e9", f"alter iinject_{name} acmag = 0",
+                      "let transfer = v(sum)",
+                      "let real_low = real(transfer[0])", "let imag_low = imag(transfer[0])",
+                      "let real_high = real(transfer[3])", "let imag_high = imag(transfer[3])",
+                      f'echo "{name},{phase:.6f},$&real_low,$&imag_low,$&real_high,$&imag_high" >> {TRANSFER_FILE}']
+    return lines
+
+
+def split_control():
+    """The split nets' short-circuit noise with all of them held at their own voltages, alone and in
+    pairs, and nbias's noise referred to iref."""
+    lines = ["op", f'echo "{SPLIT_HEADER}" > {SPLIT_FILE}']
+    for name, net in SPLIT_NETS.items():
+        lines += [f"let voltage = v({net})", f"alter vsplit_{name} dc = $&voltage"]
+    lines += [f"alter rsplit_{name} = 1" for name in SPLIT_NETS]
+    for first, second in PAIRS:
+        lines += [f"alter epair_{name} gain = {int(name in (first, second))}" for name in SPLIT_NETS]
+        lines += ["noise v(pair) vvg lin 2 1e6 1e9", "setplot previous",
+                  "let low = onoise_spectrum[0]", "let high = onoise_spectrum[1]",
+                  f'echo "{first},{second},$&low,$&high" >> {SPLIT_FILE}']
+    lines += [f"alter rsplit_{name} = 1e12" for name in SPLIT_NETS]
+    return lines + ["noise v(xdut.nbias) iprobe lin 2 1e6 1e9", "setplot previous",
+                    "let low = inoise_spectrum[0]", "let high = inoise_spectrum[1]",
+                    f'echo "iref,iref,$&low,$&high" >> {SPLIT_FILE}']
 
 
 # Phase noise
@@ -251,39 +403,89 @@ def trapezoid_weights(phases):
     return ((np.roll(phases, -1) - np.roll(phases, 1)) % 1.0) / 2
 
 
-def node_powers(node, injections):
-    ordered = sorted((injection.phase, injection.h) for injection in injections)
-    phases, h = np.array(ordered).T
-    node.h = np.interp(node.phases, phases, h, period=1.0)
-    weights = trapezoid_weights(node.phases)
-    node.white_power = float(np.sum(weights * node.h**2 * node.white))
-    node.flicker_power = float(np.sum(weights * node.h * np.sqrt(node.flicker))) ** 2
+def read_noise(folder):
+    rows = read_rows(folder, NOISE_FILE, NOISE_HEADER, len(NOISE_PHASES))
+    table = np.array([numbers(NOISE_FILE, NOISE_HEADER, line, fields) for line, fields in rows])
+    if not np.allclose(table[:, 0], NOISE_PHASES, atol=2e-6):
+        raise waves.MeasureError(f"{NOISE_FILE}: phases differ from the noise phases")
+    if np.any(table[:, 1:] < 0):
+        raise waves.MeasureError(f"{NOISE_FILE}: negative noise density")
+    return table[:, 1:]
 
 
-# Hajimiri and Lee, "A general theory of phase noise in electrical oscillators",
-# IEEE JSSC 1998, with h the ISF over q_max.
-def phase_noise_dbc(power):
-    return 10 * math.log10(MIRRORS * power / (2 * (2 * math.pi * OFFSET_HZ) ** 2))
+def read_transfers(folder):
+    """net -> (low, high), complex transfers at 1 MHz and 1 GHz at each noise phase."""
+    found = {name: [] for name in SPLIT_NETS}
+    header = TRANSFER_HEADER.split(",", 1)[1]
+    for line, (net, *fields) in read_rows(folder, TRANSFER_FILE, TRANSFER_HEADER, len(SPLIT_NETS) * len(NOISE_PHASES)):
+        if net not in found:
+            raise waves.MeasureError(f"{TRANSFER_FILE} line {line}: unknown net {net[:30]!r}")
+        found[net].append(numbers(TRANSFER_FILE, header, line, fields))
+
+    transfers = {}
+    for net, rows in found.items():
+        table = np.array(rows)
+        if len(rows) != len(NOISE_PHASES) or not np.allclose(table[:, 0], NOISE_PHASES, atol=2e-6):
+            raise waves.MeasureError(f"{TRANSFER_FILE}: the rows of {net} are not one a noise phase")
+        transfers[net] = (table[:, 1] + 1j * table[:, 2], table[:, 3] + 1j * table[:, 4])
+    return transfers
 
 
-def estimate(folder):
-    period = read_period(folder)
-    nodes = read_densities(folder)
-    injections = read_schedule(folder)
-    check_spacing(injections, period)
-    time, crossings = read_crossings(folder)
-    last = max(injection.time for injection in injections) + AFTER * period
-    if time[-1] < last:
-        raise waves.MeasureError(f"{INJECT_FILE} ends at {time[-1] * 1e9:.3f} ns, before the last "
-                                 f"fit window closes at {last * 1e9:.3f} ns")
+def read_split(folder):
+    """Cross-spectral matrices of the split nets' short-circuit currents at 1 MHz and 1 GHz, and
+    the density referred to iref at 1 MHz."""
+    found = {}
+    header = SPLIT_HEADER.split(",", 2)[2]
+    for line, (first, second, *fields) in read_rows(folder, SPLIT_FILE, SPLIT_HEADER, len(PAIRS) + 1):
+        key = (first, second)
+        if (key not in PAIRS and key != ("iref", "iref")) or key in found:
+            raise waves.MeasureError(f"{SPLIT_FILE} line {line}: unexpected pair {first[:30]!r}, {second[:30]!r}")
+        values = numbers(SPLIT_FILE, header, line, fields)
+        if any(value < 0 for value in values):
+            raise waves.MeasureError(f"{SPLIT_FILE} line {line}: negative noise density")
+        found[key] = np.array(values) ** 2
 
-    for injection in injections:
-        sensitivity(crossings, period, injection)
-    for node in nodes:
-        node_powers(node, [injection for injection in injections if injection.node == node.name])
+    # The pair's sum gives the real part of the correlation, which is all of it at quasi-static frequencies.
+    names = list(SPLIT_NETS)
+    matrices = np.zeros((2, len(names), len(names)))
+    for first, second in PAIRS:
+        row, column = names.index(first), names.index(second)
+        if row == column:
+            matrices[:, row, row] = found[first, first]
+        else:
+            cross = (found[first, second] - found[first, first] - found[second, second]) / 2
+            matrices[:, row, column] = matrices[:, column, row] = cross
+    return matrices[0], matrices[1], math.sqrt(found["iref", "iref"][0])
 
-    result = Estimate(period, nodes, injections)
-    if result.power <= 0:
-        raise waves.MeasureError("the noise densities or the impulse sensitivity are all zero")
-    result.l1m_dbc = phase_noise_dbc(result.power)
-    return result
+
+def quadratic(vectors, matrix):
+    """Re(v^H M v) for each row v of vectors."""
+    return np.real(np.einsum("pi,ij,pj->p", vectors.conj(), matrix, vectors))
+
+
+def estimate(cycle, folder):
+    """Phase noise powers from the noise deck's files, in rad^2/s per unit bandwidth."""
+    noise = read_noise(folder) / GAIN_SCALE
+    transfers = read_transfers(folder)
+    low = np.column_stack([transfers[net][0] for net in SPLIT_NETS]) / GAIN_SCALE
+    high = np.column_stack([transfers[net][1] for net in SPLIT_NETS]) / GAIN_SCALE
+    matrix_low, matrix_high, iref = read_split(folder)
+    weights = trapezoid_weights(NOISE_PHASES)
+
+    # The split nets enter with the signs of their transfers kept across the cycle.
+    mean_low = (weights @ low)[None, :]
+    split_high = quadratic(high, matrix_high)
+    split = float(quadratic(mean_low, matrix_low)[0] + weights @ split_high)
+    nbias = list(SPLIT_NETS).index("nbias")
+    bias = float(abs(mean_low[0, nbias]) ** 2 * matrix_low[nbias, nbias]
+                 + weights @ (abs(high[:, nbias]) ** 2 * matrix_high[nbias, nbias]))
+
+    # The rest at 1 GHz is white. Its excess at 1 MHz is slow and is added with
+    # the magnitudes in phase, which bounds it from above.
+    rest_low = np.maximum(noise[:, 0] ** 2 - quadratic(low, matrix_low), 0)
+    rest_high = np.maximum(noise[:, 1] ** 2 - split_high, 0)
+    white = float(weights @ rest_high)
+    slow = float(weights @ np.sqrt(np.maximum(rest_low - rest_high, 0))) ** 2
+
+    check = (2 * math.pi * cycle.tuning * iref) ** 2
+    return Estimate(white, slow, split, bias, float(check))

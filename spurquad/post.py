@@ -5,10 +5,12 @@ import math
 import os
 import sys
 
-from spurquad import pn, raw, waves
+from spurquad import decks, pn, raw, waves
 
 CODES = 16
 CODES_FILE = "tran_codes.txt"
+CYCLE_DECK = "benches/pn_cycle.sp"
+NOISE_DECK = "benches/pn_noise.sp"
 CORE_FILE = "core.raw"
 CASES_FILE = "settle_cases.txt"
 SETTLE_CASES = {"lo_3_4": ("low", 3, 4), "lo_7_8": ("low", 7, 8), "hi_7_8": ("high", 7, 8)}
@@ -335,21 +337,29 @@ def startup_one(folder, start, stop_ns, report):
 
 def run_pn(args, folder, report):
     try:
-        result = pn.estimate(folder)
+        decks.run(folder, "pn_cycle", decks.compose(CYCLE_DECK))
+        cycle = pn.read_cycle(folder)
+        for spot in cycle.spots:
+            report.line(f"spot injection into {spot.node} at phase {spot.phase:.4f}: h {spot.h:.4g} rad/C "
+                        f"against {spot.predicted:.4g} from symmetry, {100 * spot.error:.1f} % of the peak")
+        pn.check_spots(cycle.spots)
+        decks.run(folder, "pn_noise", decks.compose(NOISE_DECK, pn.noise_control(cycle)))
+        result = pn.estimate(cycle, folder)
     except (raw.RawError, waves.MeasureError) as error:
         report.fail(str(error))
         return
 
-    for node in result.nodes:
-        white = 100 * node.white_power / result.power
-        flicker = 100 * node.flicker_power / result.power
-        report.line(f"{node.name} node: white {white:.1f} %, flicker {flicker:.1f} % of the phase noise")
-    counts = ", ".join(f"{sum(injection.node == node.name for injection in result.injections)} into the "
-                       f"{node.name} node" for node in result.nodes)
-    report.line(f"{len(result.injections)} injections used ({counts})")
-    report.line("l1m_dbc is an estimate from .noise densities and the simulated impulse sensitivity, "
+    for label, power in (("white", result.white), ("slow, bounded from above", result.slow),
+                         ("bias and coupling-gate nets, signed", result.split),
+                         ("of which nbias", result.bias), ("bias path from df/d(iref)", result.check)):
+        report.line(f"{label}: {100 * power / result.total:.1f} % of the phase noise")
+    report.line(f"{len(cycle.injections)} injections, period {cycle.period * 1e12:.2f} ps, "
+                f"df/d(iref) {cycle.tuning * 1e-6 / 1e6:.3f} MHz/uA")
+    report.line("l1m_dbc is an estimate from .noise at frozen phases and the simulated impulse sensitivity, "
                 "not a periodic noise analysis")
     report.figure("l1m_dbc", result.l1m_dbc, 2)
+    report.figure("bias_share_dbc", result.bias_share_dbc, 2)
+    report.figure("bias_check_dbc", result.bias_check_dbc, 2)
 
 
 # Command line

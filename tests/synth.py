@@ -128,13 +128,10 @@ def write(folder, name, vectors, binary=True):
 
 # Phase noise bench
 
-PN_PERIOD = 0.985775e-9
+PN_PERIOD = 1.02e-9
 PN_CHARGE = 2e-15
-PN_RISE = 10e-12
-PN_BLOCKS = [("iuniform_t", 0, 0.0, 16), ("irising_t", 16, 0.96875, 5), ("ifalling_t", 23, 0.46875, 5),
-             ("iuniform_d", 30, 0.0, 16), ("irising_d", 46, 0.96875, 5), ("ifalling_d", 53, 0.46875, 5)]
-PN_PHASES = [0, 0.0625, 0.125, 0.1875, 0.25, 0.3125, 0.375, 0.4375, 0.5, 0.5625, 0.625, 0.6875, 0.75,
-             0.8125, 0.875, 0.9375, 0.96875, 0.984375, 0.015625, 0.03125, 0.46875, 0.484375, 0.515625, 0.53125]
+PN_NODES = ["ta", "tb", "qa", "qb", "dip", "din", "dqp", "dqn"]
+PN_GATES = ["ga_iq", "gb_iq", "ga_qi", "gb_qi"]
 
 
 def spice_number(value):
@@ -142,72 +139,106 @@ def spice_number(value):
     return f"{value:.6G}"
 
 
-def pn_schedule(period=PN_PERIOD, origin=None):
-    """Pulse starts laid out as the pn deck lays them out, rounded as it prints them."""
-    origin = 40 * period if origin is None else origin
-    spacing = 10 * period
-    schedule = []
-    for source, slot, offset, count in PN_BLOCKS:
-        start = origin + 2 * period + slot * spacing + offset * period
-        step = spacing + period / (16 if count > 5 else 64)
-        schedule += [(source, float(spice_number(start + k * step))) for k in range(count)]
-    return schedule
+def pn_plan(phases=None, spots=(("tb", 0.015625), ("qa", 0.265625), ("qa", 0.5), ("dqp", 0.265625))):
+    """(node, phase) of every injection in the order the cycle deck makes them."""
+    phases = phases or [step / 16 for step in range(16)] + [0.96875, 0.984375, 0.015625, 0.03125,
+                                                           0.46875, 0.484375, 0.515625, 0.53125]
+    return [("ta", phase) for phase in phases] + [("dip", phase) for phase in phases] + list(spots)
 
 
-def charge_fraction(elapsed):
-    """Fraction of a 10 ps rise, 10 ps flat, 10 ps fall pulse's charge delivered after elapsed."""
-    rise = PN_RISE
-    u = np.clip(elapsed, 0.0, 3 * rise)
-    delivered = np.where(u < rise, u**2 / (2 * rise),
-                         np.where(u < 2 * rise, rise / 2 + (u - rise),
-                                  1.5 * rise + (u - 2 * rise) - (u - 2 * rise) ** 2 / (2 * rise)))
-    return delivered / (2 * rise)
+def pn_cycle(folder, isf, plan=None, period=PN_PERIOD, charge=PN_CHARGE, drift=2e-4, spacing=5.4,
+             first=25e-9, reference_period=None):
+    """The cycle deck's files for a drain whose phase steps by h charge at each injection.
 
-
-def pn_drain(sensitivities, period=PN_PERIOD, charge=PN_CHARGE, schedule=None, step=5e-12):
-    """The drain differential, a sine whose phase steps by h(phase) charge over each pulse.
-
-    sensitivities maps "_t" and "_d" to h(phase) in rad/C. Returns the raw vectors
-    and the true phase and h of every injection.
+    isf maps ta and dip to h(phase) in rad/C; the other nodes follow by symmetry.
+    The period lengthens by drift of itself over 100 ns. Returns the true (phase, h)
+    of every injection.
     """
-    schedule = schedule or pn_schedule(period)
+    from spurquad import pn
 
-    # pulse corners are breakpoints, as in ngspice
-    corners = [start + k * PN_RISE for _, start in schedule for k in range(4)]
-    time = np.union1d(time_grid(schedule[-1][1] + 12 * period, step), corners)
-    theta = 2 * math.pi * time / period
-    added = 0.0
+    plan = plan or pn_plan()
+    step = 10e-12
+    stop = first + len(plan) * (spacing + 2) * period + 10 * period
+    time = time_grid(stop, step)
+
+    # unperturbed phase in cycles, with a slowly lengthening period
+    def cycles(t):
+        return t / period - drift * t**2 / (2 * 100e-9 * period)
+
+    base = cycles(time)
+    added = np.zeros_like(time)
     truth = []
-    for source, start in schedule:
-        centroid = start + 1.5 * PN_RISE
-        phase = (centroid / period + added / (2 * math.pi)) % 1.0
-        h = sensitivities[source[-2:]](phase)
-        theta += h * charge * charge_fraction(time - start)
-        added += h * charge
-        truth.append((phase, h))
+    rows = []
+    when = first
+    for node, phase in plan:
+        # the deck places each injection a whole cycle plus phase after the last rising crossing
+        now = cycles(when) + added_at(added, time, when)
+        target = math.floor(now) + 1 + phase
+        moment = solve_time(cycles, target - added_at(added, time, when), when)
+        measured = float(pn.node_isf({name: isf[name] for name in ("ta", "dip")}, node, phase))
+        added = added + np.where(time >= moment, measured * charge / (2 * math.pi), 0.0)
+        truth.append((phase, measured))
+        rows.append(f"iinject_{node},{spice_number(moment - 15e-12)},{spice_number(charge)}")
+        when = moment + spacing * period
 
+    theta = 2 * math.pi * (base + added)
     drain = 0.3 * np.sin(theta)
     vectors = {"time": time, "v(xdut.dip)": 0.5 + drain / 2, "v(xdut.din)": 0.5 - drain / 2}
-    return vectors, truth
+    for index, node in enumerate(PN_NODES + PN_GATES):
+        name = f"v(xdut.{node})" if node in PN_NODES else f"v(xdut.xqcore.{node})"
+        vectors.setdefault(name, 0.4 + 0.1 * np.cos(theta - index))
+    write(folder, "pn_inject.raw", vectors)
+    (folder / "pn_schedule.csv").write_text("\n".join(["source,time_s,charge_c"] + rows) + "\n")
+
+    reference = time_grid(30e-9, step)
+    stepped = reference_period or period * 0.999
+    wave = 0.3 * np.sin(2 * math.pi * reference / stepped)
+    write(folder, "pn_reference.raw", {"time": reference, "v(xdut.dip)": 0.5 + wave / 2,
+                                       "v(xdut.din)": 0.5 - wave / 2})
+    return truth
 
 
-def write_pn_noise(folder, densities, phases=PN_PHASES):
-    """densities maps timing and drain to (density_1mhz, density_1ghz), each a number or a function of phase."""
-    lines = ["node,phase,density_1mhz,density_1ghz"]
-    for phase in phases:
-        for node in ("timing", "drain"):
-            low, high = (value(phase) if callable(value) else value for value in densities[node])
-            lines.append(f"{node},{phase:g},{spice_number(low)},{spice_number(high)}")
+def added_at(added, time, moment):
+    return float(np.interp(moment, time, added))
+
+
+def solve_time(cycles, target, start):
+    low, high = start, start + 3e-9
+    for _ in range(60):
+        middle = (low + high) / 2
+        if cycles(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def pn_noise_files(folder, phases, sum_low, sum_high, transfers, matrices, iref=1e-11):
+    """The noise deck's files. transfers maps each split net to (low, high) complex arrays
+    over phases, matrices is (low, high) of cross-spectral matrices over the split nets."""
+    lines = ["phase,sum_1mhz,sum_1ghz"]
+    lines += [f"{phase:.6f},{spice_number(low)},{spice_number(high)}"
+              for phase, low, high in zip(phases, sum_low, sum_high)]
     (folder / "pn_noise.csv").write_text("\n".join(lines) + "\n")
 
+    lines = ["net,phase,real_1mhz,imag_1mhz,real_1ghz,imag_1ghz"]
+    for net, (low, high) in transfers.items():
+        lines += [f"{net},{phase:.6f},{spice_number(a.real)},{spice_number(a.imag)},"
+                  f"{spice_number(b.real)},{spice_number(b.imag)}" for phase, a, b in zip(phases, low, high)]
+    (folder / "pn_transfer.csv").write_text("\n".join(lines) + "\n")
 
-def write_pn(folder, sensitivities, densities, period=PN_PERIOD, charge=PN_CHARGE, written_charge=None):
-    """All four pn files; written_charge, when given, goes into the schedule instead of charge."""
-    schedule = pn_schedule(period)
-    vectors, truth = pn_drain(sensitivities, period, charge, schedule)
-    write(folder, "pn_inject.raw", vectors)
-    (folder / "pn_cycle.csv").write_text(f"period_s,{spice_number(period)}\n")
-    rows = [f"{source},{spice_number(start)},{spice_number(written_charge or charge)}" for source, start in schedule]
-    (folder / "pn_schedule.csv").write_text("\n".join(["source,time_s,charge_c"] + rows) + "\n")
-    write_pn_noise(folder, densities)
-    return truth
+    names = list(transfers)
+    lines = ["first,second,density_1mhz,density_1ghz"]
+    for index, first in enumerate(names):
+        for second in names[index:]:
+            row, column = names.index(first), names.index(second)
+            densities = []
+            for matrix in matrices:
+                if row == column:
+                    power = matrix[row, row]
+                else:
+                    power = matrix[row, row] + matrix[column, column] + 2 * matrix[row, column]
+                densities.append(spice_number(math.sqrt(power)))
+            lines.append(f"{first},{second},{densities[0]},{densities[1]}")
+    lines.append(f"iref,iref,{spice_number(iref)},{spice_number(iref)}")
+    (folder / "pn_split.csv").write_text("\n".join(lines) + "\n")

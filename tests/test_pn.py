@@ -1,278 +1,279 @@
-"""Tests of the phase noise estimate on drain waveforms with a known impulse sensitivity."""
+"""Tests of the phase noise estimate on synthetic cycle and noise files."""
 
 import math
-import shutil
 
 import numpy as np
 import pytest
 
 import synth
-from spurquad import pn, waves
-from test_post import post
+from spurquad import decks, pn, waves
 
-FILES = ["pn_cycle.csv", "pn_noise.csv", "pn_schedule.csv", "pn_inject.raw"]
-CAVEAT = ("l1m_dbc is an estimate from .noise densities and the simulated impulse sensitivity, "
-          "not a periodic noise analysis")
-
-# h = A cos(2 pi phase) + B on each node, positive on the timing node and negative on the drain
-TIMING = (1.0e13, 2.0e13)
-DRAIN = (1.2e13, -2.0e13)
-WHITE = 1.0e-11
-FLICKER = 3.0e-11
+# h = A cos(2 pi phase) + B, the timing node's and the drain's
+TIMING = (5e12, 0.5e12)
+DRAIN = (-8e12, 1e12)
 
 
 def cosine(a, b):
-    return lambda phase: a * math.cos(2 * math.pi * phase) + b
+    return lambda phase: a * np.cos(2 * np.pi * np.asarray(phase)) + b
 
 
-def densities(timing=(WHITE, FLICKER), drain=(WHITE, FLICKER)):
-    """(density_1mhz, density_1ghz) per node from white and flicker densities in A/sqrt(Hz)."""
-    return {node: (math.hypot(white, flicker), white)
-            for node, (white, flicker) in (("timing", timing), ("drain", drain))}
-
-
-def closed_form(nodes):
-    """L for h = A cos + B and constant densities: white (A^2/2 + B^2) S_w and flicker B^2 S_f per node."""
-    power = sum((a**2 / 2 + b**2) * white**2 + b**2 * flicker**2 for (a, b), (white, flicker) in nodes)
-    return 10 * math.log10(4 * power / (2 * (2 * math.pi * 1e6) ** 2))
-
-
-def write_set(folder, timing=TIMING, drain=DRAIN, **kwargs):
-    sensitivities = {"_t": cosine(*timing), "_d": cosine(*drain)}
-    return synth.write_pn(folder, sensitivities, densities(), **kwargs)
+ISF = {"ta": cosine(*TIMING), "dip": cosine(*DRAIN)}
 
 
 @pytest.fixture(scope="module")
-def cosine_set(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("pn_cosine")
-    return folder, write_set(folder)
+def cycle_set(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pn_cycle")
+    truth = synth.pn_cycle(folder, ISF)
+    return folder, truth
 
 
-@pytest.fixture(scope="module")
-def matched_set(tmp_path_factory):
-    """Both nodes with the timing node's h, so only the densities tell them apart."""
-    folder = tmp_path_factory.mktemp("pn_matched")
-    write_set(folder, drain=TIMING)
-    return folder
+def density(value):
+    return np.full(len(pn.NOISE_PHASES), value)
 
 
-def copy_set(source, target):
-    for name in FILES:
-        shutil.copy(source / name, target / name)
-    return target
+def quiet_split(phases):
+    """Split nets with no transfer and no noise."""
+    zero = np.zeros(len(phases), dtype=complex)
+    size = len(pn.SPLIT_NETS)
+    return {net: (zero, zero) for net in pn.SPLIT_NETS}, (np.zeros((size, size)), np.zeros((size, size)))
+
+
+def cycle(tuning=0.0):
+    return pn.Cycle(1e-9, [], {}, [], {}, tuning)
+
+
+def dbc(power):
+    return 10 * math.log10(power / (2 * (2 * math.pi * 1e6) ** 2))
 
 
 # Impulse sensitivity
 
-def test_sensitivity_recovered(cosine_set):
-    folder, truth = cosine_set
-    result = pn.estimate(str(folder))
+def test_sensitivity_recovered(cycle_set):
+    folder, truth = cycle_set
+    result = pn.read_cycle(str(folder))
     assert len(result.injections) == len(truth) == 52
     for injection, (phase, h) in zip(result.injections, truth):
-        assert (injection.phase - phase + 0.5) % 1 - 0.5 == pytest.approx(0, abs=1e-3), injection.source
-        assert injection.h == pytest.approx(h, rel=0.01), injection.source
+        assert (injection.phase - phase + 0.5) % 1 - 0.5 == pytest.approx(0, abs=2e-3), injection.source
+        assert injection.h == pytest.approx(h, abs=0.01 * 8e12), injection.source
+
+
+def test_symmetry_and_spots(cycle_set):
+    folder, _ = cycle_set
+    result = pn.read_cycle(str(folder))
+    assert [spot.node for spot in result.spots] == ["tb", "qa", "qa", "dqp"]
+    assert max(spot.error for spot in result.spots) < 0.02
+    phases = pn.NOISE_PHASES
+    for node, (base, shift) in pn.SYMMETRY.items():
+        assert result.isf[node] == pytest.approx(ISF[base](phases + shift), abs=0.3e12), node
+
+
+def test_frozen_phases_and_tuning(cycle_set):
+    folder, _ = cycle_set
+    result = pn.read_cycle(str(folder))
+    assert set(result.frozen) == set(pn.NODES + pn.GATES)
+    assert all(len(values) == len(pn.NOISE_PHASES) for values in result.frozen.values())
+    assert np.all(np.abs(result.frozen["ta"] - 0.4) <= 0.1 + 1e-9)
+    assert np.all(np.abs(result.frozen["dip"] - 0.5) <= 0.15 + 1e-9)
+
+    # the reference run is 0.1 % faster for 1 uA more
+    expected = (1 / (synth.PN_PERIOD * 0.999) - 1 / synth.PN_PERIOD) / 1e-6
+    assert result.tuning == pytest.approx(expected, rel=0.05)
 
 
 def test_advance_is_positive():
     period, charge = 1e-9, 2e-15
-    crossings = np.arange(40) * period
-    later = crossings > 20.5 * period
+    crossings = np.arange(60) * period
+    times = [20.3 * period, 40.3 * period]
     for shift, sign in ((-3e-12, 1), (3e-12, -1)):
-        injection = pn.Injection("iuniform_t", 2, "timing", 20.3 * period, charge)
-        pn.sensitivity(np.where(later, crossings + shift, crossings), period, injection)
-        assert injection.phase == pytest.approx(0.3)
-        assert injection.h == pytest.approx(sign * 2 * math.pi * 3e-3 / charge, rel=1e-9)
+        moved = np.where(crossings > times[0], crossings + shift, crossings)
+        injections = [pn.Injection("iinject_ta", 2 + k, "ta", time, charge) for k, time in enumerate(times)]
+        pn.sensitivities(moved, injections, period)
+        assert injections[0].phase == pytest.approx(0.3)
+        assert injections[0].h == pytest.approx(sign * 2 * math.pi * 3e-3 / charge, rel=1e-6)
+        assert injections[1].h == pytest.approx(0, abs=1e6)
 
 
-@pytest.mark.parametrize("spoil, message", [
-    (lambda crossings: np.delete(crossings, 23), "a cycle is lost or doubled around injection iuniform_t"),
-    (lambda crossings: np.insert(crossings, 23, 22.5e-9), "a cycle is lost or doubled"),
-    (lambda crossings: crossings + np.where(np.arange(40) == 17, 2e-12, 0), "crossings before injection"),
-    (lambda crossings: crossings + np.where(np.arange(40) == 27, 2e-12, 0), "crossings after injection"),
-    (lambda crossings: crossings[crossings < 27.5e-9], "2 rising crossings in the fit window after"),
-])
-def test_fit_faults(spoil, message):
-    period = 1e-9
-    injection = pn.Injection("iuniform_t", 2, "timing", 20.3 * period, 2e-15)
-    with pytest.raises(waves.MeasureError, match=message):
-        pn.sensitivity(spoil(np.arange(40) * period), period, injection)
+def test_drift_is_not_a_jump():
+    period, charge = 1e-9, 2e-15
+    count = np.arange(120)
+    crossings = count * period + 0.02e-12 * count**2
+    injections = [pn.Injection("iinject_ta", 2 + k, "ta", (10.3 + 6 * k) * period, charge) for k in range(15)]
+    pn.sensitivities(crossings, injections, period)
+    assert max(abs(injection.h) for injection in injections) < 1e-3 * 2 * math.pi * 1e-12 / period / charge
 
 
-def test_charge_from_the_schedule(tmp_path):
-    truth = write_set(tmp_path, written_charge=2 * synth.PN_CHARGE)
-    result = pn.estimate(str(tmp_path))
-    for injection, (_, h) in zip(result.injections, truth):
-        assert injection.h == pytest.approx(h / 2, rel=0.01)
+def test_crowded_injections_fail():
+    period, charge = 1e-9, 2e-15
+    crossings = np.arange(60) * period
+    injections = [pn.Injection("iinject_ta", 2, "ta", 20.3 * period, charge),
+                  pn.Injection("iinject_ta", 3, "ta", 22.3 * period, charge)]
+    with pytest.raises(waves.MeasureError, match="settled rising crossings after injection"):
+        pn.sensitivities(crossings, injections, period)
 
 
-def test_other_period(tmp_path):
-    truth = write_set(tmp_path, period=0.5e-9)
-    result = pn.estimate(str(tmp_path))
-    for injection, (_, h) in zip(result.injections, truth):
-        assert injection.h == pytest.approx(h, rel=0.01)
+def test_stray_crossing_fails():
+    period, charge = 1e-9, 2e-15
+    crossings = np.arange(60) * period
+    crossings[30] += 1e-12
+    injections = [pn.Injection("iinject_ta", 2, "ta", 20.3 * period, charge)]
+    with pytest.raises(waves.MeasureError, match="stray"):
+        pn.sensitivities(crossings, injections, period)
 
 
-# Phase noise
-
-def test_closed_form(cosine_set):
-    folder, _ = cosine_set
-    run = post(folder, "pn")
-    assert run.code == 0, run.stderr
-    assert [name for name, _ in run.figures] == ["l1m_dbc"]
-    expected = closed_form([(TIMING, (WHITE, FLICKER)), (DRAIN, (WHITE, FLICKER))])
-    assert run.value("l1m_dbc") == pytest.approx(expected, abs=0.1)
-    assert CAVEAT in run.lines
-    assert "52 injections used (26 into the timing node, 26 into the drain node)" in run.lines
-    assert [line.split(":")[0] for line in run.lines if "of the phase noise" in line] == \
-        ["timing node", "drain node"]
-    assert run.stderr == ""
+def test_schedule_needs_a_known_node(tmp_path):
+    (tmp_path / "pn_schedule.csv").write_text("source,time_s,charge_c\niinject_vcg,1e-9,2e-15\n")
+    with pytest.raises(waves.MeasureError, match="injects into no core node"):
+        pn.read_schedule(str(tmp_path))
 
 
-def test_shares(cosine_set):
-    folder, _ = cosine_set
-    result = pn.estimate(str(folder))
-    timing, drain = result.nodes
-    assert timing.name == "timing" and drain.name == "drain"
-    for node, (a, b) in ((timing, TIMING), (drain, DRAIN)):
-        assert node.white_power == pytest.approx((a**2 / 2 + b**2) * WHITE**2, rel=0.02)
-        assert node.flicker_power == pytest.approx(b**2 * FLICKER**2, rel=0.02)
+def test_spot_injection_required(tmp_path):
+    plan = synth.pn_plan()
+    synth.pn_cycle(tmp_path, ISF, plan=plan[:-4] + [("ta", 0.26), ("ta", 0.5), ("ta", 0.75), ("ta", 0.9)])
+    with pytest.raises(waves.MeasureError, match="no spot injection"):
+        pn.read_cycle(str(tmp_path))
 
 
-def test_flicker_clamped(tmp_path, matched_set):
-    copy_set(matched_set, tmp_path)
-    synth.write_pn_noise(tmp_path, {"timing": (WHITE / 2, WHITE), "drain": (WHITE / 2, WHITE)})
-    result = pn.estimate(str(tmp_path))
-    assert [node.flicker_power for node in result.nodes] == [0, 0]
-    assert result.l1m_dbc == pytest.approx(closed_form([(TIMING, (WHITE, 0))] * 2), abs=0.1)
+def test_broken_symmetry_is_seen():
+    spots = [pn.Spot("tb", 0.0156, 1.4e12, 1.5e12, 0.02), pn.Spot("qa", 0.2656, -4e12, -6e12, 0.25)]
+    with pytest.raises(waves.MeasureError, match="into qa at phase 0.2656 differs"):
+        pn.check_spots(spots)
+    pn.check_spots(spots[:1])
 
 
-def test_weights():
-    weights = pn.trapezoid_weights(np.array(sorted(synth.PN_PHASES)))
-    assert weights.sum() == pytest.approx(1, abs=1e-12)
-    assert weights[sorted(synth.PN_PHASES).index(0.25)] == pytest.approx(1 / 16)
-    assert weights[0] == pytest.approx((0.015625 + 0.015625) / 2)
+# Noise deck
+
+def test_noise_control_covers_every_phase():
+    size = len(pn.NOISE_PHASES)
+    fake = pn.Cycle(1e-9, [], {node: np.ones(size) * 1e12 for node in pn.NODES}, [],
+                    {name: np.full(size, 0.5) for name in pn.NODES + pn.GATES}, 0.0)
+    lines = pn.noise_control(fake)
+    assert sum(line.startswith("noise v(sum)") for line in lines) == size
+    assert sum(line.startswith("ac dec 1 1e6 1e9") for line in lines) == size * len(pn.SPLIT_NETS)
+    assert sum(line == "noise v(pair) vvg lin 2 1e6 1e9" for line in lines) == len(pn.PAIRS)
+    assert "alter esum_dqn gain = 1.000000e+00" in lines
 
 
-def test_cyclostationary_weighting(tmp_path, matched_set):
-    """Noise only where h is smallest counts for less than the same noise where it is largest."""
-    copy_set(matched_set, tmp_path)
-    results = []
-    for centre in (0.5, 0.0):
-        bump = lambda phase: WHITE * math.exp(-(((phase - centre + 0.5) % 1 - 0.5) / 0.05) ** 2)
-        synth.write_pn_noise(tmp_path, {"timing": (bump, bump), "drain": (bump, bump)})
-        results.append(pn.estimate(str(tmp_path)).l1m_dbc)
-    a, b = TIMING
-    assert results[1] - results[0] == pytest.approx(20 * math.log10((a + b) / (b - a)), abs=0.5)
+# Phase noise from the noise files
+
+def test_white_alone(tmp_path):
+    phases = pn.NOISE_PHASES
+    transfers, matrices = quiet_split(phases)
+    synth.pn_noise_files(tmp_path, phases, density(3e-10), density(3e-10), transfers, matrices, iref=0.0)
+    result = pn.estimate(cycle(), str(tmp_path))
+    assert result.white == pytest.approx((3e-10 / pn.GAIN_SCALE) ** 2, rel=1e-5)
+    assert result.slow == pytest.approx(0, abs=1e-6)
+    assert result.l1m_dbc == pytest.approx(dbc((3e-10 / pn.GAIN_SCALE) ** 2), abs=1e-4)
 
 
-def l1m(folder, timing, drain):
-    synth.write_pn_noise(folder, densities(timing, drain))
-    run = post(folder, "pn")
-    assert run.code == 0, run.stderr
-    return run.value("l1m_dbc")
+def test_slow_rest_is_bounded_with_magnitudes(tmp_path):
+    phases = pn.NOISE_PHASES
+    transfers, matrices = quiet_split(phases)
+    excess = 2e-10 * np.abs(np.cos(2 * np.pi * phases))
+    white = 1e-10
+    synth.pn_noise_files(tmp_path, phases, np.sqrt(excess**2 + white**2), density(white), transfers, matrices)
+    result = pn.estimate(cycle(), str(tmp_path))
+    weights = pn.trapezoid_weights(phases)
+    assert result.slow == pytest.approx((weights @ excess / pn.GAIN_SCALE) ** 2, rel=1e-4)
 
 
-def test_nodes_sum_symmetric(tmp_path, matched_set):
-    copy_set(matched_set, tmp_path)
-    low, high = (WHITE, FLICKER), (3 * WHITE, 2 * FLICKER)
-    assert l1m(tmp_path, low, high) == pytest.approx(l1m(tmp_path, high, low), abs=0.01)
-
-    base = l1m(tmp_path, low, low)
-    assert l1m(tmp_path, high, low) > base + 1
-    assert l1m(tmp_path, low, high) > base + 1
-    assert l1m(tmp_path, low, high) == pytest.approx(closed_form([(TIMING, low), (TIMING, high)]), abs=0.1)
-
-
-# Broken inputs
-
-def replace_line(name, index, text):
-    def spoil(folder):
-        path = folder / name
-        lines = path.read_text().splitlines()
-        lines[index] = text
-        path.write_text("\n".join(lines) + "\n")
-    return spoil
+def split_case(tmp_path, shape):
+    """nbias alone carries noise, with a transfer of the given shape over the cycle."""
+    phases = pn.NOISE_PHASES
+    transfers, (low, high) = quiet_split(phases)
+    transfer = 5.0 * shape(phases) * pn.GAIN_SCALE * 1e12
+    transfers["nbias"] = (transfer.astype(complex), np.zeros(len(phases), dtype=complex))
+    low[0, 0] = (1e-11) ** 2
+    high[0, 0] = (1e-11) ** 2
+    own = np.abs(transfer / pn.GAIN_SCALE) * 1e-11 * pn.GAIN_SCALE
+    white = 1e-10
+    synth.pn_noise_files(tmp_path, phases, np.sqrt(own**2 + white**2), density(white), transfers, (low, high),
+                         iref=0.0)
+    return pn.estimate(cycle(), str(tmp_path))
 
 
-def drop_line(name, index):
-    def spoil(folder):
-        path = folder / name
-        lines = path.read_text().splitlines()
-        del lines[index]
-        path.write_text("\n".join(lines) + "\n")
-    return spoil
+def test_split_net_keeps_its_sign(tmp_path):
+    result = split_case(tmp_path, lambda phases: np.cos(2 * np.pi * phases))
+    assert result.bias == pytest.approx(0, abs=1e-3 * (5e12 * 1e-11) ** 2)
+    assert result.slow == pytest.approx(0, abs=1e-3 * (5e12 * 1e-11) ** 2)
 
 
-def remove(name):
-    return lambda folder: (folder / name).unlink()
+def test_split_net_in_phase(tmp_path):
+    result = split_case(tmp_path, lambda phases: np.ones_like(phases))
+    assert result.bias == pytest.approx((5e12 * 1e-11) ** 2, rel=1e-4)
+    assert result.split == pytest.approx(result.bias, rel=1e-6)
 
 
-def truncate(folder):
-    path = folder / "pn_inject.raw"
-    path.write_bytes(path.read_bytes()[:-1000])
+def test_correlated_split_nets_cancel(tmp_path):
+    """Two nets fed by one source with opposite signs and equal transfers add to nothing."""
+    phases = pn.NOISE_PHASES
+    transfers, (low, high) = quiet_split(phases)
+    names = list(pn.SPLIT_NETS)
+    first, second = names.index("vcg"), names.index("ga_iq")
+    transfer = np.full(len(phases), 3.0, dtype=complex)
+    transfers["vcg"] = transfers["ga_iq"] = (transfer, np.zeros(len(phases), dtype=complex))
+    for row, column, sign in ((first, first, 1), (second, second, 1), (first, second, -1), (second, first, -1)):
+        low[row, column] = sign * 1e-24
+        high[row, column] = sign * 1e-24
+    synth.pn_noise_files(tmp_path, phases, density(1e-10), density(1e-10), transfers, (low, high), iref=0.0)
+    result = pn.estimate(cycle(), str(tmp_path))
+    assert result.split == pytest.approx(0, abs=1e-3)
 
 
-def shorten(folder):
-    vectors, _ = synth.pn_drain({"_t": cosine(*TIMING), "_d": cosine(*DRAIN)})
-    keep = vectors["time"] < synth.pn_schedule()[-1][1] + 8 * synth.PN_PERIOD
-    synth.write(folder, "pn_inject.raw", {name: values[keep] for name, values in vectors.items()})
+def test_bias_check_enters_when_larger(tmp_path):
+    phases = pn.NOISE_PHASES
+    transfers, matrices = quiet_split(phases)
+    synth.pn_noise_files(tmp_path, phases, density(1e-10), density(1e-10), transfers, matrices, iref=2e-11)
+    result = pn.estimate(cycle(tuning=-5e11), str(tmp_path))
+    check = (2 * math.pi * 5e11 * 2e-11) ** 2
+    assert result.check == pytest.approx(check, rel=1e-5)
+    assert result.total == pytest.approx(result.white + check, rel=1e-6)
+    assert result.bias_check_dbc == pytest.approx(dbc(check), abs=1e-4)
 
 
-def stall(folder):
-    """The drain stops swinging for 5 cycles in the middle of the run."""
-    vectors, _ = synth.pn_drain({"_t": cosine(*TIMING), "_d": cosine(*DRAIN)})
-    time = vectors["time"]
-    centre = (vectors["v(xdut.dip)"] + vectors["v(xdut.din)"]) / 2
-    start = synth.pn_schedule()[10][1] + 6 * synth.PN_PERIOD
-    flat = (time > start) & (time < start + 5 * synth.PN_PERIOD)
-    for name in ("v(xdut.dip)", "v(xdut.din)"):
-        vectors[name] = np.where(flat, centre, vectors[name])
-    synth.write(folder, "pn_inject.raw", vectors)
+def test_garbled_noise_row_fails(tmp_path):
+    phases = pn.NOISE_PHASES
+    transfers, matrices = quiet_split(phases)
+    synth.pn_noise_files(tmp_path, phases, density(1e-10), density(1e-10), transfers, matrices)
+    text = (tmp_path / "pn_noise.csv").read_text().replace("1E-10", "nan", 1)
+    (tmp_path / "pn_noise.csv").write_text(text)
+    with pytest.raises(waves.MeasureError, match="not finite"):
+        pn.estimate(cycle(), str(tmp_path))
 
 
-@pytest.mark.parametrize("spoil, message", [
-    (remove("pn_cycle.csv"), "pn_cycle.csv: cannot read"),
-    (remove("pn_noise.csv"), "pn_noise.csv: cannot read"),
-    (remove("pn_schedule.csv"), "pn_schedule.csv: cannot read"),
-    (remove("pn_inject.raw"), "pn_inject.raw: cannot read raw file"),
-    (truncate, "truncated"),
-    (shorten, "before the last fit window closes"),
-    (stall, "in the fit window"),
-    (replace_line("pn_cycle.csv", 0, "period_s,"), "period_s is not a number"),
-    (replace_line("pn_cycle.csv", 0, "period_s,1.97155E-09"), "closer than the 18.730 ns their fits need"),
-    (replace_line("pn_cycle.csv", 0, "period_s,1.01533E-09"), "not the period of 1015.33 ps"),
-    (replace_line("pn_cycle.csv", 0, "period,9.85775E-10"), "expected period_s first"),
-    (replace_line("pn_noise.csv", 0, "node,phase,density_1mhz"), "header is"),
-    (replace_line("pn_noise.csv", 5, "timing,0.125,3.46636E-11"), "line 6: garbled row"),
-    (replace_line("pn_noise.csv", 5, "timing,0.125,3.4x636E-11,7.6572E-12"), "density_1mhz is not a number"),
-    (replace_line("pn_noise.csv", 5, "timing,0.125,nan,7.6572E-12"), "density_1mhz is not finite"),
-    (replace_line("pn_noise.csv", 5, "timing,0.125,3.46636E-11,inf"), "density_1ghz is not finite"),
-    (replace_line("pn_noise.csv", 5, "timing,1.125,3.46636E-11,7.6572E-12"), "outside 0 to 1"),
-    (replace_line("pn_noise.csv", 5, "bulk,0.125,3.46636E-11,7.6572E-12"), "neither timing nor drain"),
-    (replace_line("pn_noise.csv", 6, "timing,0.126,3.46636E-11,7.6572E-12"), "25 rows for the timing node"),
-    (replace_line("pn_noise.csv", 5, "timing,0.0625,3.46636E-11,7.6572E-12"), "repeats a phase"),
-    (drop_line("pn_noise.csv", 48), "47 rows, expected 48"),
-    (drop_line("pn_schedule.csv", 52), "51 rows, expected 52"),
-    (replace_line("pn_schedule.csv", 3, "iuniform_q,6.07198E-08,2E-15"), "ends in neither _t nor _d"),
-    (replace_line("pn_schedule.csv", 3, "iuniform_t,6.07198E-08,NaN"), "charge_c is not finite"),
-    (replace_line("pn_schedule.csv", 3, "iuniform_t,6.07198E-08,0"), "zero charge"),
-    (replace_line("pn_schedule.csv", 3, "iuniform_t,4.5E-08,2E-15"), "closer than"),
-])
-def test_broken_input(tmp_path, cosine_set, spoil, message):
-    copy_set(cosine_set[0], tmp_path)
-    spoil(tmp_path)
-    run = post(tmp_path, "pn")
-    assert run.code != 0
-    assert run.lines == []
-    assert run.stderr.startswith("pn: ")
-    assert message in run.stderr
+def test_missing_transfer_rows_fail(tmp_path):
+    phases = pn.NOISE_PHASES
+    transfers, matrices = quiet_split(phases)
+    synth.pn_noise_files(tmp_path, phases, density(1e-10), density(1e-10), transfers, matrices)
+    lines = (tmp_path / "pn_transfer.csv").read_text().splitlines()
+    (tmp_path / "pn_transfer.csv").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(waves.MeasureError, match="rows, expected"):
+        pn.estimate(cycle(), str(tmp_path))
 
 
-def test_extra_rows_after_the_table(tmp_path, cosine_set):
-    copy_set(cosine_set[0], tmp_path)
-    with open(tmp_path / "pn_noise.csv", "a") as handle:
-        handle.write("\ndrain,0.2,3E-11,1E-11\n")
-    run = post(tmp_path, "pn")
-    assert run.code != 0
-    assert run.figures == []
-    assert "50 rows, expected 48" in run.stderr
+# Decks
+
+def test_compose_places_header_and_control(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    cells = tmp_path / "cells.spice"
+    header.write_text("* corner\n")
+    cells.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    text = decks.compose("benches/pn_noise.sp", ["op"]).splitlines()
+    assert text[0].startswith("pn_noise:")
+    assert text[1:3] == [f".include {header}", f".include {cells}"]
+    assert text[-4:] == [".control", "op", ".endc", ".end"]
+    assert not any(line.lstrip().lower().startswith(".include $root") for line in text)
+
+
+def test_compose_without_header_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(decks.SimulationError, match="SIGNOFF_HEADER is not set"):
+        decks.compose("benches/pn_noise.sp")
+
+
+def test_run_reports_a_failed_measure(tmp_path):
+    text = "\n".join(["failing measure", "v1 a 0 dc 1", "r1 a 0 1k", ".control", "op",
+                      "meas op missing find v(b) > /dev/null", ".endc", ".end"]) + "\n"
+    with pytest.raises(decks.SimulationError, match="failing.sp failed"):
+        decks.run(str(tmp_path), "failing", text)

@@ -614,11 +614,11 @@ def test_startup_missing_and_stalled(tmp_path):
 
 # pn
 
-def test_pn_without_files(tmp_path):
-    run = post(tmp_path, "pn")
+def test_pn_without_header(tmp_path):
+    run = post(tmp_path, "pn", env={"SIGNOFF_HEADER": None})
     assert run.code != 0
     assert run.lines == []
-    assert "pn: pn_cycle.csv: cannot read" in run.stderr
+    assert "pn: SIGNOFF_HEADER is not set" in run.stderr
 
 
 def test_pn_takes_no_options(tmp_path):

@@ -1,0 +1,103 @@
+pn_cycle: free-running cycle, period against a reference step, impulse sensitivity by charge injection
+.param lo_level=0 en_start=1 en_at=1n
+.include $ROOT/benches/testbench.inc
+.include $ROOT/benches/static_code.inc
+* code 6, the one nearest 1 GHz at tt
+.param code_level0=0 code_level1={vdd} code_level2={vdd} code_level3=0
+.csparam settle_time=25e-9
+.csparam step_max=10e-12
+
+ikick 0 xdut.ta pwl(0 0 0.5n 0 0.6n 50u 0.9n 50u 1n 0)
+
+* The pin current cannot be read without a device probe, so a known 1 uA
+* is added to the reference instead of scaling it.
+iprobe 0 iref dc 0
+
+* 2 fC injections (100 uA, 10 ps edges, 10 ps flat), one source a node,
+* each moved by the control section to its next time
+iinject_ta 0 xdut.ta pulse(0 0 1 1p 1p 1p 1)
+iinject_dip 0 xdut.dip pulse(0 0 1 1p 1p 1p 1)
+iinject_tb 0 xdut.tb pulse(0 0 1 1p 1p 1p 1)
+iinject_qa 0 xdut.qa pulse(0 0 1 1p 1p 1p 1)
+iinject_dqp 0 xdut.dqp pulse(0 0 1 1p 1p 1p 1)
+
+.control
+optran 0 1 1 0 0 0
+op
+let bias_point = v(xdut.nbias)
+if length(bias_point) = 0
+  echo "Error: the operating point did not converge"
+  quit 1
+end
+destroy all
+
+save v(xdut.dip) v(xdut.din)
+alter iprobe dc = 1u
+tran 10p $&settle_time 0 $&step_max
+write pn_reference.raw v(xdut.dip) v(xdut.din)
+alter iprobe dc = 0
+destroy all
+
+* free run up to the first injection
+save v(xdut.dip) v(xdut.din) v(xdut.ta) v(xdut.tb) v(xdut.qa) v(xdut.qb) v(xdut.dqp) v(xdut.dqn) v(xdut.xqcore.ga_iq) v(xdut.xqcore.gb_iq) v(xdut.xqcore.ga_qi) v(xdut.xqcore.gb_qi)
+stop when time > $&settle_time
+tran 10p 2u 0 $&step_max
+let drain = v(xdut.dip) - v(xdut.din)
+meas tran rise_early when drain=0 rise=10 > /dev/null
+meas tran rise_late when drain=0 rise=20 > /dev/null
+let period = (rise_late - rise_early)/10
+
+* Plan: 16 phases a cycle and 4 around each switching instant on ta and on
+* dip, then spot checks of the symmetry on tb and qa. Phase 0 is the rising
+* zero crossing of dip - din.
+compose node_phases values 0 0.0625 0.125 0.1875 0.25 0.3125 0.375 0.4375 0.5 0.5625 0.625 0.6875 0.75 0.8125 0.875 0.9375 0.96875 0.984375 0.015625 0.03125 0.46875 0.484375 0.515625 0.53125
+compose spot_phases values 0.015625 0.265625 0.5 0.265625
+let count = length(node_phases)
+let total = 2*count + length(spot_phases)
+let charge = 100e-6*20e-12
+echo "source,time_s,charge_c" > pn_schedule.csv
+
+* Each injection is placed from the crossings just simulated, so the phase
+* shifts of the earlier ones do not move it, and the transient stops about
+* five cycles later to place the next one.
+let step = 0
+while step < total
+  let block = floor(step/count)
+  let phase = 0
+  if block = 0
+    set source = iinject_ta
+    let phase = node_phases[step]
+  end
+  if block = 1
+    set source = iinject_dip
+    let phase = node_phases[step - count]
+  end
+  if block = 2
+    let spot = step - 2*count
+    let phase = spot_phases[spot]
+    set source = iinject_qa
+    if spot = 0
+      set source = iinject_tb
+    end
+    if spot = 3
+      set source = iinject_dqp
+    end
+  end
+
+  let drain = v(xdut.dip) - v(xdut.din)
+  meas tran last_rise when drain=0 rise=last > /dev/null
+  let inject_time = last_rise + (1 + phase)*period - 15e-12
+  alter @{$source}[pulse] = [ 0 100u $&inject_time 10p 10p 10p 1 1 ]
+  echo "$source,$&inject_time,$&charge" >> pn_schedule.csv
+
+  let decision = last_rise + 6*period
+  delete all
+  stop when time > $&decision
+  resume
+  let step = step + 1
+end
+delete all
+
+write pn_inject.raw
+.endc
+.end
