@@ -129,10 +129,16 @@ model. Rows 29 to 34 came up while the first circuit was built.
        misweights the mirror noise (all four tails in phase) and the coupling
        gate rppd (both drains, opposite signs).
      - serious
-     - Each source's contributions are combined with their signs before
-       squaring. iref comes from a real mirror, and the bias share is checked
-       as df/d(iref) times the mirror's noise.
-     - phase_noise and phase_noise_stretch rows, the bias check printed by pn
+     - At each frozen phase one .noise of the ISF-weighted sum of all eight
+       held core-node currents combines each source's contributions with their
+       signs. nbias, vcg and the four coupling gates are followed on their own,
+       with signed transfers and their correlations, so the mirror's and the
+       rppd's noise also keep their signs across the cycle. iref comes from a
+       kit PMOS mirror with its noise, and the bias share is checked as
+       df/d(iref) times the noise referred to the iref pin. The bias share is
+       about 3% of the estimate or less, so nbias is not filtered.
+     - phase_noise and phase_noise_stretch rows, pn.bias_share_dbc and
+       pn.bias_check_dbc printed beside pn.l1m_dbc
    * - 17
      - The coupling gate passed only 0.64 of the sensed triangle, so the
        coupling the other core saw was about 0.30, not the printed 0.46.

@@ -47,7 +47,11 @@ Every figure below is from the schematic (no layout is extracted yet), from one 
 | startup | I leads Q after all four kicks | yes | yes | yes |
 | mc | phase error, mean plus and minus three sigma, 30 seeds | -0.93 to 0.74 deg | (tt only) | within 3 deg |
 | mc | I/Q amplitude ratio, mean plus and minus three sigma, 30 seeds | -0.17 to 0.15 dB | (tt only) | within 0.3 dB |
-| pn | phase noise at 1 MHz from 0.98 GHz (code 6, the code nearest 1 GHz), an estimate from .noise | -94.4 dBc/Hz | -92.8 dBc/Hz (ff_hot) | at most -85 dBc/Hz |
+| pn | phase noise at 1 MHz from 0.98 GHz (code 6, the code nearest 1 GHz), an estimate | -91.3 dBc/Hz | -90.6 dBc/Hz (ss_cold) | at most -85 dBc/Hz, -92 dBc/Hz stretch at tt |
+| pn | share of the bias path through nbias (no limit) | -106.3 dBc/Hz | -106.3 dBc/Hz (tt) | |
+| pn | bias path as df/d(iref) times the noise referred to iref (no limit) | -110.4 dBc/Hz | -110.4 dBc/Hz (tt) | |
+
+pn is an estimate, not a periodic noise analysis. It measures the impulse sensitivity (ISF) of ta and dip by charge injection, takes the other six core nodes from them by symmetry with four spot injections as a check, and runs .noise at 32 frozen phases of the ISF-weighted sum of all eight held node currents, so each noise source's shares of the nodes it reaches add with their signs. The noise of nbias, vcg and the four coupling gates is followed with signed transfers across the cycle. The rest of the noise in excess of the 1 GHz floor at 1 MHz is added with its magnitudes in phase, which bounds it from above, and that bound is about 70% of the estimate at each corner, so the stretch row's miss is partly the estimate's. The bias path is 1 to 3% of the estimate, checked a second way as the tuning slope df/d(iref) from a 1 uA step times the noise referred to the iref pin (-0.36, 0.23 and 0.02 MHz/uA at tt, ss_cold and ff_hot). A run takes about 4 minutes a corner.
 
 The tune rows are not met for a typical die at either end of the temperature range (tt at -40 C and 85 C, rows of the project's own configuration). At 85 C the high range tops out at 1.005 GHz and at -40 C it bottoms out at 0.989 GHz. Between -40 C and 85 C the whole band of a typical die moves by a factor of about 1.41, so covering 0.9 to 1.1 GHz at both ends would take a band ratio of about 1.72, against the 1.44 that the 16 codes give. The CI corners hide this, because they pair cold with wcs and hot with bcs passives. A static coarse trim is the planned fix. Every unmet row and every part not built yet is listed in `signoff/pending`, which CI prints.
 

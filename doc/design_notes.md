@@ -73,3 +73,15 @@ Attempt 2 is kept. Smaller unit switches put less junction capacitance on the ti
 **Tune benches still short at ss and 85 C.** With 150 ns a code, tune_lo at ss with wcs passives and 85 C measured code 4 before the units of bit 2 had engaged (I at 0.3933 GHz, Q at 0.3946 GHz, not locked), so its rows got no figure. The settle record puts that change (3 to 4) at about 230 ns there. Compared code by code at tt with the same 20 ps step, the stepped bench also read the low range's codes 8 to 15 0.1 to 0.45% high, because bit 3 was still engaging, while every other code agreed within 0.06%. The tune benches now set each code statically, start it from its own operating point, kick I and run 35 ns, and measure the last 18 ns. A run at tt takes about 3 minutes instead of 6 to 7.5, and every code of both ranges locks at tt, ss_cold, ff_hot, ss at 85 C and ff at -40 C.
 
 **Frequencies read low with 20 ps steps.** The stepped tune bench used a 20 ps step and read the top of the high range at 1.163 GHz at tt, where tran_hi at 10 ps read 1.167 GHz. The period converges with about the square of the largest step. At code 0 of the high range, 20, 10 and 5 ps give 1.1629, 1.1671 and 1.1682 GHz, and at code 15 0.8097, 0.8104 and 0.8106 GHz. The low range moves by less than 0.1% between 20 and 10 ps. The tune and settle benches now use 10 ps, as the tran benches do, which still reads the top of the high range about 0.1% low.
+
+**Correlated noise added as powers.** The first phase-noise estimate measured the ISF of ta and dip, took the short-circuit noise of each node on its own and added h^2 S node by node, four times over for tb, din and the Q core. A device between two held nodes, the mirror noise that reaches all four tails together and the rppd noise that a coupling pair steers between both drains were therefore added as powers, whatever their signs. On commit 0af6be3 it printed -92.99, -94.17 and -91.29 dBc/Hz at tt, ss_cold and ff_hot. pn now holds all eight core nodes at each of 32 frozen phases and runs one .noise of the ISF-weighted sum of their currents, so each source's share of every node is added with its sign before squaring. The ISF of tb, din and the Q nodes comes from ta and dip shifted by half and quarter cycles, and four spot injections into tb, qa and dqp check that symmetry.
+
+**Coupling-gate noise read as slow noise.** With the sum's whole 1 MHz excess bounded by adding its magnitudes across the cycle, tt read -86.2 dBc/Hz. The sum's spectrum has a plateau from 1 to 10 MHz with a corner near 25 MHz, which is the noise of the coupling gates (20 kohm rppd, vcg behind it) and of nbias. These reach the drains with a sign that turns over every half cycle, so most of it cancels within a cycle. nbias, vcg and the four gates are now followed on their own, with their transfer to the sum from an injected current kept complex across the cycle. Only the rest of the 1 MHz excess is bounded by magnitudes, and that bound is still about 70% of the estimate.
+
+**vcg's noise counted once a gate.** Holding one gate at a time put vcg's noise (its mirror legs and the 4 kohm rsil) into every gate's short-circuit current, so at 1 MHz the followed nets gave twice the sum's own noise. All six followed nets are now held together, and their correlations come from the noise of the sum of each pair of currents. The gate's own current is then 0.92 pA/rtHz at tt, the rppd's thermal noise, and vcg's and the gates' currents correlate with the sign that the rppd between them gives.
+
+**Phase-noise runs of 10 to 12 minutes.** The first pn deck saved every node of a 600 ns transient at 5 ps steps, grew to 1.1 GB and took 12.2 minutes at ff_hot on an idle machine. Its injections sat 10 cycles apart, each with its own line fits before and after, while the period still lengthens by a few hundredths of a picosecond each cycle 25 to 80 ns after start. The cycle deck now saves only the drains and the held nets, steps 10 ps at most, places each injection from the crossings just simulated and stops about six cycles later. All crossings are fitted at once as a cubic spline with a knot every 12 cycles plus one step at each injection, leaving out 1.5 cycles after each, and the largest residual is 0.04 ps at tt. A corner takes about 4 minutes.
+
+**Decks that a command bench runs itself.** The noise deck's gains are the ISF that the cycle deck measures, so pn is a command bench that writes and runs both decks. signoff's netlist for such a bench holds only the cells named in the bench's cell list, so the list names all four. ngspice reads the kit's compact models from .spiceinit, which a command bench's run folder does not have, so the bench writes one.
+
+**ngspice quirks met in the noise deck.** `ac lin 2 1e6 1e9` returns only its first frequency, so the transfers run as `ac dec 1 1e6 1e9` with 1 GHz the fourth point. A .noise run whose input source has no AC value aborts, so iprobe carries `ac 0`.
