@@ -4,13 +4,14 @@ The cycle deck measures the ISF of the I core's timing node and drain by charge
 injection. The noise deck holds every core node at its voltage at one frozen
 phase and takes the noise of the ISF-weighted sum of their short-circuit
 currents, so each source's contributions to the nodes it reaches add with their
-signs before squaring. The bias path is split off through its transfer from nbias
-and checked a second way, as df/d(iref) times the noise referred to the iref pin.
+signs before squaring. nbias, vcg and the coupling gates are followed on their own
+with signed transfers, and the bias path is checked a second way, as df/d(iref)
+times the noise referred to the iref pin.
 """
 
 import math
 import os
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -44,8 +45,7 @@ NOISE_PHASES = np.array(sorted(set(np.round(
 MIN_INJECTIONS = 16
 SPOT_TOLERANCE = 0.1
 
-# trapezoid current pulse, 10 ps rise, 10 ps flat, 10 ps fall
-PULSE_S = 30e-12
+# centroid of the trapezoid current pulse, 10 ps rise, 10 ps flat, 10 ps fall
 CENTROID_S = 15e-12
 
 # Crossings are fitted from FIT_START on, leaving out SETTLE cycles after each
@@ -103,7 +103,6 @@ class Cycle:
     spots: list
     frozen: dict
     tuning: float
-    scale: float = 0.0
 
 
 @dataclass
