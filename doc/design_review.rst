@@ -170,7 +170,7 @@ model. Rows 29 to 34 came up while the first circuit was built.
        corner rows read zero phase and amplitude error by construction.
      - moderate
      - Mismatch recorded at ss_cold, ff_hot and on the low range at code 15.
-     - ``make mc-record`` (doc/mismatch_corners.md)
+     - ``make mc-corners`` (doc/mismatch_corners.md)
    * - 22
      - The fixed timing capacitor sat in the bank, while the specification
        places a timing capacitor in each core.
