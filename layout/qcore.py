@@ -124,6 +124,7 @@ def dummy(kind):
 
 
 GAP = 0.40
+TIE_ABOVE = 0.95
 BUS_SPACE = 0.60
 
 
@@ -150,8 +151,9 @@ class Row:
         for k in range(0, mos.ng + 1, 2):
             cx = mos.strip(k)
             box("Cont", cx - 0.08, y + 0.27, cx + 0.08, y + 0.43)
-            for metal in ("M1", "M2", "M3", "M4"):
-                box(metal, cx - 0.15, y + 0.195, cx + 0.15, y + 0.505)
+            box("M1", cx - 0.15, y + 0.195, cx + 0.15, y + 0.505)
+            for metal in ("M2", "M3", "M4"):
+                box(metal, cx - 0.15, y + 0.195, cx + 0.15, y + 0.70)
             for cut in ("V1", "V2", "V3"):
                 cuts(cut, cx - 0.095, y + 0.255, cx + 0.095, y + 0.445)
 
@@ -171,6 +173,7 @@ class Row:
                     box("M4", cx - 0.15, y0 + 0.10, cx + 0.15, bus.y2)
                     cuts("V3", cx - 0.095, bus.y1 + 0.06, cx + 0.095, bus.y2 - 0.06)
                 else:
+                    box("M1", cx - 0.15, y0 + 0.10, cx + 0.15, y1 - 0.10)
                     box("M2", cx - 0.13, y0 + 0.10, cx + 0.13, y1 - 0.10)
                     cuts("V1", cx - 0.095, y0 + 0.16, cx + 0.095, y1 - 0.16)
                     down.add(net)
@@ -322,7 +325,7 @@ vss_d = Region(0.0, [("vss", 2.0, -outer_half, outer_half, ["M3"])])
 y_sink = snap(vss_d.y2 + 1.6)
 
 small = [("nbias", 0.8), ("vss", 1.0), ("kia", 0.8), ("kib", 0.8), ("kqa", 0.8), ("kqb", 0.8), ("k_iq", 0.8), ("k_qi", 0.8)]
-region_b = Region(snap(y_sink + P["unit_w"] / P["unit_ng"] + 1.2),
+region_b = Region(snap(y_sink + P["unit_w"] / P["unit_ng"] + 2.4),
                   [(net, h, -outer_half, outer_half, ["M3"]) for net, h in small])
 
 strip_half = snap(max(core_half, array_half) + 0.3)
@@ -332,14 +335,14 @@ region_t = Region(snap(region_b.y2 + 1.2),
 y_core = snap(region_t.y2 + 1.2)
 rows_a = [("en", 0.8), ("vss", 1.0), ("dip", 1.6), ("din", 1.6), ("dqp", 1.6), ("dqn", 1.6),
           ("t_iq", 0.8), ("t_qi", 0.8), ("k_iq", 0.8), ("k_qi", 0.8)]
-region_a = Region(snap(y_core + P["pair_w"] / P["pair_ng"] + 1.2),
+region_a = Region(snap(y_core + P["pair_w"] / P["pair_ng"] + 2.4),
                   [(net, h, load_x - 14.0 if net[0] == "d" else -outer_half, outer_half, ["M3"]) for net, h in rows_a])
 
 y_coupling = snap(region_a.y2 + 1.2)
 gate_half = outer_half + 20.0
 rows_g = [("en", 0.8, -outer_half, outer_half), ("vss", 1.0, -outer_half, outer_half)]
 rows_g += [(net, 1.0, -36.0, gate_half) for net in ("ga_iq", "gb_iq", "ga_qi", "gb_qi")]
-region_g = Region(snap(y_coupling + P["coupling_w"] / P["coupling_ng"] + 1.2),
+region_g = Region(snap(y_coupling + P["coupling_w"] / P["coupling_ng"] + 2.4),
                   [(net, h, x1, x2, ["M3"]) for net, h, x1, x2 in rows_g])
 
 for region in (vss_d, region_b, region_t, region_a, region_g):
@@ -361,17 +364,18 @@ riser("en", -channel[1], [region_a, region_g])
 riser("k_iq", -channel[2], [region_a, region_b])
 riser("k_qi", channel[2], [region_a, region_b])
 
-# substrate ties under the vss bus
-bus = vss_d.bus("vss")
-for index in range(int(2 * wide_half // 12) + 1):
-    x = -wide_half + 2.0 + index * 12.0
-    if x > wide_half - 2.0:
-        break
-    yc = (bus.y1 + bus.y2) / 2
+# substrate ties under the sink plates, and a tie strip above every row
+for mos in sink_row_devices[1:-1:4]:
+    x = mos.x + mos.width / 2
+    yc = (vss_d.bus("vss").y1 + vss_d.bus("vss").y2) / 2
     pcell("ptap1", {"w": "1u", "l": "1u"}, x - 0.5, yc - 0.5)
-    box("M2", x - 0.3, yc - 0.3, x + 0.3, yc + 0.3)
-    cuts("V1", x - 0.095, yc - 0.095, x + 0.095, yc + 0.095)
-    cuts("V2", x - 0.2, yc - 0.2, x + 0.2, yc + 0.2)
+    cuts("V1", x - 0.2, yc - 0.2, x + 0.2, yc + 0.2)
+for row in (sink_row, core, coupling_devices):
+    y = row.y + max(m.h for m in row.devices) + TIE_ABOVE
+    x = -row.half + 0.5
+    while x < row.half - 1.0:
+        pcell("ptap1", {"w": "1u", "l": "1u"}, x, y)
+        x += 8.0
 
 # ---------------------------------------------------------------------------
 # timing capacitors: each node's units sit on its own strip (bottom plate),
