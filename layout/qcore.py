@@ -319,7 +319,7 @@ core_half = half_width(core_row)
 wide_half = snap(max(sink_half, core_half) + 2.0)
 channel = [snap(wide_half + 1.5 + 1.2 * i) for i in range(4)]
 outer_half = channel[-1] + 1.5
-load_x = -(outer_half + 6.0)
+load_x = -(core_half + 20.0)
 
 vss_d = Region(0.0, [("vss", 2.0, -outer_half, outer_half, ["M3"])])
 y_sink = snap(vss_d.y2 + 1.6)
@@ -333,10 +333,12 @@ region_t = Region(snap(region_b.y2 + 1.2),
                   [(net, strip_height, -strip_half, strip_half, ["M3", "M4", "M5"]) for net in ("qb", "qa", "tb", "ta")])
 
 y_core = snap(region_t.y2 + 1.2)
-rows_a = [("en", 0.8), ("vss", 1.0), ("dip", 1.6), ("din", 1.6), ("dqp", 1.6), ("dqn", 1.6),
-          ("t_iq", 0.8), ("t_qi", 0.8), ("k_iq", 0.8), ("k_qi", 0.8)]
+# complementary drains kept apart, to hold their mutual capacitance down
+rows_a = [("en", 0.8), ("dip", 1.6), ("t_iq", 0.8), ("din", 1.6), ("vss", 1.0), ("dqp", 1.6),
+          ("t_qi", 0.8), ("dqn", 1.6), ("k_iq", 0.8), ("k_qi", 0.8)]
 region_a = Region(snap(y_core + P["pair_w"] / P["pair_ng"] + 2.4),
-                  [(net, h, load_x - 14.0 if net[0] == "d" else -outer_half, outer_half, ["M3"]) for net, h in rows_a])
+                  [(net, h, load_x - 14.0, core_half + 1.0, ["M3"]) if net[0] == "d" else (net, h, -outer_half, outer_half, ["M3"])
+                   for net, h in rows_a])
 
 y_coupling = snap(region_a.y2 + 1.2)
 gate_half = outer_half + 20.0
