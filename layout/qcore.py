@@ -112,6 +112,11 @@ class Mos:
     def net(self, k):
         return self.s if k % 2 == 0 else self.d
 
+    def gate_strips(self):
+        # one gate contact a device, to keep gate and drain risers from running side by side
+        middle = self.ng // 2
+        return [middle] if middle % 2 == 0 else [0]
+
 
 def device(name, d, g, s, kind):
     w, l, ng = P[kind + "_w"], P[kind + "_l"], int(P[kind + "_ng"])
@@ -148,7 +153,7 @@ class Row:
     def gate(self, mos):
         y = self.y + mos.h
         box("GatPoly", mos.x, y + 0.18, mos.x + mos.width, y + 0.52)
-        for k in range(0, mos.ng + 1, 2):
+        for k in mos.gate_strips():
             cx = mos.strip(k)
             box("Cont", cx - 0.08, y + 0.27, cx + 0.08, y + 0.43)
             box("M1", cx - 0.15, y + 0.195, cx + 0.15, y + 0.505)
@@ -194,7 +199,7 @@ class Row:
                 box("M2", mos.x, bus.y1, mos.x + mos.width, y0 - 0.6)
                 cuts("V2", mos.x + 0.06, bus.y1 + 0.06, mos.x + mos.width - 0.06, bus.y2 - 0.06)
             bus = above.bus(mos.g)
-            for k in range(0, mos.ng + 1, 2):
+            for k in mos.gate_strips():
                 cx = mos.strip(k)
                 box("M4", cx - 0.15, y1 + 0.195, cx + 0.15, bus.y2)
                 cuts("V3", cx - 0.095, bus.y1 + 0.06, cx + 0.095, bus.y2 - 0.06)
