@@ -19,7 +19,7 @@ endif
 at_options = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 sim = signoff sim $(CONFIG)
 
-.PHONY: setup tran tune settle startup mc mc-corners mc-split crossings pn test signoff clean
+.PHONY: setup tran tune settle startup mc mc-corners mc-split crossings pn test signoff layout pex layout-plot clean
 
 setup:
 	bash tools/setup.sh
@@ -59,6 +59,22 @@ test: setup
 
 signoff: setup
 	signoff run $(CONFIG)
+
+# the drawn core: KLayout PCells from layout/qcore.py, then the core signed off alone
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT) -zz -r layout/qcore.py -rd out=build/layout/qcore.gds
+
+pex: setup layout
+	signoff run signoff/qcore.toml
+	$(sim) tran_hi --corner $(corner_name)
+
+layout-plot: layout
+	$(PYTHON) tools/plot_layout.py build/layout/qcore.gds doc/qcore_layout.png
 
 clean:
 	rm -rf build
