@@ -179,7 +179,7 @@ class Row:
                     cuts("V3", cx - 0.095, bus.y1 + 0.06, cx + 0.095, bus.y2 - 0.06)
                 else:
                     box("M1", cx - 0.15, y0 + 0.10, cx + 0.15, y1 - 0.10)
-                    box("M2", cx - 0.13, y0 + 0.10, cx + 0.13, y1 - 0.10)
+                    box("M2", cx - 0.15, y0 + 0.10, cx + 0.15, y1 - 0.10)
                     cuts("V1", cx - 0.095, y0 + 0.16, cx + 0.095, y1 - 0.16)
                     down.add(net)
             plate = len(down) == 1
@@ -195,8 +195,11 @@ class Row:
                     box("M2", cx - 0.13, bus.y1, cx + 0.13, y0 + 0.2)
                     cuts("V2", cx - 0.095, bus.y1 + 0.06, cx + 0.095, bus.y2 - 0.06)
             if plate:
+                # Metal1 under the plate down to its bus halves the drop of the timing nodes
                 bus = below.bus(down.pop())
                 box("M2", mos.x, bus.y1, mos.x + mos.width, y0 - 0.6)
+                box("M1", mos.x, bus.y2, mos.x + mos.width, y0 - 0.6)
+                cuts("V1", mos.x + 0.06, bus.y2 + 0.06, mos.x + mos.width - 0.06, y0 - 0.66)
                 cuts("V2", mos.x + 0.06, bus.y1 + 0.06, mos.x + mos.width - 0.06, bus.y2 - 0.06)
             bus = above.bus(mos.g)
             for k in mos.gate_strips():
