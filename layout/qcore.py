@@ -1,5 +1,4 @@
 # qcore layout: kit PCells in common-centroid rows, hand-drawn buses
-# Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/qcore.py -rd out=build/layout/qcore.gds
 
 import os
 import re
@@ -410,7 +409,6 @@ for strip_net, (names, top_net) in capacitor.items():
     bars[top_net] = (strip, uy + 0.32, uy + side - 0.32)
 
 bar_left = -array_half + 0.62 + 0.32
-bar_right = array_half - 0.62 - 1.24 + 0.32 + 0.32 + side - 0.64
 bar_right = -array_half + 0.62 + 7 * unit_pitch + side - 0.32
 LEG = 3.0
 LEG_SPACE = 1.8
@@ -420,7 +418,6 @@ legs = {
     "tb": inner, "qb": outer,
     "ta": (-inner[1], -inner[0]), "qa": (-outer[1], -outer[0]),
 }
-landing = {"tb": "tb", "qb": "qb", "ta": "ta", "qa": "qa"}
 
 # top plates of the units: bars, from the far end of the array to their leg
 for net, (strip, y1, y2) in bars.items():
@@ -440,7 +437,7 @@ for net, slot, gate in coupling_caps:
     leg_top[net] = (cx, gate)
 
 for net, (x1, x2) in legs.items():
-    strip = region_t.bus(landing[net])
+    strip = region_t.bus(net)
     bar_strip, y1, y2 = bars[net]
     bottom = min(y1, strip.y1 + 0.2)
     cx, gate = leg_top[net]
@@ -518,6 +515,9 @@ for net in ("ta", "tb", "qa", "qb"):
 for net in ("ga_iq", "gb_iq", "ga_qi", "gb_qi"):
     bus = region_g.bus(net)
     label("M3", net, bus.x2 - 0.5, (bus.y1 + bus.y2) / 2)
+# the Q-to-I crossing: xcqia drains drop onto din, xcqib drains onto dip
+crossing = next(m for m in coupling_row if m.name == "xcqia1")
+top.shapes(layer("TEXT")).insert(pya.DText("q_to_i_crossing", snap(crossing.strip(1)), snap(region_a.bus("din").y2)))
 bus = region_b.bus("nbias")
 label("M3", "nbias", bus.x1 + 0.5, (bus.y1 + bus.y2) / 2)
 bus = vss_d.bus("vss")
