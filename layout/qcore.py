@@ -129,7 +129,19 @@ def dummy(kind):
 
 GAP = 0.40
 TIE_ABOVE = 0.95
+
+# nets whose drops run on below their own bus, to this y
+FLOOR = {}
+STRIP_SPACE = 1.6
 BUS_SPACE = 0.60
+
+
+def landing(bus, x1, x2):
+    # timing strips have no Metal3 of their own, so that the Metal2 of other
+    # nodes passes under them at two levels' distance; each drop gets a patch
+    if "M3" not in bus.metals:
+        box("M3", x1, bus.y1, x2, bus.y2)
+        cuts("V3", x1 + 0.06, bus.y1 + 0.06, x2 - 0.06, bus.y2 - 0.06)
 
 
 class Row:
@@ -191,15 +203,18 @@ class Row:
                 if plate:
                     box("M2", cx - 0.13, y0 - 0.6, cx + 0.13, y0 + 0.2)
                 else:
-                    box("M2", cx - 0.13, bus.y1, cx + 0.13, y0 + 0.2)
+                    box("M2", cx - 0.13, FLOOR.get(net, bus.y1), cx + 0.13, y0 + 0.2)
                     cuts("V2", cx - 0.095, bus.y1 + 0.06, cx + 0.095, bus.y2 - 0.06)
+                    landing(bus, cx - 0.15, cx + 0.15)
             if plate:
                 # Metal1 under the plate down to its bus halves the drop of the timing nodes
-                bus = below.bus(down.pop())
-                box("M2", mos.x, bus.y1, mos.x + mos.width, y0 - 0.6)
+                net = down.pop()
+                bus = below.bus(net)
+                box("M2", mos.x, FLOOR.get(net, bus.y1), mos.x + mos.width, y0 - 0.6)
                 box("M1", mos.x, bus.y2, mos.x + mos.width, y0 - 0.6)
                 cuts("V1", mos.x + 0.06, bus.y2 + 0.06, mos.x + mos.width - 0.06, y0 - 0.66)
                 cuts("V2", mos.x + 0.06, bus.y1 + 0.06, mos.x + mos.width - 0.06, bus.y2 - 0.06)
+                landing(bus, mos.x, mos.x + mos.width)
             bus = above.bus(mos.g)
             for k in mos.gate_strips():
                 cx = mos.strip(k)
@@ -216,13 +231,13 @@ class Bus:
 class Region:
     """Horizontal buses stacked upward from y, each (net, height, x1, x2, metals)."""
 
-    def __init__(self, y, rows):
+    def __init__(self, y, rows, space=BUS_SPACE):
         self.buses = {}
         for net, height, x1, x2, metals in rows:
             self.buses[net] = Bus(net, y, y + height, x1, x2, metals)
-            y += height + BUS_SPACE
+            y += height + space
         self.y1 = min(b.y1 for b in self.buses.values())
-        self.y2 = y - BUS_SPACE
+        self.y2 = y - space
 
     def bus(self, net):
         return self.buses[net]
@@ -234,7 +249,7 @@ class Region:
         for bus in self.buses.values():
             for metal in bus.metals:
                 box(metal, bus.x1, bus.y1, bus.x2, bus.y2)
-            if "M4" in bus.metals:
+            if "M3" in bus.metals and "M4" in bus.metals:
                 cuts("V3", bus.x1 + 0.06, bus.y1 + 0.06, bus.x2 - 0.06, bus.y2 - 0.06)
 
 
@@ -337,15 +352,17 @@ region_b = Region(snap(y_sink + P["unit_w"] / P["unit_ng"] + 2.4),
 
 strip_half = snap(max(core_half, array_half) + 0.3)
 region_t = Region(snap(region_b.y2 + 1.2),
-                  [(net, strip_height, -strip_half, strip_half, ["M3", "M4", "M5"]) for net in ("qb", "qa", "tb", "ta")])
+                  [(net, strip_height, -strip_half, strip_half, ["M4", "M5"]) for net in ("qb", "qa", "tb", "ta")],
+                  space=STRIP_SPACE)
 
 y_core = snap(region_t.y2 + 1.2)
-# complementary drains kept apart, to hold their mutual capacitance down
-rows_a = [("en", 0.8), ("dip", 1.6), ("t_iq", 0.8), ("din", 1.6), ("vss", 1.0), ("dqp", 1.6),
-          ("t_qi", 0.8), ("dqn", 1.6), ("k_iq", 0.8), ("k_qi", 0.8)]
+# Drain buses with quiet buses between them, I outside and Q inside, so that
+# the risers of both cores are of one total length.
+rows_a = [("dip", 1.0), ("en", 0.8), ("dqp", 1.0), ("vss", 1.0), ("dqn", 1.0),
+          ("k_iq", 0.8), ("din", 1.0), ("k_qi", 0.8), ("t_iq", 0.8), ("t_qi", 0.8)]
 region_a = Region(snap(y_core + P["pair_w"] / P["pair_ng"] + 2.4),
                   [(net, h, load_x - 14.0, core_half + 1.0, ["M3"]) if net[0] == "d" else (net, h, -outer_half, outer_half, ["M3"])
-                   for net, h in rows_a])
+                   for net, h in rows_a], space=1.2)
 
 y_coupling = snap(region_a.y2 + 1.2)
 gate_half = outer_half + 20.0
@@ -360,6 +377,9 @@ for region in (vss_d, region_b, region_t, region_a, region_g):
 # rows and their wiring
 sink_row = Row(sink_row_devices, y_sink)
 sink_row.draw(region_b, vss_d)
+# Every timing node's drops run down past all four strips, so each node
+# crosses the other three alike and I and Q see the same load.
+FLOOR.update({net: region_t.y1 for net in ("ta", "tb", "qa", "qb")})
 core = Row(core_row, y_core)
 core.draw(region_a, Combined(region_t, region_b))
 coupling_devices = Row(coupling_row, y_coupling)
@@ -412,8 +432,9 @@ bar_left = -array_half + 0.62 + 0.32
 bar_right = -array_half + 0.62 + 7 * unit_pitch + side - 0.32
 LEG = 3.0
 LEG_SPACE = 1.8
+OUTER_SPACE = 8.0
 inner = (bar_left - LEG_SPACE - LEG, bar_left - LEG_SPACE)
-outer = (inner[0] - LEG_SPACE - LEG, inner[0] - LEG_SPACE)
+outer = (inner[0] - OUTER_SPACE - LEG, inner[0] - OUTER_SPACE)
 legs = {
     "tb": inner, "qb": outer,
     "ta": (-inner[1], -inner[0]), "qa": (-outer[1], -outer[0]),
@@ -511,7 +532,7 @@ for net in ("dip", "din", "dqp", "dqn", "en"):
     label("M3", net, bus.x1 + 0.5 if net[0] == "d" else bus.x2 - 0.5, (bus.y1 + bus.y2) / 2)
 for net in ("ta", "tb", "qa", "qb"):
     bus = region_t.bus(net)
-    label("M3", net, bus.x1 + 0.5, (bus.y1 + bus.y2) / 2)
+    label("M5", net, bus.x1 + 0.5, (bus.y1 + bus.y2) / 2)
 for net in ("ga_iq", "gb_iq", "ga_qi", "gb_qi"):
     bus = region_g.bus(net)
     label("M3", net, bus.x2 - 0.5, (bus.y1 + bus.y2) / 2)
