@@ -201,6 +201,7 @@ class Row:
                     continue
                 bus = below.bus(net)
                 if plate:
+                    box("M1", cx - 0.15, y0 - 0.6, cx + 0.15, y0 + 0.2)
                     box("M2", cx - 0.13, y0 - 0.6, cx + 0.13, y0 + 0.2)
                 else:
                     box("M2", cx - 0.13, FLOOR.get(net, bus.y1), cx + 0.13, y0 + 0.2)
@@ -471,8 +472,14 @@ for net, (x1, x2) in legs.items():
         box("TM1", inside[0], jog, inside[1], cap_y + 1.0)
     else:
         box("TM1", x1, bottom, x2, cap_y + 1.0)
-    # land on the node's own strip
-    box("M5", min(x1, strip.x1) - 0.2 if x1 < 0 else strip.x1, strip.y1, max(x2, strip.x2) + 0.2 if x1 > 0 else strip.x2, strip.y2)
+    # land on the node's own strip, run out on Metal4 and Metal5
+    if x1 < 0:
+        reach = (x1 - 0.2, strip.x1)
+    else:
+        reach = (strip.x2, x2 + 0.2)
+    box("M4", reach[0], strip.y1, reach[1], strip.y2)
+    box("M5", reach[0], strip.y1, reach[1], strip.y2)
+    cuts("V4", reach[0] + 0.3, strip.y1 + 0.3, reach[1] - 0.3, strip.y2 - 0.3)
     cuts("TV1", x1 + 0.42, strip.y1 + 0.62, x2 - 0.42, strip.y2 - 0.62)
 
 # ---------------------------------------------------------------------------
