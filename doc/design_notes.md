@@ -58,11 +58,11 @@ Attempt 2 is kept. Smaller unit switches put less junction capacitance on the ti
 
 ## Layout
 
-qcore is drawn by layout/qcore.py, which places the kit's PCells and draws the buses by hand (`make layout`, `make layout-plot`). The unit sizes come from the parameter file that the schematic includes, so the two cannot drift apart. The cell is 140 um by 114 um (15,932 um2 in the LVS figure).
+qcore is drawn by layout/qcore.py, which places the kit's PCells and draws the buses by hand (`make layout`, `make layout-plot`). The unit sizes come from the parameter file that the schematic includes, so the two cannot drift apart. The cell is 140 um by 117 um (16,352 um2 in the LVS figure).
 
 ![qcore layout](qcore_layout.png)
 
-From the bottom up it holds the substrate ties and the vss bus, the 40 tail sink units in one row, the sink and bias buses, the four timing strips with their cmim arrays on top, the core row, the drain buses, the coupling row and the coupling gate buses, with the four coupling cmim above them. The loads stand to the left of the drain buses and the gate bias rppd to the right of the gate buses. Every row keeps its gates on one orientation, with a poly bar and one contact a device on top. Drains and gates rise on Metal4 to the buses above a row and sources drop on Metal2 to the buses below it, so the two never meet. A device whose dropping strips share one net joins them in a plate as wide as the device, with Metal1 under it.
+From the bottom up it holds the substrate ties and the vss bus, the 40 tail sink units in one row, the sink and bias buses, the four timing strips with their cmim arrays on top, the core row, the drain buses, the coupling row and the coupling gate buses, with the four coupling cmim above them. The loads stand to the left of the drain buses and the gate bias rppd to the right of the gate buses. Every row keeps its gates on one orientation, with a poly bar and one contact a device on top. Drains and gates rise on Metal4 to the buses above a row and sources drop on Metal2 to the buses below it, so the two never meet. A device whose dropping strips share one net joins them in a plate as wide as the device, on Metal1 and Metal2.
 
 The matching follows the plan:
 
@@ -73,42 +73,45 @@ The matching follows the plan:
 | sinks | dummy, 18 mirrored pairs of units, kqa kia kib kqb in the middle, dummy |
 | loads | dummy, xlia xlqa xlib xlqb, dummy |
 
-Each pair is ABBA and the I and Q pairs interleave, so all four pairs share one centroid. The seven-unit sinks cannot mirror exactly; their odd units sit in the four middle places, which leaves each centroid within 0.2 of a unit pitch of the middle. MOS dummies have every terminal on vss and rsil dummies both ends on vdd. LVS drops them as shorted dummies, so the schematic carries none.
+Each pair is ABBA and the I and Q pairs interleave, so all four pairs share one centroid. The seven-unit sinks cannot mirror exactly. Their odd units sit in the four middle places, which leaves each centroid within 0.2 of a unit pitch of the middle. MOS dummies have every terminal on vss and rsil dummies both ends on vdd. LVS drops them as shorted dummies, so the schematic carries none.
 
-Each timing capacitor is two strips of eight units. A strip is its node's bus (Metal3, Metal4 and Metal5 stacked, 4.4 um wide) and the units' bottom plates sit on it. The top plates of a strip join in a TopMetal1 bar that leaves at one end and lands on the other node's strip. For I the bar on ta (net tb) leaves left and the bar on tb (net ta) leaves right, and Q is the mirror of it one leg further out. The same TopMetal1 legs carry each timing node up to the top plate of its coupling cmim, so the routes to ta, tb, qa and qb are of one layer and nearly one length. The Q-to-I crossing is made where the xcqia and xcqib drains drop onto din and dip.
+Each timing capacitor is two strips of eight units. A strip is its node's bus (Metal4 and Metal5, 4.4 um wide, 1.6 um apart) and the units' bottom plates sit on it. The top plates of a strip join in a TopMetal1 bar that leaves at one end and lands on the other node's strip. For I the bar on ta (net tb) leaves left and the bar on tb (net ta) leaves right, and Q is the mirror of it 8 um further out. The same TopMetal1 legs carry each timing node up to the top plate of its coupling cmim, so the routes to ta, tb, qa and qb are of one layer. The Q-to-I crossing is made where the xcqia and xcqib drains drop onto din and dip, and a text on the TEXT layer marks it.
+
+The layout is balanced between I and Q as well as within each pair. Every timing node's source plates run down past all four strips, so each node crosses the other three alike, and the drain buses are stacked dip, dqp, dqn, din with quiet buses (en, vss, k_iq) between them, so the risers of both cores have one total length.
 
 ### Timing-node resistance
 
-The extraction is capacitance only, so the resistance between each pair's sources and its node's capacitor plates is bounded by hand. The route of one pair half is its 30 Via1 cuts, three 0.3 um Metal2 source strips (taken from their middle), the Metal1 and Metal2 plate down to the strip, 54 Via2 cuts and the strip run to the middle of the array. The two halves are in parallel. The capacitor is split into the units on the node's own strip (the strip run to each end of the array, taken as a distributed line, and 72 Via4 cuts beside the MIM) and the units reached through the TopMetal1 bar (the strip run to the landing, 12 TopVia1 cuts and the 33 um bar, again distributed). With two equal halves of the capacitor, the period formula 4 sum(R_k C_k^2) / C_tot gives an equivalent series resistance of R_sources + (R_bottom + R_top) / 4.
+The extraction is capacitance only, so the resistance between each pair's sources and its node's capacitor plates is bounded by hand. The route of one pair half is three 0.3 um Metal1 source strips (taken from their middle), the plate's 234 Via1 cuts, the Metal1 and Metal2 plate down to the node's strip, 54 Via2 and 54 Via3 cuts onto the strip, and the strip run to the middle of the array. The Metal2 strips and their 30 Via1 cuts are a second path that is left out. The two halves are in parallel. The capacitor is split into the units on the node's own strip (the strip run to each end of the array, taken as a distributed line, and 120 Via4 cuts beside the MIM) and the units reached through the TopMetal1 bar (the strip run to the landing, 12 TopVia1 cuts, the 33 um of bar over the array, again distributed, and the bar's run out to the leg). With two equal halves of the capacitor, the period formula 4 sum(R_k C_k^2) / C_tot gives an equivalent series resistance of R_sources + (R_bottom + R_top) / 4.
 
 The sheet and cut resistances are the kit's typical extraction data: Metal1 0.110, Metal2 to Metal5 0.088 and TopMetal1 0.018 ohm/sq, 9 ohm a Via1 to Via4 cut and 2.2 ohm a TopVia1 cut. The switch route is left out because it carries the fixed tail current and moves no node.
 
 | Node | Plate length (um) | One half (ohm) | Sources (ohm) | Bottom plates (ohm) | Top plates (ohm) | Equivalent (ohm) |
 |---|---|---|---|---|---|---|
-| ta | 0.6 | 0.86 | 0.43 | 0.15 | 0.41 | 0.57 |
-| tb | 5.6 | 0.90 | 0.45 | 0.15 | 0.41 | 0.59 |
-| qa | 10.6 | 1.00 | 0.50 | 0.15 | 0.45 | 0.65 |
-| qb | 15.6 | 1.03 | 0.52 | 0.15 | 0.45 | 0.66 |
+| ta | 0.6 | 0.88 | 0.44 | 0.10 | 0.49 | 0.59 |
+| tb | 6.6 | 0.91 | 0.45 | 0.10 | 0.49 | 0.60 |
+| qa | 12.6 | 1.04 | 0.52 | 0.10 | 0.67 | 0.71 |
+| qb | 18.6 | 1.07 | 0.53 | 0.10 | 0.67 | 0.73 |
 
-Note that the Via1 and Via2 cuts are half of it. With the routing values of the kit's technology LEF (20 ohm a cut, Metal2 to Metal5 at 0.103 ohm/sq) the same routes come to 0.97, 1.00, 1.07 and 1.09 ohm, so the Q nodes, whose strips lie furthest from the core row, are the ones to strap further if a corner's metal runs high.
+The Via2 and Via3 cuts under the plates are a third of each half. With the routing values of the kit's technology LEF (Metal1 0.135, Metal2 to Metal5 0.103 and TopMetal1 0.021 ohm/sq, 20 ohm a cut, 4 ohm a TopVia1 cut) the same routes come to 0.94, 0.96, 1.09 and 1.11 ohm. The Q nodes, whose strips lie furthest from the core row and whose bars run out further, are the ones to strap first if a corner's metal runs high. Metal3 under the strips would remove the Via3 step (about 0.08 ohm typical) at the cost of about 15 fF a node.
 
 ### Extracted core
 
 | Figure | Value |
 |---|---|
-| wiring capacitance (pex) | 932 fF |
-| dip, din, dqp, dqn | 49, 52, 60, 59 fF |
-| ta, tb, qa, qb | 75, 88, 91, 86 fF |
-| ta to tb, qa to qb | 21, 20 fF |
-| ga_iq, gb_iq, ga_qi, gb_qi | 32, 33, 32, 27 fF |
+| wiring capacitance (pex) | 894 fF |
+| dip, din, dqp, dqn | 39, 44, 46, 46 fF |
+| ta, tb, qa, qb | 80, 83, 85, 78 fF |
+| ta to tb, qa to qb | 14, 12 fF |
+| ta to qa, tb to qb (straight), tb to qa, ta to qb (crossed) | 12, 13, 14, 4 fF |
+| ga_iq, gb_iq, ga_qi, gb_qi | 32, 33, 32, 28 fF |
 
-| Corner | Frequency (GHz) | Phase error (deg) | Amplitude ratio (dB) | Swing (mVpp) | Power (mW) | core.quadrature |
-|---|---|---|---|---|---|---|
-| tt | 1.031 | 2.58 | 0.26 | 548 | 5.47 | 1 |
-| ss_cold | 1.079 | 2.45 | 0.23 | 546 | 4.86 | 1 |
-| ff_hot | 1.063 | 2.94 | 0.32 | 469 | 6.38 | 1 |
+| Corner | Frequency (GHz) | Schematic (GHz) | Phase error (deg) | Amplitude ratio (dB) | Swing (mVpp) | Power (mW) | core.quadrature |
+|---|---|---|---|---|---|---|---|
+| tt | 1.066 | 1.278 | 1.35 | 0.17 | 557 | 5.47 | 1 |
+| ss_cold | 1.117 | 1.325 | 1.30 | 0.15 | 554 | 4.86 | 1 |
+| ff_hot | 1.099 | 1.332 | 1.56 | 0.23 | 482 | 6.38 | 1 |
 
-**The drawn core runs 19% slower than its schematic.** The core bench gives 1.278 GHz at tt on the schematic and 1.031 GHz on the extracted core. About 50 to 60 fF sits on each drain and 75 to 90 fF on each timing node, well past the 25 fF a drain that the high range's margin allows. The bank's fixed capacitance cannot absorb the drain share, so the tuning rows must be run again on the extracted core before the bank is re-centred. The drain buses (1.6 um by 73 um, interleaved with the Metal4 risers) and the timing strips over the substrate are the first places to shrink.
+**The drawn core runs 16 to 18% slower than its schematic.** The core bench gives 1.278 GHz at tt on the schematic and 1.066 GHz on the extracted core. About 40 to 46 fF sits on each drain and about 80 fF on each timing node, well past the 25 fF a drain that the high range's margin allows. The bank's fixed capacitance cannot absorb the drain share, so the tuning rows must be run again on the extracted core before the bank is re-centred. The drain buses and their Metal4 risers, and the drain-to-source coupling inside the core devices (about 9 fF a drain), are the largest shares left.
 
 **Coupling gates shorted together.** The first build matched only two rppd of four, because the inner coupling cmim dropped their Metal4 onto the gate buses inside the coupling row, where the gate risers of the other gates run on Metal4 too. The drops now sit on each capacitor's outer side, clear of the row.
 
@@ -116,7 +119,11 @@ Note that the Via1 and Via2 cuts are half of it. With the routing values of the 
 
 **First DRC run.** The gate pads (0.30 by 0.31 um) broke the Metal2 and Metal3 area rule, and Via1 on the PCell's 0.16 um source and drain strips lacked the Metal1 endcap. The pads now run to 0.5 um and every strip carries a 0.30 um Metal1 over it. LU.b asked for a substrate tie within 20 um of every device, which the ties under the bottom bus did not give, so a row of ptap1 now sits above each device row. Ties with their own Metal2 pads under the sink plates also broke Metal2 spacing and Via2 spacing, so they now reach the plate through Via1 alone.
 
-**Complementary drains side by side.** With the four drain buses adjacent and three gate contacts a core device, dqp and dqn shared 30 fF and din and dip 14 fF. The buses are now separated by the tail and vss buses and each device has one gate contact, which brought these to 16 fF and 8.5 fF.
+**Complementary drains side by side.** With the four drain buses adjacent and three gate contacts a core device, dqp and dqn shared 30 fF and din and dip 14 fF. The buses are now separated by quiet buses and each device has one gate contact, which brought these to 11 fF and 6 fF.
+
+**Phase error of 3.4 degrees from the layout alone.** The schematic core bench has no phase error, while the first extracted cores showed 2.6 to 3.4 degrees against the 2 degrees that the whole circuit allows. The Q drain buses lay above the I ones, so the Q risers were longer and the Q drains carried about 100 fF against 80 fF on I. Balancing the timing nodes alone (every plate running past all four strips, the Q legs 8 um out) left the error at 3.4 degrees. Restacking the drain buses as dip, dqp, dqn, din brought it to 1.3 to 1.6 degrees at the three corners.
+
+**Timing strips crossed by every drop.** With Metal3 in the strips, each Metal2 plate or stub that passed under a foreign strip added about 1 fF, and adjacent strips 0.6 um apart coupled by 17 to 21 fF. The strips are now Metal4 and Metal5 only, with a Metal3 patch where a node's own plate lands, and 1.6 um apart, which took 5 to 15 fF off each timing node.
 
 **Core row's spec item not signed off.** The core bench biases and loads qcore with bias_mirror and lo_buffer, which have no layout, so the sign-off tool marks core_quadrature as met on the schematic even though the bench ran on the extracted qcore. The item is listed as pending with that reason.
 
