@@ -385,7 +385,6 @@ core = Row(core_row, y_core)
 core.draw(region_a, Combined(region_t, region_b))
 coupling_devices = Row(coupling_row, y_coupling)
 coupling_devices.draw(region_g, region_a)
-coupling_half = coupling_devices.half
 
 # risers beyond the sink row, outside every device row
 for sign in (-1, 1):
@@ -453,16 +452,13 @@ cap_y = snap(region_g.y2 + 3.0)
 cap_side = P["gate_cap_side"]
 cap_pitch = snap(cap_side + 2.5)
 coupling_caps = [("qb", -1.5, "gb_qi"), ("tb", -0.5, "gb_iq"), ("ta", 0.5, "ga_iq"), ("qa", 1.5, "ga_qi")]
-leg_top = {}
-for net, slot, gate in coupling_caps:
-    cx = slot * cap_pitch
-    leg_top[net] = (cx, gate)
+cap_x = {net: slot * cap_pitch for net, slot, _ in coupling_caps}
 
 for net, (x1, x2) in legs.items():
     strip = region_t.bus(net)
-    bar_strip, y1, y2 = bars[net]
+    _, y1, _ = bars[net]
     bottom = min(y1, strip.y1 + 0.2)
-    cx, gate = leg_top[net]
+    cx = cap_x[net]
     if abs(cx) < abs(x1):
         # inner legs turn in under their capacitor
         jog = cap_y - 8.0
