@@ -24,40 +24,40 @@ sim = signoff sim $(CONFIG)
 setup:
 	bash tools/setup.sh
 
-tran: setup
+tran: setup layout
 	$(sim) tran_$(RANGE) --corner $(corner_name) $(at_options) --at code=$(CODE)
 
 # the hot and cold tuning rows: make tune CORNER=ss T=85, make tune CORNER=ff T=-40
-tune: setup
+tune: setup layout
 	$(sim) tune_$(RANGE) --corner $(corner_name) $(at_options)
 
-settle: setup
+settle: setup layout
 	$(PYTHON) tools/settle_record.py
 
-startup: setup
+startup: setup layout
 	$(sim) startup --corner $(corner_name) $(at_options)
 
-pn: setup
+pn: setup layout
 	$(sim) pn --corner $(corner_name) $(at_options)
 
 # the mc bench judges high range code 8 at tt by default, as CI runs it
-mc: setup
+mc: setup layout
 	$(sim) mc --samples $(SAMPLES) -j 2 --corner $(corner_name) $(at_options) --at lo_level=$(range_level) --at code=$(CODE)
 
 # records outside CI, two simulations at a time
-crossings: setup
+crossings: setup layout
 	$(PYTHON) tools/records.py crossings
 
-mc-corners: setup
+mc-corners: setup layout
 	$(PYTHON) tools/records.py mc-corners --samples $(SAMPLES)
 
-mc-split: setup
+mc-split: setup layout
 	$(PYTHON) tools/records.py mc-split --samples $(SAMPLES)
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
 
 # the drawn core: KLayout PCells from layout/qcore.py, then the core signed off alone

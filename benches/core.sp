@@ -1,5 +1,7 @@
 core: qcore alone on its fixed timing capacitors, biased by the IP's mirror, drains loaded by the buffers
 .include $ROOT/benches/stimulus.sp
+.include $ROOT/ip/bias_mirror.sp
+.include $ROOT/ip/lo_buffer.sp
 .csparam core_stop=40e-9
 
 .options noinit

@@ -32,22 +32,16 @@ xkib6 kib nbias vss vss sg13_lv_nmos w={unit_w} l={unit_l} ng={unit_ng}
 xkib7 kib nbias vss vss sg13_lv_nmos w={unit_w} l={unit_l} ng={unit_ng}
 
 * core I, fixed timing capacitor in 15 fF units, half of them each way
-xcia1 ta tb cap_cmim w={timing_side} l={timing_side} $ 240 fF in all
+xcia1 ta tb cap_cmim w={timing_side} l={timing_side} $ 150 fF in all
 xcia2 ta tb cap_cmim w={timing_side} l={timing_side}
 xcia3 ta tb cap_cmim w={timing_side} l={timing_side}
 xcia4 ta tb cap_cmim w={timing_side} l={timing_side}
 xcia5 ta tb cap_cmim w={timing_side} l={timing_side}
-xcia6 ta tb cap_cmim w={timing_side} l={timing_side}
-xcia7 ta tb cap_cmim w={timing_side} l={timing_side}
-xcia8 ta tb cap_cmim w={timing_side} l={timing_side}
 xcib1 tb ta cap_cmim w={timing_side} l={timing_side}
 xcib2 tb ta cap_cmim w={timing_side} l={timing_side}
 xcib3 tb ta cap_cmim w={timing_side} l={timing_side}
 xcib4 tb ta cap_cmim w={timing_side} l={timing_side}
 xcib5 tb ta cap_cmim w={timing_side} l={timing_side}
-xcib6 tb ta cap_cmim w={timing_side} l={timing_side}
-xcib7 tb ta cap_cmim w={timing_side} l={timing_side}
-xcib8 tb ta cap_cmim w={timing_side} l={timing_side}
 
 * core Q, loads
 xlqa vdd dqp vss rsil w={load_w} l={load_l} $ 448 ohm, 0.31 V core step at I_T 0.35 mA
@@ -78,22 +72,16 @@ xkqb6 kqb nbias vss vss sg13_lv_nmos w={unit_w} l={unit_l} ng={unit_ng}
 xkqb7 kqb nbias vss vss sg13_lv_nmos w={unit_w} l={unit_l} ng={unit_ng}
 
 * core Q, fixed timing capacitor in 15 fF units, half of them each way
-xcqa1 qa qb cap_cmim w={timing_side} l={timing_side} $ 240 fF in all
+xcqa1 qa qb cap_cmim w={timing_side} l={timing_side} $ 150 fF in all
 xcqa2 qa qb cap_cmim w={timing_side} l={timing_side}
 xcqa3 qa qb cap_cmim w={timing_side} l={timing_side}
 xcqa4 qa qb cap_cmim w={timing_side} l={timing_side}
 xcqa5 qa qb cap_cmim w={timing_side} l={timing_side}
-xcqa6 qa qb cap_cmim w={timing_side} l={timing_side}
-xcqa7 qa qb cap_cmim w={timing_side} l={timing_side}
-xcqa8 qa qb cap_cmim w={timing_side} l={timing_side}
 xcqb1 qb qa cap_cmim w={timing_side} l={timing_side}
 xcqb2 qb qa cap_cmim w={timing_side} l={timing_side}
 xcqb3 qb qa cap_cmim w={timing_side} l={timing_side}
 xcqb4 qb qa cap_cmim w={timing_side} l={timing_side}
 xcqb5 qb qa cap_cmim w={timing_side} l={timing_side}
-xcqb6 qb qa cap_cmim w={timing_side} l={timing_side}
-xcqb7 qb qa cap_cmim w={timing_side} l={timing_side}
-xcqb8 qb qa cap_cmim w={timing_side} l={timing_side}
 
 * coupling I to Q, straight
 xgiqa ta ga_iq cap_cmim w={gate_cap_side} l={gate_cap_side} $ 0.4 pF against about 55 fF of gate passes 0.88 of the triangle

@@ -17,5 +17,5 @@
 .param gate_cap_side=16.3u
 .param gate_bias_w=0.5u gate_bias_l=38u
 
-* fixed timing capacitor unit, 15 fF
-.param timing_side=3.16u
+* fixed timing capacitor, units of 15 fF, the count on each node's strip
+.param timing_side=3.16u timing_units=5

@@ -335,6 +335,10 @@ def half_width(devices):
 side = P["timing_side"]
 unit_pitch = snap(side + 1.24)           # MIM 1.24 apart, the Metal5 plates abut
 strip_height = snap(side + 1.24)
+# eight slots a strip, the units in the middle ones and the bar over all of
+# them; every strip uses the same slots, so the four nodes still match
+units_per_strip = int(P["timing_units"])
+first_slot = (8 - units_per_strip) // 2
 array_half = 4 * unit_pitch
 
 sink_half = half_width(sink_row_devices)
@@ -419,7 +423,8 @@ for strip_net, (names, top_net) in capacitor.items():
     uy = strip.y1 + 0.62
     for k in range(8):
         ux = -array_half + 0.62 + k * unit_pitch
-        pcell("cmim", {"w": um(side), "l": um(side)}, ux, uy)
+        if first_slot <= k < first_slot + units_per_strip:
+            pcell("cmim", {"w": um(side), "l": um(side)}, ux, uy)
         # Metal4 to Metal5 cuts only beside the MIM
         gap_x = ux + side + 0.30
         if k < 7:
