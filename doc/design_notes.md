@@ -44,6 +44,8 @@ Each entry is a failure met while building the first circuit, with its cause and
 
 **Low-range step over 4% at ss_cold.** Once every code was measured from its own operating point, the low range at ss_cold stepped 4.17% from code 3 to 4 (klow 2.1, on qcore's schematic), where the stepped bench had read 3.65%. A least-squares fit of the period against the four bits gives weights of 1 : 2.18 : 4.49 : 9.06 at ss_cold and 1 : 2.10 : 4.24 : 8.50 at ff_hot, so each bit weighs a roughly constant 0.07 to 0.15 of a unit less than binary, and the steps where a high bit turns on and the lower ones turn off come out largest. Swapping the two pull-downs of the low-range hold, to take the lo-gated one off the bus, left the step at 4.16%, so that is not the source. klow went back to 1.7, which gives 3.77% at ss_cold and 3.03% at ff_hot, with the low range still reaching 0.420 GHz at ff_hot (signoff sim of tune_lo, schematic). It costs the low range's bottom at ff and -40 C, which rises from 0.535 to 0.559 GHz; that row is out of reach in any case (below).
 
+**Code changes at ss_cold no longer settle within a microsecond.** The settle record of commit dc9a173 (schematic, after the fixed capacitor moved into qcore and klow went to 1.7) finds every change at ss_cold still 0.2 to 0.4% slow of the new code's own frequency 1 us after the change, and the high range from 7 to 8 at ss with wcs passives and 85 C too, where the record of commit 8621490 settled in 150 to 780 ns. The cause is not isolated yet. The slow direction points at the buses of bits that turn off, whose hold rails recover through one weak PMOS each (see the hold-rail note above). No row judges the settling, because the code pins are static, and the case stays in the pending list.
+
 ## Tuning over temperature
 
 **No binary bank reaches 0.9 to 1.1 GHz at both frequency extremes.** To first order the period is T = 4 C_d (1 + r) R_L (1 - V_ov / V_step) + 2 t_d - 4 tau_s. The reference current follows 1/R of rsil, so I_T R_L and V_step hold still, and the frequency goes as 1/(R_L C) with the load resistor and the timing capacitance. rsil spans 6.02 to 7.98 ohm/sq (0.86 to 1.14 of typical) and rises 3100 ppm/K, so it is 0.79 of its 27 C value at -40 C and 1.18 at 85 C. cmim spans 0.9 to 1.1. Between ss with wcs passives at 85 C and ff with bcs passives at -40 C, R_L C moves by 1.48 / 0.61 = 2.4, and the measured frequency of one code by about 1.95, because the regeneration delay moves less. The locked rows tune_hi_top_hot and tune_hi_bottom_cold need a top of 1.1 GHz at the first point and a bottom of 0.9 GHz at the second, so the 16 codes must span 1.22 x 1.95 = 2.4. With binary weights the period grows by one step b per code from a at code 0, the largest frequency step is b / a at code 0 to 1, and the span is at most 1 + 15 b / a = 1.6 for a 4% step. Even a load with no temperature coefficient leaves process alone with a spread of about 1.45 in frequency, which needs a span of 1.77. The rows are out of reach for any 4-bit binary bank in this interface. A static coarse trim, two more bits that switch the fixed capacitance, would shift the band into place at each die and temperature, and is the mode that would close them.
