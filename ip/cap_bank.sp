@@ -106,7 +106,7 @@ xpdc pd code vss vss sg13_lv_nmos w=0.15u l={lpull}
 * regeneration delay of the core does not scale with C. Each low-range bit
 * weighs about 0.15 Cu less than binary at ss_cold, so klow is held to 1.7 to
 * keep the step from code 3 to 4 under 4% there.
-.param cu=24.6f crange=800f klow=1.7
+.param cu=22.6f crange=800f klow=1.7
 
 * hold rails, above 200 kohm at every corner
 xrha hold_a vss vdd vdd sg13_lv_pmos w=0.15u l=5u
