@@ -144,7 +144,8 @@ model. Rows 29 to 34 came up while the first circuit was built.
        coupling the other core saw was about 0.30, not the printed 0.46.
      - serious
      - tran prints m_eff beside m_ratio. The gate cmim went to 0.4 pF and the
-       bias rppd to 20 kohm (m_eff 0.41, bias RC near 9 ns).
+       bias rppd to 20 kohm (m_eff 0.41 on the schematic and 0.385 on the
+       extracted core, bias RC near 9 ns).
      - m_eff printed by tran_hi and tran_lo at every corner
    * - 18
      - The iref pin sits near 0.74 V at ss_cold, and an ideal current source
@@ -163,8 +164,10 @@ model. Rows 29 to 34 came up while the first circuit was built.
      - The first-cut high range tops out 5.7% above 1.1 GHz, and about 25 fF
        of extracted routing a drain would use up that margin.
      - serious at the layout step
-     - The bank is re-centred on the extracted core.
-     - tune rows with the core extracted (not built yet)
+     - Re-centred on the extracted core: five timing units a strip instead of
+       eight (150 fF a core), crange 800 fF and Cu 22.6 fF (design notes,
+       Layout).
+     - tune rows on the extracted core at every corner
    * - 21
      - Without mismatch the netlist maps onto itself under an I/Q swap, so the
        corner rows read zero phase and amplitude error by construction.
@@ -175,8 +178,9 @@ model. Rows 29 to 34 came up while the first circuit was built.
      - The fixed timing capacitor sat in the bank, while the specification
        places a timing capacitor in each core.
      - moderate
-     - The fixed capacitor moves into the drawn core.
-     - the drawn core's LVS and core bench (not built yet)
+     - The fixed capacitor moved into the drawn core, and the bank holds only
+       switched units.
+     - qcore's LVS and core bench (``signoff run signoff/qcore.toml``)
    * - 23
      - Size comments that did not match their sizes (448 ohm loads given as
        500 ohm, the coupling bias RC, the buffer bench's 400 ohm drive).
@@ -188,23 +192,25 @@ model. Rows 29 to 34 came up while the first circuit was built.
        renumbers, so a layout fault would crash tran instead of failing it.
      - fatal at the layout step
      - m_ratio and m_eff come from AC runs at the core ports. The coupling
-       gates are to be labelled in the drawn core's top cell.
-     - tran_hi and pn on the extracted core (not built yet)
+       gates are labelled on metal in qcore's top cell.
+     - tran_hi and pn on the extracted core; the layout fault caught by lvs
    * - 25
      - LVS merges parallel cmim by area and perimeter, so drawn units must be
        separate schematic instances, and dummies separate PCells.
      - serious
-     - The drawn core's schematic repeats its units, from one parameter file
-       shared with the layout script.
-     - the drawn core's LVS (not built yet)
+     - qcore's schematic repeats its units, from one parameter file shared
+       with the layout script. Dummies are separate PCells, MOS on vss and
+       rsil on vdd, and LVS drops them.
+     - qcore's LVS
    * - 26
      - Series resistance in the timing path shortens the period by about
        4 sum(R_k C_k^2) / C_tot, up to 5% at ss_cold, which no single delay
        in the model absorbs.
      - serious
      - The model carries tau_s per code. The timing-node routes are strapped
-       under 1 ohm and bounded by hand.
-     - model_frequency at every corner (not built yet)
+       under 1 ohm (0.59 to 0.73 ohm with the kit's typical extraction data)
+       and bounded by hand in the design notes (Layout).
+     - model_frequency at every corner (not built yet); the hand bound
    * - 27
      - Model parameters taken from netlists without the fixed capacitor or
        the drains' full load.

@@ -3,72 +3,92 @@
 spurquad is the quadrature LO generator of a low-IF receiver on IHP SG13G2. Two relaxation oscillators, I and Q, are locked 90 degrees apart by strong cross-coupling (m = Gmc/Gm near 0.46), which lowers phase noise and the sensitivity of quadrature to core mismatch without an inductor. It covers 0.9 to 1.1 GHz on the high range and 0.45 to 0.55 GHz on the low range, from a 1.08 to 1.32 V supply over -40 to 85 C, and drives the switch gates of a passive mixer through source followers and coupling capacitors. The circuit is hand-written SPICE on the kit's sg13_lv transistors, rsil and rppd resistors and cap_cmim capacitors. There is no logic.
 
 ```
- iref  en                                 lo  code[3:0]
-   |    |                                  |      |
- +-v----v------+  nbias vcg vfb       +----v------v------+   +------------------+
- | bias_mirror |-------------+------->| cap_bank (I)     |   | cap_bank (Q)     |
- +-------------+             |        +---+---------+----+   +---+---------+----+
-                             |            ta        tb           qa        qb
-                      +------v------+     |         |            |         |
-        rsil loads -> | relax_core  |<----+---------+    +-------+---------+--+
-                      |     I       |  ta,tb (timing)    | relax_core Q       |
-                      +--+---+------+                    +--+---+-------------+
-                      dip|   |din   ta,tb AC-coupled     dqp|   |dqn
-                         |   |   +---------------------+    |   |
-                         |   |   | coupling_pair I->Q  |-->-+---+   (straight)
-                         |   |   +---------------------+
-                         +-<-+---| coupling_pair Q->I  |<-- qa,qb AC-coupled  (crossed)
-                         |   |   +---------------------+
-                    +----v---v----+                      +----v---v----+
-                    | lo_buffer I |--Cc--> lo_ip, lo_in  | lo_buffer Q |--Cc--> lo_qp, lo_qn
-                    +-------------+   rppd to vg         +-------------+   rppd to vg
+ iref  en                                   lo  code[3:0]
+   |    |                                    |      |
+ +-v----v------+  nbias, vcg        +--------v------v--------+  +------------------------+
+ | bias_mirror |------------+------>| cap_bank (I)           |  | cap_bank (Q)           |
+ +-------------+            |       +-----+-------------+----+  +----+-------------+-----+
+        | vfb               |            ta            tb           qa            qb
+        |          +--------v--------------+-------------+------------+-------------+----+
+        |          | qcore: core I and core Q, each with rsil loads and its fixed         |
+        |          | timing cmim; coupling I->Q (straight) and Q->I (crossed) with their  |
+        |          | gate cmim and rppd. Drawn common-centroid, simulated extracted.      |
+        |          +-----+---------+----------------------------+---------+-------------+
+        |             dip|         |din                      dqp|         |dqn
+        |          +-----v---------v-----+                +-----v---------v-----+
+        +--------->| lo_buffer I         |--> lo_ip,lo_in | lo_buffer Q         |--> lo_qp,lo_qn
+                   +---------------------+  (Cc, rppd     +---------------------+
+                                             to vg)
 ```
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet), from one `signoff run signoff/spurquad.toml` of commit f59a288 in a clean clone on 2026-12-23 (signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0). The run ended SIGNOFF OPEN. The tt column is the typical corner (tt, 1.20 V, 27 C, iref from a typical rsil), and the next column the worst value over tt, ss_cold and ff_hot.
+Every row of the specification is judged at three corners: tt (1.20 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, -40 C) and ff_hot (ff, bcs passives, 1.32 V, 85 C). The hot and cold tuning rows are judged at ss with wcs passives at 85 C and at ff with bcs passives at -40 C. Each figure is the worst over the corners it is judged at.
 
-| bench | figure | tt | worst of the three corners | limit |
-|---|---|---|---|---|
-| tran_hi | frequency at codes 0, 8, 15 | 1.167, 0.935, 0.810 GHz | | |
-| tran_hi | phase error (0 when Q lags I by exactly 90 degrees) | 0.002 deg | 0.003 deg (ff_hot) | within 2 deg |
-| tran_hi | I/Q amplitude ratio | 0.000 dB | 0.000 dB | within 0.3 dB |
-| tran_hi | swing at the mixer gates, smaller of I and Q | 527 mVpp | 454 mVpp (ff_hot) | at least 400 mVpp |
-| tran_hi | supply power | 5.45 mW | | at most 9 mW at tt |
-| tran_hi | coupling ratio m_ratio (no limit) | 0.459 | | |
-| tran_lo | frequency at codes 0, 8, 15 | 0.564, 0.463, 0.404 GHz | | |
-| tran_lo | phase error | 0.002 deg | 0.002 deg (tt) | within 2 deg |
-| tran_lo | swing at the mixer gates | 546 mVpp | 522 mVpp (ff_hot) | at least 400 mVpp |
-| tune_hi | highest and lowest of the 16 codes | 1.163, 0.810 GHz | 1.163 (tt), 0.842 (ff_hot) GHz | 1.1 and 0.9 GHz |
-| tune_hi | largest step between adjacent codes | 3.24 % | 3.24 % (tt) | at most 4 % |
-| tune_lo | highest and lowest of the 16 codes | 0.564, 0.404 GHz | 0.564 (tt), 0.443 (ff_hot) GHz | 0.55 and 0.45 GHz |
-| tune_lo | largest step between adjacent codes | 2.82 % | 3.02 % (ss_cold) | at most 4 % |
-| startup | enable to 90% amplitude, worst of the four kicks | 3.55 ns | 3.67 ns (ss_cold) | at most 50 ns |
-| startup | I leads Q after all four kicks | yes | yes | yes |
-| mc | phase error, mean plus and minus three sigma, 30 seeds | -0.93 to 0.74 deg | (tt only) | within 3 deg |
-| mc | I/Q amplitude ratio, mean plus and minus three sigma, 30 seeds | -0.17 to 0.15 dB | (tt only) | within 0.3 dB |
-| pn | phase noise at 1 MHz from 0.98 GHz (code 6, the code nearest 1 GHz), an estimate | -91.3 dBc/Hz | -90.6 dBc/Hz (ss_cold) | at most -85 dBc/Hz, -92 dBc/Hz stretch at tt |
-| pn | share of the bias path through nbias (no limit) | -106.3 dBc/Hz | -106.3 dBc/Hz (tt) | |
-| pn | bias path as df/d(iref) times the noise referred to iref (no limit) | -110.4 dBc/Hz | -110.4 dBc/Hz (tt) | |
+The extracted column is the CI run of commit 73257ca in a clean clone (`bash .ci/run`, signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0), in which every bench simulates qcore from its extracted layout and the other blocks from their schematics. The schematic column is the circuit before it was re-centred on the extracted core (eight timing units a strip, crange 881 fF, Cu 24.6 fF): the signoff run of commit 0af6be3, except that tune_lo and start-up at ss_cold come from `signoff sim` at commit c450aa3, after klow went to 1.7 and the start-up bench's disabled operating point was fixed, and pn from the reworked bench at commit 10caac2. The margin is the extracted figure's distance to its limit.
 
-pn is an estimate, not a periodic noise analysis. It measures the impulse sensitivity (ISF) of ta and dip by charge injection, takes the other six core nodes from them by symmetry with four spot injections as a check, and runs .noise at 32 frozen phases of the ISF-weighted sum of all eight held node currents, so each noise source's shares of the nodes it reaches add with their signs. The noise of nbias, vcg and the four coupling gates is followed with signed transfers across the cycle. The rest of the noise in excess of the 1 GHz floor at 1 MHz is added with its magnitudes in phase, which bounds it from above, and that bound is about 70% of the estimate at each corner, so the stretch row's miss is partly the estimate's. The bias path is 1 to 3% of the estimate, checked a second way as the tuning slope df/d(iref) from a 1 uA step times the noise referred to the iref pin (-0.36, 0.23 and 0.02 MHz/uA at tt, ss_cold and ff_hot). A run takes about 4 minutes a corner.
+| row | figure | limit | schematic | extracted core | margin | status |
+|---|---|---|---|---|---|---|
+| quadrature | I and Q locked, Q lagging by 80 to 100 deg (1 = yes) | at least 1 | 1 | 1 | | met |
+| tune_hi_top | high range, top of the 16 codes | at least 1.1 GHz | 1.178 (tt) | 1.148 (tt) | 0.048 GHz | met |
+| tune_hi_bottom | high range, bottom of the 16 codes | at most 0.9 GHz | 0.846 (ss_cold) | 0.820 (ss_cold) | 0.080 GHz | met |
+| tune_hi_step | high range, largest step between codes | at most 4 % | 3.61 (ff_hot) | 3.80 (tt) | 0.20 % | met |
+| tune_lo_top | low range, top | at least 0.55 GHz | 0.566 (tt) | 0.567 (tt) | 0.017 GHz | met |
+| tune_lo_bottom | low range, bottom | at most 0.45 GHz | 0.420 (ff_hot) | 0.418 (ff_hot) | 0.032 GHz | met |
+| tune_lo_step | low range, largest step | at most 4 % | 3.77 (ss_cold) | 3.29 (ss_cold) | 0.71 % | met |
+| tune_hi_top_hot | high range top, ss with wcs passives at 85 C | at least 1.1 GHz | 0.875 | 0.851 | -0.249 GHz | out of reach |
+| tune_hi_bottom_cold | high range bottom, ff with bcs passives at -40 C | at most 0.9 GHz | 1.158 | 1.126 | -0.226 GHz | out of reach |
+| tune_hi_step_hot, _cold | high range step at those two points | at most 4 % | 3.41, 3.46 | 3.84, 3.65 | 0.16 % | met |
+| tune_lo_top_hot | low range top, ss with wcs passives at 85 C | at least 0.55 GHz | 0.425 | 0.419 | -0.131 GHz | out of reach |
+| tune_lo_bottom_cold | low range bottom, ff with bcs passives at -40 C | at most 0.45 GHz | 0.559 | 0.577 | -0.127 GHz | out of reach |
+| tune_lo_step_hot, _cold | low range step at those two points | at most 4 % | 3.20, 3.40 | 2.98, 3.04 | 0.96 % | met |
+| phase_error_hi | phase error, high range, codes 0, 8, 15 | within 2 deg | 0.002 | 1.64 (ff_hot) | 0.36 deg | met |
+| phase_error_lo | phase error, low range | within 2 deg | 0.002 | 1.13 (ff_hot) | 0.87 deg | met |
+| phase_error_mismatch | phase error, mean and 3 sigma of 30 seeds, tt, code 8 | within 3 deg | -0.69 to 0.58 | 0.77 to 1.87 | 1.13 deg | met |
+| phase_error_stretch | phase error, stretch goal | within 1 deg | 0.002 | 1.64 (ff_hot) | -0.64 deg | unmet (stretch) |
+| amplitude_hi | I/Q amplitude ratio, high range | within 0.3 dB | 0.000 | 0.277 (ff_hot) | 0.023 dB | met |
+| amplitude_lo | I/Q amplitude ratio, low range | within 0.3 dB | 0.000 | 0.082 (ff_hot) | 0.218 dB | met |
+| amplitude_mismatch | amplitude ratio, mean and 3 sigma of 30 seeds, tt | within 0.3 dB | -0.13 to 0.14 | 0.02 to 0.24 | 0.06 dB | met |
+| swing_hi | smaller differential swing at the mixer gates, high range | at least 400 mVpp | 529 (ff_hot) | 437 (ff_hot) | 37 mVpp | met |
+| swing_lo | the same, low range | at least 400 mVpp | 573 (ss_cold) | 570 (ff_hot) | 170 mVpp | met |
+| startup_time | enable to 90% amplitude, four kicks | at most 50 ns | 4.74 (ss_cold) | 3.69 (ss_cold) | 46 ns | met |
+| startup_order | I leads Q after every start (1 = yes) | at least 1 | 1 | 1 | | met |
+| phase_noise | phase noise at 1 MHz from 1 GHz, an estimate (code 6) | at most -85 dBc/Hz | -90.6 (ss_cold) | -92.1 (ff_hot) | 7.1 dB | met |
+| phase_noise_stretch | the same, stretch goal at tt | at most -92 dBc/Hz | -91.3 | -92.8 | 0.8 dB | met (stretch) |
+| power | supply power at tt, high range | at most 9 mW | 5.47 | 5.47 | 3.5 mW | met |
+| model_frequency | the model against the transistors | at most 3 % | | | | not built (the model comes next) |
 
-The tune rows are not met for a typical die at either end of the temperature range (tt at -40 C and 85 C, rows of the project's own configuration). At 85 C the high range tops out at 1.005 GHz and at -40 C it bottoms out at 0.989 GHz. Between -40 C and 85 C the whole band of a typical die moves by a factor of about 1.41, so covering 0.9 to 1.1 GHz at both ends would take a band ratio of about 1.72, against the 1.44 that the 16 codes give. The CI corners hide this, because they pair cold with wcs and hot with bcs passives. A static coarse trim is the planned fix. Every unmet row and every part not built yet is listed in `signoff/pending`, which CI prints.
+Every miss is listed in `signoff/pending`, which CI prints, with its figure. The four hot and cold tuning rows are out of reach for any 4-bit binary bank with 4% steps, as the design notes work out (Tuning over temperature), and three recorded attempts kept the best bank. The model rows wait for the model.
 
 ![I and Q at the mixer gates, tran_hi at tt, code 8](doc/tran_hi_tt_code8.png)
 
-The split mismatch runs ("Split mismatch runs" in doc, made by `make mc-split`, 30 seeds each, schematic, commit f59a288) put the sigma of the phase error at 0.08 degrees with mismatch on the coupling pairs alone and 0.29 degrees with mismatch on everything else alone. The cores' frequency matching therefore sets the quadrature error, as the plan expected.
+The coupling that the other core sees is m_eff = m_ratio C_c / (C_c + C_gg). tran prints both from AC runs at qcore's ports: m_ratio is 0.465 and m_eff 0.385 at tt on the extracted core (0.379 to 0.390 over the three corners, against 0.413 at tt on the schematic), because the coupling gate buses add about 30 fF a gate. The design notes say why it stays below 0.4.
 
-The crossings record ("Crossings of the sign-off corners" in doc, made by `make crossings`, schematic, commit ee8700e) runs tran_hi, tran_lo and startup at the seven crossings and the tune benches at tt, -40 C and 85 C. Every run locked in quadrature and started with I leading. Apart from the four tuning misses above, one figure misses: the high-range swing at ff with bcs passives, 1.08 V and 85 C is 380.5 mVpp at code 0, against 400 mVpp. Across the crossings the high range runs from 0.58 GHz (ff with wcs passives at 85 C, code 15) to 1.71 GHz (ff at -40 C, code 0), which shows again how far one code moves.
+pn is an estimate, not a periodic noise analysis. It measures the impulse sensitivity (ISF) of ta and dip by charge injection, takes the other six core nodes from them by symmetry with four spot injections as a check, and runs .noise at 32 frozen phases of the ISF-weighted sum of all eight held node currents, so each noise source's shares of the nodes it reaches add with their signs. The noise of nbias, vcg and the four coupling gates is followed with signed transfers across the cycle. The rest of the noise in excess of the 1 GHz floor at 1 MHz is added with its magnitudes in phase, which bounds it from above, and that bound is about 70% of the estimate at each corner, so the estimate errs high. The bias path is 1 to 3% of the estimate, checked a second way as the tuning slope df/d(iref) from a 1 uA step times the noise referred to the iref pin.
 
-The mismatch record ("Mismatch at the corners" in doc, made by `make mc-corners`, 30 seeds a case, schematic, commit 05141e1) holds the phase error within -0.56 to 0.79 deg at ss_cold, -0.99 to 1.34 deg at ff_hot and -1.05 to 1.30 deg on the low range at code 15 (mean plus and minus three sigma, limit 3 deg), and the amplitude ratio within 0.18 dB everywhere (limit 0.3 dB).
+qcore, the drawn core, is 140 by 117 um (16,352 um2, the LVS figure of the CI run). It passes the kit's DRC with no error and LVS, and `signoff run signoff/qcore.toml` ends SIGNOFF PASS with core_quadrature met at the three corners on its extraction. Its layout and the hand bound of the timing-node resistance are in the design notes (Layout).
+
+![qcore layout](doc/qcore_layout.png)
+
+The records outside CI are in doc/. The crossings record (Crossings of the sign-off corners, schematic, commit c450aa3) runs tran_hi, tran_lo and start-up at seven crossings and the tune benches at tt, -40 C and 85 C. Every run locked in quadrature and started with I leading, and the only misses are the tuning of a typical die at -40 C and 85 C. The mismatch record (Mismatch at the corners, schematic, commit c450aa3, 30 seeds a case) holds the phase error within -0.86 to 0.74 deg and the amplitude ratio within 0.17 dB at ss_cold, ff_hot and on the low range at code 15. The split runs (Split mismatch runs, schematic, commit 7f92b44) put three sigma of the phase error at 0.15 deg with mismatch on the coupling pairs alone and 0.61 deg with mismatch on the rest alone, so the cores' frequency matching sets the quadrature error. The settling record (Code-change settling, schematic, commit dc9a173) is described in the design notes.
+
+## Operating conditions
+
+| quantity | value |
+|---|---|
+| supply vdd | 1.08 to 1.32 V (1.20 V typical) |
+| temperature | -40 to 85 C |
+| iref | 100 uA at 27 C, a bandgap voltage across rsil, so it follows 1/R of rsil |
+| vg | 0.55 V in the testbenches, set by the receiver |
+| mixer load | one passive mixer's switch gates, two 32 um by 0.13 um sg13_lv_nmos a pin (about 100 fF) |
+| pin drive | en, lo and code pins through 1 kohm from the supply rails, static in use |
 
 ## Pins
 
 | pin | direction | description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| iref | in | 100 uA at 27 C, proportional to 1/R of rsil (a bandgap voltage across rsil) |
+| iref | in | 100 uA at 27 C into the bias mirror's diode. The pin sits at 0.657 V at tt, 0.732 V at ss_cold and 0.588 V at ff_hot (v_iref from tran_hi in the CI run of 73257ca), so a source that feeds it must stay in saturation with 0.35 V across it at 1.08 V. The testbench's kit PMOS mirror (24 um by 1 um) does |
 | en | in | enable, static, 1 = running |
 | lo | in | static, 0 = high range (1 GHz), 1 = low range (500 MHz) |
 | code0 to code3 | in | static bank code, binary, code 0 is the highest frequency |
@@ -83,6 +103,8 @@ On a fresh machine the two commands are
 make tran     # whole circuit, RANGE=hi|lo CODE=n CORNER=tt|ss|ff VDD= T= (defaults hi, 8, tt)
 make test     # pytest on the measurement code
 ```
+
+`make tran` draws qcore first (`make layout`, KLayout on layout/qcore.py, writing build/layout/qcore.gds), because every whole-circuit bench simulates its extraction. `make pex CORNER=tt` draws the core, runs `signoff run signoff/qcore.toml` (DRC, LVS, extraction and the core bench at the three corners) and then tran_hi on the extracted core at the corner given, and `make layout-plot` redraws doc/qcore_layout.png.
 
 and the records outside CI, each written into doc/ by tools/records.py with at most two simulations at a time:
 
@@ -106,5 +128,6 @@ The project needs these tools on the machine: ngspice 45 with the kit's OSDI mod
 | spurquad/ | the measurements (numpy) that every bench runs as its post script |
 | tests/ | pytest of the measurements and of the record generator, with inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | design review, design notes, the crossings and mismatch records |
-| tools/ | setup, the waveform plot and the generator of the records |
+| layout/ | the KLayout script that draws qcore from the kit's PCells |
+| doc/ | design review, design notes, the records and the plots |
+| tools/ | setup, the waveform and layout plots, and the generators of the records |

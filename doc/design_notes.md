@@ -10,6 +10,8 @@ Each entry is a failure met while building the first circuit, with its cause and
 
 **Coupling the other core sees.** The printed m_ratio of 0.459 was the gm ratio at the balanced point, but the coupling gate sat behind 96 fF of cmim against about 55 fF of its own gate, so the other core saw only 0.64 of it (m_eff 0.30). The gate cmim went to 0.4 pF, which passes 0.88 of the sensed triangle (m_eff 0.41 at tt), and the bias rppd to 20 kohm to keep the bias RC near 9 ns. The series load that the gate puts on the timing node grows only from 35 to 48 fF, because the gate's own capacitance bounds it. The stronger coupling raised the triangle and lowered every code by about 6%, so the bank was re-centred.
 
+**m_eff below 0.4 on the extracted core.** The coupling gate buses add about 30 fF a gate (ga_iq 32, gb_iq 33, ga_qi 32, gb_qi 28 fF), so m_eff falls from 0.413 on the schematic to 0.385 at tt on the extracted core, and 0.379 to 0.390 over the three corners (tran_hi in the CI run of commit 73257ca). Getting 0.4 back would need a gate cmim near 0.55 pF or shorter gate buses. Neither was tried, because the quadrature and phase-error rows hold with 0.385 and the larger cmim would grow the timing nodes' series load again.
+
 **m_ratio from device probes.** tran read the gm of one coupling device and one core device with @device probes, which the extracted core renumbers. The ratio now comes from two AC runs at the balanced point with every core port tied through 1 F to an AC source: the core device's gm with din driven and dip, ta held, and the coupling pair's with qa and qb driven. The capacitors are set to 1e-21 F before the transients. With the first gate cmim the port value was 0.471 at tt against 0.459 from the probes, 3% apart.
 
 ## Buffers and bias
@@ -79,7 +81,7 @@ The matching follows the plan:
 
 Each pair is ABBA and the I and Q pairs interleave, so all four pairs share one centroid. The seven-unit sinks cannot mirror exactly. Their odd units sit in the four middle places, which leaves each centroid within 0.2 of a unit pitch of the middle. MOS dummies have every terminal on vss and rsil dummies both ends on vdd. LVS drops them as shorted dummies, so the schematic carries none.
 
-Each timing capacitor is two strips of eight units. A strip is its node's bus (Metal4 and Metal5, 4.4 um wide, 1.6 um apart) and the units' bottom plates sit on it. The top plates of a strip join in a TopMetal1 bar that leaves at one end and lands on the other node's strip. For I the bar on ta (net tb) leaves left and the bar on tb (net ta) leaves right, and Q is the mirror of it 8 um further out. The same TopMetal1 legs carry each timing node up to the top plate of its coupling cmim, so the routes to ta, tb, qa and qb are of one layer. The Q-to-I crossing is made where the xcqia and xcqib drains drop onto din and dip, and a text on the TEXT layer marks it.
+Each timing capacitor is two strips of eight unit slots, of which the middle five hold a unit (timing_units in the parameter file), so every strip uses the same slots and the four nodes still match. A strip is its node's bus (Metal4 and Metal5, 4.4 um wide, 1.6 um apart) and the units' bottom plates sit on it. The top plates of a strip join in a TopMetal1 bar that leaves at one end and lands on the other node's strip. For I the bar on ta (net tb) leaves left and the bar on tb (net ta) leaves right, and Q is the mirror of it 8 um further out. The same TopMetal1 legs carry each timing node up to the top plate of its coupling cmim, so the routes to ta, tb, qa and qb are of one layer. The Q-to-I crossing is made where the xcqia and xcqib drains drop onto din and dip, and a text on the TEXT layer marks it.
 
 The layout is balanced between I and Q as well as within each pair. Every timing node's source plates run down past all four strips, so each node crosses the other three alike, and the drain buses are stacked dip, dqp, dqn, din with quiet buses (en, vss, k_iq) between them, so the risers of both cores have one total length.
 
@@ -100,6 +102,8 @@ The Via2 and Via3 cuts under the plates are a third of each half. With the routi
 
 ### Extracted core
 
+The figures below are from the core bench on the extracted core as first drawn, with eight units a strip (240 fF a core), before the re-centring described after them.
+
 | Figure | Value |
 |---|---|
 | wiring capacitance (pex) | 894 fF |
@@ -117,6 +121,8 @@ The Via2 and Via3 cuts under the plates are a third of each half. With the routi
 
 **The drawn core runs 16 to 18% slower than its schematic.** The core bench gives 1.278 GHz at tt on the schematic and 1.066 GHz on the extracted core. About 40 to 46 fF sits on each drain and about 80 fF on each timing node, well past the 25 fF a drain that the high range's margin allows. The bank's fixed capacitance cannot absorb the drain share, so the tuning rows must be run again on the extracted core before the bank is re-centred. The drain buses and their Metal4 risers, and the drain-to-source coupling inside the core devices (about 9 fF a drain), are the largest shares left.
 
+**Re-centred on the extracted core.** On the whole circuit the extracted core put the top of the high range at 0.991 GHz at tt (tune_hi, against 1.178 GHz on the schematic), about 160 ps more period at code 0, most of it the drains' fixed delay. The fixed capacitance is the knob that moves both ranges together, at about 1.6 ps per fF. A strip of four units (120 fF a core) gave 1.245 GHz and pushed the high range's largest step past 4%, five units (150 fF) gave 1.147 GHz, and crange went from 881 to 800 fF to bring the low range's top back to 0.567 GHz at tt. With five units the high range stepped 4.08% at tt and 4.11% at ss with wcs passives and 85 C, because the code-dependent share of the period is now larger against the fixed one, so Cu went from 24.6 to 22.6 fF (signoff sim of tune_hi and tune_lo at tt, ss_cold and ff_hot, commit e74c718). The unit size of 3.16 um stays, because the script's via arrays and TopMetal1 bars are drawn for it, and smaller units broke Via4 and TopMetal1 rules.
+
 **Coupling gates shorted together.** The first build matched only two rppd of four, because the inner coupling cmim dropped their Metal4 onto the gate buses inside the coupling row, where the gate risers of the other gates run on Metal4 too. The drops now sit on each capacitor's outer side, clear of the row.
 
 **Sink sources off vss.** The vss risers stood beyond the end of the bottom vss bus, so the sink sources and one dummy formed a net of their own. The bus now runs out to the risers.
@@ -129,7 +135,7 @@ The Via2 and Via3 cuts under the plates are a third of each half. With the routi
 
 **Timing strips crossed by every drop.** With Metal3 in the strips, each Metal2 plate or stub that passed under a foreign strip added about 1 fF, and adjacent strips 0.6 um apart coupled by 17 to 21 fF. The strips are now Metal4 and Metal5 only, with a Metal3 patch where a node's own plate lands, and 1.6 um apart, which took 5 to 15 fF off each timing node.
 
-**Core row's spec item not signed off.** The core bench biases and loads qcore with bias_mirror and lo_buffer, which have no layout, so the sign-off tool marks core_quadrature as met on the schematic even though the bench ran on the extracted qcore. The item is listed as pending with that reason.
+**Core row's spec item not signed off.** With bias_mirror and lo_buffer listed as cells of qcore's configuration, the sign-off tool marked core_quadrature as met on the schematic only, because those cells have no layout, even though the bench ran on the extracted qcore. They are the bench's bias and load, not the block under test, so the core bench now includes their schematics as part of its testbench (as it does the reference source), and qcore's configuration lists qcore alone. The row is then judged on the extracted core.
 
 ## Benches
 
