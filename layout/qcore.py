@@ -337,9 +337,10 @@ unit_pitch = snap(side + 1.24)           # MIM 1.24 apart, the Metal5 plates abu
 strip_height = snap(side + 1.24)
 # eight slots a strip, the units in the middle ones and the bar over all of
 # them; every strip uses the same slots, so the four nodes still match
+SLOTS = 8
 units_per_strip = int(P["timing_units"])
-first_slot = (8 - units_per_strip) // 2
-array_half = 4 * unit_pitch
+first_slot = (SLOTS - units_per_strip) // 2
+array_half = SLOTS / 2 * unit_pitch
 
 sink_half = half_width(sink_row_devices)
 core_half = half_width(core_row)
@@ -421,20 +422,20 @@ bars = {}
 for strip_net, (names, top_net) in capacitor.items():
     strip = region_t.bus(strip_net)
     uy = strip.y1 + 0.62
-    for k in range(8):
+    for k in range(SLOTS):
         ux = -array_half + 0.62 + k * unit_pitch
         if first_slot <= k < first_slot + units_per_strip:
             pcell("cmim", {"w": um(side), "l": um(side)}, ux, uy)
         # Metal4 to Metal5 cuts only beside the MIM
         gap_x = ux + side + 0.30
-        if k < 7:
+        if k < SLOTS - 1:
             cuts("V4", gap_x, strip.y1 + 0.3, gap_x + 0.64, strip.y2 - 0.3)
     cuts("V4", -strip_half + 0.3, strip.y1 + 0.3, -array_half + 0.30, strip.y2 - 0.3)
     cuts("V4", array_half - 0.30, strip.y1 + 0.3, strip_half - 0.3, strip.y2 - 0.3)
     bars[top_net] = (strip, uy + 0.32, uy + side - 0.32)
 
 bar_left = -array_half + 0.62 + 0.32
-bar_right = -array_half + 0.62 + 7 * unit_pitch + side - 0.32
+bar_right = -array_half + 0.62 + (SLOTS - 1) * unit_pitch + side - 0.32
 LEG = 3.0
 LEG_SPACE = 1.8
 OUTER_SPACE = 8.0
