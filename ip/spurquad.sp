@@ -14,7 +14,11 @@ xbank_q qa qb lo code0 code1 code2 code3 vdd vss cap_bank
 xbuf_i vdd vss en nbias vfb vg dip din lo_ip lo_in lo_buffer
 xbuf_q vdd vss en nbias vfb vg dqp dqn lo_qp lo_qn lo_buffer
 
+xroutes vss dip din dqp dqn ta tb qa qb nbias spurquad_routes
+.ends
+
 * routes between blocks, outside qcore's extraction, estimated
+.subckt spurquad_routes vss dip din dqp dqn ta tb qa qb nbias
 cwdip dip vss 8f
 cwdin din vss 8f
 cwdqp dqp vss 8f

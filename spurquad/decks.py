@@ -50,15 +50,16 @@ def inline(path, depth=0):
     return result
 
 
-def compose(template, control=None):
+def compose(template, control=None, extra=()):
     """A runnable deck: the template's title, signoff's header and cells, then the template's body.
 
     control, when given, is a list of lines placed as the deck's .control section.
+    extra lines go in ahead of the body.
     """
     lines = inline(os.path.join(ROOT, template))
     if not lines or lines[0].startswith((".", "*")) or not lines[0].strip():
         raise SimulationError(f"{template}: the first line must be the deck's title")
-    body = lines[1:]
+    body = list(extra) + lines[1:]
     if control is not None:
         while body and not body[-1].strip():
             body.pop()

@@ -5,12 +5,14 @@ import math
 import os
 import sys
 
-from spurquad import decks, pn, raw, waves
+from spurquad import decks, model, pn, raw, waves
 
 CODES = 16
 CODES_FILE = "tran_codes.txt"
 CYCLE_DECK = "benches/pn_cycle.sp"
 NOISE_DECK = "benches/pn_noise.sp"
+MODEL_CORE_DECK = "benches/model_core.sp"
+MODEL_CIRCUIT_DECK = "benches/model_circuit.sp"
 CORE_FILE = "core.raw"
 CASES_FILE = "settle_cases.txt"
 SETTLE_CASES = {"lo_3_4": ("low", 3, 4), "lo_7_8": ("low", 7, 8), "hi_7_8": ("high", 7, 8)}
@@ -362,6 +364,73 @@ def run_pn(args, folder, report):
     report.figure("bias_check_dbc", result.bias_check_dbc, 2)
 
 
+# model
+
+def run_model(args, folder, report):
+    try:
+        params, transistors = model_runs(args, folder, report)
+    except (raw.RawError, waves.MeasureError) as error:
+        report.fail(str(error))
+        return
+
+    for band, core in params.cores.items():
+        report.line(f"range {band}: R_L {core.r_load:.2f} ohm, I_T {core.i_tail * 1e6:.1f} uA, "
+                    f"V_H {core.v_h * 1e3:.1f} mV, V_ov {core.v_ov * 1e3:.1f} mV at r {core.r:.3f}, "
+                    f"t_d {core.t_d * 1e12:.2f} ps, "
+                    f"fit residual {params.residuals[band] * 1e12:.2f} ps")
+    report.line(f"m_ratio {params.m_ratio:.3f}, m_eff {params.m_eff:.3f}, drain capacitance "
+                f"{params.c_drain * 1e15:.1f} fF")
+    for (band, code), pair in transistors.items():
+        timing = params.timing(band, code)
+        report.line(f"range {band} code {code}: C_f {timing.c_f * 1e15:.1f} fF, C_g {timing.c_g * 1e15:.1f} fF, "
+                    f"r {timing.r:.3f}, tau_s {timing.tau_s * 1e12:.2f} ps")
+        report.figure("model_freq_ghz", params.frequency(band, code) / 1e9, 5)
+        report.figure("transistor_freq_ghz", pair.freq / 1e9, 5)
+        report.figure("model_phase_error_deg", params.phase_error_deg(band, code), 3)
+        report.figure("transistor_phase_error_deg", pair.phase_error, 3)
+        report.figure("model_l1m_dbc", params.l1m_dbc(band, code), 2)
+
+    model.write_table(folder, params)
+    model.write_parameters(folder, params)
+    report.line("model_l1m_dbc is the model's estimate from white .noise densities at the balanced point")
+    error = model.worst_error_pct([params.frequency(*key) for key in transistors],
+                                  [pair.freq for pair in transistors.values()])
+    report.figure("freq_error_pct", abs(error), 3)
+
+
+def model_runs(args, folder, report):
+    """Each range's core runs with added capacitance, then the whole circuit; the parameters and the
+    transistors' pairs."""
+    core_runs = {}
+    for band, sides in model.ADDED_SIDES_UM.items():
+        core_runs[band] = []
+        for index, side in enumerate(sides):
+            core_folder = os.path.join(folder, f"core_{band}{index}")
+            os.makedirs(core_folder, exist_ok=True)
+            decks.run(core_folder, "model_core", decks.compose(MODEL_CORE_DECK, extra=model.added_lines(band, side)))
+            pair = model_pair(core_folder, "model_core.raw", args)
+            if pair.reason:
+                raise waves.MeasureError(f"core run {band}{index}: {NOT_LOCKED} ({pair.reason})")
+            core_runs[band].append((core_folder, 1 / pair.freq))
+            report.line(f"core run {band}{index}: {pair.freq / 1e9:.5f} GHz")
+
+    decks.run(folder, "model_circuit", decks.compose(MODEL_CIRCUIT_DECK))
+    transistors = {}
+    for level, band in enumerate(model.RANGES):
+        for code in model.CHECK_CODES:
+            pair = model_pair(folder, f"model_r{level}_c{code}.raw", args)
+            if pair.reason:
+                raise waves.MeasureError(f"range {band} code {code}: {NOT_LOCKED} ({pair.reason})")
+            transistors[band, code] = pair
+    return model.parameters(core_runs, folder), transistors
+
+
+def model_pair(folder, name, args):
+    time, ip, in_, qp, qn = load(folder, name, ["time", "v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"])
+    check_stop(name, time, args.stop_ns)
+    return last_window(time, differential(ip, in_), differential(qp, qn), time[-1], args.window_ns)
+
+
 # Command line
 
 def code_number(text):
@@ -404,10 +473,14 @@ def parser():
     startup = kinds.add_parser("startup", help="startup bench")
     startup.add_argument("--stop-ns", type=positive, help="fail when a run ends before this time")
     kinds.add_parser("pn", help="pn bench")
+    model_bench = kinds.add_parser("model", help="model bench")
+    model_bench.add_argument("--stop-ns", type=positive, default=35.0, help="fail when a run ends before this time")
+    model_bench.add_argument("--window-ns", type=positive, default=18.0)
     return top
 
 
-RUNNERS = {"tran": run_tran, "core": run_core, "tune": run_tune, "settle": run_settle, "startup": run_startup, "pn": run_pn}
+RUNNERS = {"tran": run_tran, "core": run_core, "tune": run_tune, "settle": run_settle, "startup": run_startup, "pn": run_pn,
+           "model": run_model}
 
 
 def main(argv=None):

@@ -1,0 +1,423 @@
+"""Model of the quadrature relaxation oscillator: frequency, quadrature error and phase noise.
+
+Each core's period is T = 4 C_d V_H / I_T + 2 t_d - 4 r tau_s, with
+C_d = C_f + C_g / 2, r = C_f / (C_f + C_g), tau_s = sum(R_k C_k^2) / C_d and
+V_H = (1 + r) I_T R_L - V_ov. The parameters come from the block runs of the
+model bench (benches/model_core.sp and benches/model_circuit.sp) at one corner.
+
+The floating network carries r I_T, not I_T, so the step of 2 r I_T sum(R_k C_k^2) / C_d^2
+at each reversal saves 2 r tau_s of ramp. V_H / I_T is the slope of each
+range's calibration and holds across its codes, because V_H does not follow
+(1 + r) from code to code as the formula would have it.
+"""
+
+import math
+import os
+from dataclasses import dataclass
+
+import numpy as np
+
+from spurquad import waves
+
+BOLTZMANN = 1.380649e-23
+OFFSET_HZ = 1e6
+RANGES = ("hi", "lo")
+CODES = 16
+CHECK_CODES = (0, 8, 15)
+
+# admittance runs of the decks
+AC_LOW_HZ = 250e6
+AC_HIGH_HZ = 500e6
+NOISE_HZ = 100e6
+
+# The tail and coupling sinks are seven and six units on one nbias.
+TAIL_UNITS = 7
+COUPLING_UNITS = 6
+
+# added kit cmim across each core's timing nodes in the core runs, side in um,
+# so that the runs span the range's codes
+ADDED_SIDES_UM = {"hi": (None, 10.65, 15.06), "lo": (None, 17.32, 24.49)}
+
+OP_FILE = "model_core_op.csv"
+CORE_AC_FILE = "model_core_ac.csv"
+M_FILE = "model_core_m.csv"
+NOISE_FILE = "model_core_noise.csv"
+CAPS_FILE = "model_caps.csv"
+TABLE_FILE = "model_table.csv"
+PARAMETERS_FILE = "model_parameters.csv"
+
+OP_NAMES = ("vdd_core", "i_core", "v_dip", "v_din", "v_dqp", "v_dqn", "v_ta", "v_tb")
+M_NAMES = ("core_gm", "coupling_gm", "divider")
+NOISE_PORTS = ("ia", "ib", "ip", "in")
+CORE_AC_ROWS = [(core, "differential", AC_LOW_HZ) for core in "iq"]
+
+
+class ModelError(waves.MeasureError):
+    pass
+
+
+# Timing network of one core
+
+@dataclass(frozen=True)
+class Timing:
+    c_f: float
+    c_g: float
+    tau_s: float
+
+    @property
+    def c_d(self):
+        return self.c_f + self.c_g / 2
+
+    @property
+    def r(self):
+        return self.c_f / (self.c_f + self.c_g)
+
+
+def timing_from_admittance(y_low, y_high, y_common):
+    """C_f, C_g and tau_s from the differential admittance at two frequencies and the common one.
+
+    A branch R_k C_k adds w^2 R_k C_k^2 to the real part, so the rise of the real
+    part between the two frequencies is w^2 C_d tau_s. Conductances (the pair's gm,
+    the keepers) add the same at both and drop out.
+    """
+    w_low = 2 * math.pi * AC_LOW_HZ
+    w_high = 2 * math.pi * AC_HIGH_HZ
+    c_d = y_low.imag / w_low
+    c_g = y_common.imag / w_low
+    if c_d <= 0 or c_g <= 0 or c_g / 2 >= c_d:
+        raise ModelError(f"timing admittance is not capacitive: C_d {c_d * 1e15:.2f} fF, C_g {c_g * 1e15:.2f} fF")
+    tau_s = (y_high.real - y_low.real) / ((w_high**2 - w_low**2) * c_d)
+    return Timing(c_f=c_d - c_g / 2, c_g=c_g, tau_s=tau_s)
+
+
+# Period
+
+@dataclass(frozen=True)
+class Core:
+    r_load: float
+    i_tail: float
+    v_h: float
+    t_d: float
+    r: float
+
+    @property
+    def v_ov(self):
+        """V_ov from V_H = (1 + r) I_T R_L - V_ov at the calibration's mean r."""
+        return (1 + self.r) * self.i_tail * self.r_load - self.v_h
+
+    def period(self, timing):
+        return 4 * timing.c_d * self.v_h / self.i_tail + 2 * self.t_d - 4 * timing.r * timing.tau_s
+
+    def frequency(self, timing):
+        return 1 / self.period(timing)
+
+
+def fit_core(timings, periods, r_load, i_tail):
+    """V_H and t_d from the period against C_d with added timing capacitance.
+
+    T + 4 r tau_s = 4 C_d V_H / I_T + 2 t_d, so the slope gives V_H and the
+    intercept t_d. Returns the core and the largest residual in s.
+    """
+    if len(timings) != len(periods) or len(periods) < 2:
+        raise ModelError(f"the fit needs two or more core runs, not {len(periods)}")
+    c_d = np.array([timing.c_d for timing in timings])
+    if np.ptp(c_d) <= 0.05 * c_d.mean():
+        raise ModelError("the core runs' C_d are too close together for a slope")
+    loss = np.array([4 * timing.r * timing.tau_s for timing in timings])
+    slope, intercept = np.polyfit(c_d, np.asarray(periods) + loss, 1)
+    core = Core(r_load=r_load, i_tail=i_tail, v_h=slope * i_tail / 4, t_d=intercept / 2,
+                r=float(np.mean([timing.r for timing in timings])))
+    residual = max(abs(core.period(timing) - period) for timing, period in zip(timings, periods))
+    return core, residual
+
+
+def load_and_tail(supply, drains, core_current):
+    """R_L and I_T at the balanced point.
+
+    Each load carries I_T + I_C / 2, a quarter of qcore's supply current.
+    """
+    per_load = core_current / 4
+    if per_load <= 0:
+        raise ModelError(f"qcore draws no current ({core_current * 1e3:.4f} mA)")
+    drop = supply - np.mean(drains)
+    if drop <= 0:
+        raise ModelError(f"drains at {np.mean(drains):.4f} V sit above qcore's supply {supply:.4f} V")
+    i_tail = per_load / (1 + COUPLING_UNITS / (2 * TAIL_UNITS))
+    return drop / per_load, i_tail
+
+
+# Quadrature error
+
+def coupling(core_gm, coupling_gm, divider):
+    """m_ratio and m_eff: the coupling device's gm over the core device's, before and after the gate's divider."""
+    if core_gm <= 0 or divider <= 0:
+        raise ModelError(f"core gm {core_gm:.4g} S and gate divider {divider:.4g} must be positive")
+    m_eff = coupling_gm / core_gm
+    return m_eff / divider, m_eff
+
+
+def quadrature_error_deg(f_i, f_q, m_eff):
+    """(df/f) / (2 m_eff), positive when I runs fast and so leads by more than 90 degrees."""
+    if m_eff <= 0:
+        raise ModelError(f"m_eff must be positive, not {m_eff}")
+    mismatch = (f_i - f_q) / ((f_i + f_q) / 2)
+    return math.degrees(mismatch / (2 * m_eff))
+
+
+def sensitivities(core, timing):
+    """d ln f / d ln x for R_L, C_d and I_T, with V_ov held, per unit of mismatch."""
+    period = core.period(timing)
+    charge = 4 * timing.c_d * core.v_h / core.i_tail
+    resistive = 4 * timing.c_d * (1 + core.r) * core.r_load
+    return {"r_load": -resistive / period,
+            "c_d": -charge / period,
+            "i_tail": -(charge - resistive) / period}
+
+
+# Phase noise
+
+def phase_noise_dbc(freq, core, timing, timing_noise, drain_noise, c_drain, offset=OFFSET_HZ, cores=2):
+    """L at offset from the ISF of the ramps and the threshold noise at each switching.
+
+    timing_noise and drain_noise are the one-sided short-circuit noise densities
+    (A^2/Hz) at a core's two timing and two drain ports. A timing port's noise
+    moves the edge by q / I_T while its own node ramps, half of each cycle. The
+    drain noise, filtered by R_L and C_drain, moves the threshold at each of the
+    two switchings a cycle, against a slope of I_T / C_d. Two locked cores
+    average their phase, so the pair is 3 dB below one core. White noise only.
+    """
+    ramp = freq**2 * sum(timing_noise) / (4 * core.i_tail**2 * offset**2)
+    threshold = sum(density * core.r_load / (4 * c_drain) for density in drain_noise)
+    jitter = 2 * threshold * (timing.c_d / core.i_tail) ** 2
+    switching = freq**3 * jitter / offset**2
+    return 10 * math.log10((ramp + switching) / cores)
+
+
+def worst_error_pct(model_freqs, transistor_freqs):
+    """Largest magnitude of the model's error against the transistors, in %, keeping its sign."""
+    errors = [100 * (model / transistor - 1) for model, transistor in zip(model_freqs, transistor_freqs)]
+    if not errors or len(model_freqs) != len(transistor_freqs):
+        raise ModelError("no model and transistor frequencies to compare")
+    return max(errors, key=abs)
+
+
+# Parameter files written by the decks
+
+def read_table(folder, name, header, count):
+    lines = waves.read_text_lines(folder, name)
+    while lines and not lines[-1]:
+        lines.pop()
+    if not lines:
+        raise ModelError(f"{name}: empty")
+    if lines[0] != header:
+        raise ModelError(f"{name}: header is {lines[0][:60]!r}, expected {header!r}")
+    if len(lines) - 1 != count:
+        raise ModelError(f"{name}: {len(lines) - 1} rows, expected {count} (truncated or run twice)")
+    columns = header.split(",")
+    rows = []
+    for line_number, line in enumerate(lines[1:], 2):
+        fields = [text.strip() for text in line.split(",")]
+        if len(fields) != len(columns) or not all(fields):
+            raise ModelError(f"{name} line {line_number}: garbled row {line[:60]!r}")
+        rows.append((line_number, fields))
+    return rows
+
+
+def value(name, line, text, label):
+    try:
+        result = float(text)
+    except ValueError:
+        raise ModelError(f"{name} line {line}: {label} is not a number ({text[:30]!r})") from None
+    if not math.isfinite(result):
+        raise ModelError(f"{name} line {line}: {label} is not finite ({text})")
+    return result
+
+
+def read_named(folder, name, names):
+    rows = read_table(folder, name, "name,value", len(names))
+    found = {}
+    for line, (key, text) in rows:
+        if key not in names or key in found:
+            raise ModelError(f"{name} line {line}: unexpected or repeated name {key[:30]!r}")
+        found[key] = value(name, line, text, key)
+    return found
+
+
+def read_noise(folder):
+    rows = read_table(folder, NOISE_FILE, "port,density", len(NOISE_PORTS))
+    found = {}
+    for line, (port, text) in rows:
+        if port not in NOISE_PORTS or port in found:
+            raise ModelError(f"{NOISE_FILE} line {line}: unexpected or repeated port {port[:30]!r}")
+        density = value(NOISE_FILE, line, text, "density")
+        if density <= 0:
+            raise ModelError(f"{NOISE_FILE} line {line}: density must be positive, not {text}")
+        found[port] = density**2
+    return found
+
+
+def admittances(rows, name, keys):
+    """Complex admittances by key from rows whose last two fields are the real and imaginary parts."""
+    found = {}
+    for line, fields in rows:
+        key = keys(line, fields[:-2])
+        if key in found:
+            raise ModelError(f"{name} line {line}: repeated row {','.join(fields[:-2])}")
+        found[key] = complex(value(name, line, fields[-2], "real"), value(name, line, fields[-1], "imag"))
+    return found
+
+
+def frequency_label(name, line, text):
+    freq = value(name, line, text, "freq")
+    for known in (AC_LOW_HZ, AC_HIGH_HZ):
+        if abs(freq / known - 1) < 1e-6:
+            return known
+    raise ModelError(f"{name} line {line}: frequency {text} is neither {AC_LOW_HZ:g} nor {AC_HIGH_HZ:g}")
+
+
+def core_timing(found, name, prefix):
+    keys = [(*prefix, "differential", AC_LOW_HZ), (*prefix, "differential", AC_HIGH_HZ), (*prefix, "common", AC_LOW_HZ)]
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise ModelError(f"{name}: no row for {','.join(map(str, missing[0]))}")
+    return timing_from_admittance(*(found[key] for key in keys))
+
+
+def read_core_ac(folder):
+    """Each core's timing network and the drain capacitance of core I."""
+    def keys(line, fields):
+        core, mode, freq = fields
+        if core not in ("i", "q") or mode not in ("differential", "common", "drain"):
+            raise ModelError(f"{CORE_AC_FILE} line {line}: unknown core or mode {core[:10]!r} {mode[:20]!r}")
+        return core, mode, frequency_label(CORE_AC_FILE, line, freq)
+
+    rows = read_table(folder, CORE_AC_FILE, "core,mode,freq,real,imag", 7)
+    found = admittances(rows, CORE_AC_FILE, keys)
+    timings = {core: core_timing(found, CORE_AC_FILE, (core,)) for core in "iq"}
+    drain = found.get(("i", "drain", AC_LOW_HZ))
+    if drain is None:
+        raise ModelError(f"{CORE_AC_FILE}: no row for the drain")
+    c_drain = drain.imag / (2 * math.pi * AC_LOW_HZ)
+    if c_drain <= 0:
+        raise ModelError(f"{CORE_AC_FILE}: drain capacitance {c_drain * 1e15:.2f} fF is not positive")
+    return timings, c_drain
+
+
+def read_caps(folder):
+    """Timing networks by (range, code, core) from the whole circuit."""
+    def keys(line, fields):
+        level, code, core, mode, freq = fields
+        if level not in ("0", "1") or core not in ("i", "q") or mode not in ("differential", "common"):
+            raise ModelError(f"{CAPS_FILE} line {line}: unknown range, core or mode in {','.join(fields)[:40]!r}")
+        if not code.isdigit() or int(code) >= CODES:
+            raise ModelError(f"{CAPS_FILE} line {line}: code {code[:10]!r} is outside 0 to {CODES - 1}")
+        return RANGES[int(level)], int(code), core, mode, frequency_label(CAPS_FILE, line, freq)
+
+    rows = read_table(folder, CAPS_FILE, "range,code,core,mode,freq,real,imag", 2 * CODES * 2 * 3)
+    found = admittances(rows, CAPS_FILE, keys)
+    return {(band, code, core): core_timing(found, CAPS_FILE, (band, code, core))
+            for band in RANGES for code in range(CODES) for core in "iq"}
+
+
+# The model at one corner
+
+@dataclass
+class Parameters:
+    cores: dict
+    residuals: dict
+    caps: dict
+    m_ratio: float
+    m_eff: float
+    core_gm: float
+    coupling_gm: float
+    timing_noise: tuple
+    drain_noise: tuple
+    c_drain: float
+
+    def timing(self, band, code):
+        """Both cores' mean network, for the frequency of the locked pair."""
+        return mean_timing({core: self.caps[band, code, core] for core in "iq"})
+
+    def frequency(self, band, code):
+        return self.cores[band].frequency(self.timing(band, code))
+
+    def phase_error_deg(self, band, code):
+        f_i = self.cores[band].frequency(self.caps[band, code, "i"])
+        f_q = self.cores[band].frequency(self.caps[band, code, "q"])
+        return quadrature_error_deg(f_i, f_q, self.m_eff)
+
+    def l1m_dbc(self, band, code):
+        return phase_noise_dbc(self.frequency(band, code), self.cores[band], self.timing(band, code),
+                               self.timing_noise, self.drain_noise, self.c_drain)
+
+
+def mean_timing(networks):
+    i, q = networks["i"], networks["q"]
+    return Timing(c_f=(i.c_f + q.c_f) / 2, c_g=(i.c_g + q.c_g) / 2, tau_s=(i.tau_s + q.tau_s) / 2)
+
+
+def parameters(core_runs, circuit_folder):
+    """The model's parameters from the core runs and the circuit run.
+
+    core_runs maps each range to its (folder, period) runs, the first with no
+    added capacitance; the operating point, coupling and noise come from the
+    high range's first run.
+    """
+    first = core_runs[RANGES[0]][0][0]
+    op = read_named(first, OP_FILE, OP_NAMES)
+    drains = [op[name] for name in ("v_dip", "v_din", "v_dqp", "v_dqn")]
+    r_load, i_tail = load_and_tail(op["vdd_core"], drains, op["i_core"])
+
+    cores = {}
+    residuals = {}
+    for band, runs in core_runs.items():
+        timings = [mean_timing(read_core_ac(folder)[0]) for folder, _ in runs]
+        cores[band], residuals[band] = fit_core(timings, [period for _, period in runs], r_load, i_tail)
+
+    m_values = read_named(first, M_FILE, M_NAMES)
+    m_ratio, m_eff = coupling(m_values["core_gm"], m_values["coupling_gm"], m_values["divider"])
+    noise = read_noise(first)
+    _, c_drain = read_core_ac(first)
+    return Parameters(cores=cores, residuals=residuals, caps=read_caps(circuit_folder), m_ratio=m_ratio,
+                      m_eff=m_eff, core_gm=m_values["core_gm"], coupling_gm=m_values["coupling_gm"],
+                      timing_noise=(noise["ia"], noise["ib"]),
+                      drain_noise=(noise["ip"], noise["in"]), c_drain=c_drain)
+
+
+def added_lines(band, side_um):
+    """Netlist lines of the core run: its range, and the added kit cmim on each core's timing nodes."""
+    lines = [f".param lo_level={RANGES.index(band)}"]
+    if side_um is None:
+        return lines
+    return lines + [f"xadd_i ta tb cap_cmim w={side_um}u l={side_um}u",
+                     f"xadd_q qa qb cap_cmim w={side_um}u l={side_um}u"]
+
+
+def write_table(folder, params):
+    """Every code's model figures, for the records."""
+    header = "range,code,c_f_ff,c_g_ff,r,tau_s_ps,freq_ghz,phase_error_deg,l1m_dbc"
+    lines = [header]
+    for band in RANGES:
+        for code in range(CODES):
+            timing = params.timing(band, code)
+            lines.append(f"{band},{code},{timing.c_f * 1e15:.4f},{timing.c_g * 1e15:.4f},{timing.r:.5f},"
+                         f"{timing.tau_s * 1e12:.4f},{params.frequency(band, code) / 1e9:.6f},"
+                         f"{params.phase_error_deg(band, code):.4f},{params.l1m_dbc(band, code):.3f}")
+    with open(os.path.join(folder, TABLE_FILE), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def write_parameters(folder, params):
+    """The scalar parameters, for the records."""
+    values = {"r_load_ohm": params.cores["hi"].r_load, "i_tail_ua": params.cores["hi"].i_tail * 1e6}
+    for band, core in params.cores.items():
+        values[f"v_h_{band}_mv"] = core.v_h * 1e3
+        values[f"v_ov_{band}_mv"] = core.v_ov * 1e3
+        values[f"t_d_{band}_ps"] = core.t_d * 1e12
+        values[f"fit_residual_{band}_ps"] = params.residuals[band] * 1e12
+    values.update({"m_ratio": params.m_ratio, "m_eff": params.m_eff, "core_gm_ms": params.core_gm * 1e3,
+                   "coupling_gm_ms": params.coupling_gm * 1e3, "c_drain_ff": params.c_drain * 1e15,
+                   "timing_noise_a2hz": sum(params.timing_noise) / 2, "drain_noise_a2hz": sum(params.drain_noise) / 2})
+    lines = ["name,value"] + [f"{name},{value:.6g}" for name, value in values.items()]
+    with open(os.path.join(folder, PARAMETERS_FILE), "w") as handle:
+        handle.write("\n".join(lines) + "\n")

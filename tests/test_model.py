@@ -1,0 +1,146 @@
+"""Tests of the model's equations and of its parameter files."""
+
+import csv
+import math
+import os
+
+import numpy as np
+import pytest
+
+from spurquad import model
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "model")
+
+
+def rows(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return list(csv.DictReader(handle))
+
+
+# Equations
+
+@pytest.mark.parametrize("case", rows("hand_worked.csv"), ids=lambda case: case["case"])
+def test_period_of_hand_worked_case(case):
+    # first case by hand: C_d = 300 + 200/2 = 400 fF, r = 0.6,
+    # T = 4 x 400 fF x 0.22 V / 400 uA + 2 x 50 ps - 4 x 0.6 x 5 ps = 968 ps
+    core = model.Core(r_load=450, i_tail=float(case["i_tail_ua"]) * 1e-6, v_h=float(case["v_h_mv"]) * 1e-3,
+                      t_d=float(case["t_d_ps"]) * 1e-12, r=0.8)
+    timing = model.Timing(c_f=float(case["c_f_ff"]) * 1e-15, c_g=float(case["c_g_ff"]) * 1e-15,
+                          tau_s=float(case["tau_s_ps"]) * 1e-12)
+    assert core.frequency(timing) / 1e9 == pytest.approx(float(case["freq_ghz"]), abs=1e-6)
+
+
+@pytest.mark.parametrize("case", rows("quadrature.csv"))
+def test_quadrature_error_of_hand_worked_case(case):
+    error = model.quadrature_error_deg(float(case["f_i_ghz"]), float(case["f_q_ghz"]), float(case["m_eff"]))
+    assert error == pytest.approx(float(case["error_deg"]), abs=1e-6)
+
+
+def test_quadrature_error_needs_coupling():
+    with pytest.raises(model.ModelError, match="m_eff"):
+        model.quadrature_error_deg(1.0, 1.0, 0.0)
+
+
+def admittance(timing, freq, conductance):
+    """Differential admittance of C_f, C_g and one series branch carrying tau_s, to first order."""
+    omega = 2 * math.pi * freq
+    return complex(conductance + omega**2 * timing.c_d * timing.tau_s, omega * timing.c_d)
+
+
+def test_timing_from_admittance_recovers_network():
+    truth = model.Timing(c_f=420e-15, c_g=90e-15, tau_s=12e-12)
+    conductance = 2.6e-3
+    common = complex(1e-3, 2 * math.pi * model.AC_LOW_HZ * truth.c_g)
+    timing = model.timing_from_admittance(admittance(truth, model.AC_LOW_HZ, conductance),
+                                          admittance(truth, model.AC_HIGH_HZ, conductance), common)
+    assert timing.c_f == pytest.approx(truth.c_f, rel=1e-9)
+    assert timing.c_g == pytest.approx(truth.c_g, rel=1e-9)
+    assert timing.tau_s == pytest.approx(truth.tau_s, rel=1e-9)
+
+
+def test_timing_from_admittance_rejects_inductive_reading():
+    with pytest.raises(model.ModelError, match="not capacitive"):
+        model.timing_from_admittance(complex(1e-3, -1e-4), complex(1e-3, -2e-4), complex(0, 1e-4))
+
+
+def test_fit_recovers_hysteresis_and_delay():
+    truth = model.Core(r_load=450, i_tail=380e-6, v_h=0.15, t_d=70e-12, r=0.7)
+    timings = [model.Timing(c_f=c_f, c_g=150e-15, tau_s=3e-12) for c_f in (300e-15, 450e-15, 600e-15)]
+    core, residual = model.fit_core(timings, [truth.period(timing) for timing in timings], 450, 380e-6)
+    assert core.v_h == pytest.approx(truth.v_h, rel=1e-9)
+    assert core.t_d == pytest.approx(truth.t_d, rel=1e-9)
+    assert core.r == pytest.approx(np.mean([timing.r for timing in timings]))
+    assert core.v_ov == pytest.approx((1 + core.r) * 380e-6 * 450 - 0.15)
+    assert residual < 1e-18
+
+
+def test_fit_needs_spread_in_capacitance():
+    timings = [model.Timing(c_f=300e-15, c_g=150e-15, tau_s=0)] * 3
+    with pytest.raises(model.ModelError, match="too close"):
+        model.fit_core(timings, [1e-9] * 3, 450, 380e-6)
+
+
+def test_load_and_tail_split_by_unit_count():
+    # a load carries I_T + I_C / 2 = I_T (1 + 6 / 14)
+    r_load, i_tail = model.load_and_tail(1.2, [1.0] * 4, 4 * 400e-6 * (1 + 6 / 14))
+    assert r_load == pytest.approx(0.2 / (400e-6 * (1 + 6 / 14)))
+    assert i_tail == pytest.approx(400e-6)
+
+
+def test_phase_noise_of_tails_alone():
+    # ramp term alone: f^2 (S_a + S_b) / (4 I_T^2 df^2), halved for two cores
+    core = model.Core(r_load=450, i_tail=400e-6, v_h=0.2, t_d=50e-12, r=0.8)
+    timing = model.Timing(c_f=400e-15, c_g=100e-15, tau_s=0)
+    density = 1e-22
+    level = model.phase_noise_dbc(1e9, core, timing, (density, density), (0.0, 0.0), 200e-15)
+    expected = 10 * math.log10(1e18 * 2 * density / (4 * 400e-6**2 * 1e12) / 2)
+    assert level == pytest.approx(expected)
+
+
+# Worst-case pick
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_error_is_the_largest_magnitude_in_either_order(order):
+    model_freqs = [1.02, 0.97, 0.5][::order]
+    transistor_freqs = [1.0, 1.0, 0.5][::order]
+    assert model.worst_error_pct(model_freqs, transistor_freqs) == pytest.approx(-3.0)
+
+
+def test_worst_error_needs_pairs():
+    with pytest.raises(model.ModelError):
+        model.worst_error_pct([], [])
+
+
+# Parameter files
+
+def test_operating_point_file_reads():
+    values = model.read_named(os.path.join(CASES, "good"), model.OP_FILE, model.OP_NAMES)
+    assert values["i_core"] == pytest.approx(2.19048e-3)
+    assert set(values) == set(model.OP_NAMES)
+
+
+@pytest.mark.parametrize("folder, message", [
+    ("missing", "cannot read"),
+    ("truncated", "4 rows, expected 8"),
+    ("garbled", "v_din is not a number"),
+])
+def test_broken_parameter_file_fails_clearly(folder, message):
+    with pytest.raises(model.waves.MeasureError, match=message):
+        model.read_named(os.path.join(CASES, folder), model.OP_FILE, model.OP_NAMES)
+
+
+def test_caps_file_with_a_row_short_fails(tmp_path):
+    lines = ["range,code,core,mode,freq,real,imag"]
+    for level in "01":
+        for code in range(model.CODES):
+            for core in "iq":
+                lines += [f"{level},{code},{core},differential,250e6,1e-3,1e-3",
+                          f"{level},{code},{core},differential,500e6,1e-3,2e-3",
+                          f"{level},{code},{core},common,250e6,1e-3,1e-4"]
+    (tmp_path / model.CAPS_FILE).write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(model.ModelError, match="191 rows, expected 192"):
+        model.read_caps(str(tmp_path))
+    (tmp_path / model.CAPS_FILE).write_text("\n".join(lines) + "\n")
+    caps = model.read_caps(str(tmp_path))
+    assert len(caps) == 2 * model.CODES * 2
+    assert np.isfinite(caps["lo", 15, "q"].tau_s)
