@@ -19,7 +19,7 @@ endif
 at_options = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 sim = signoff sim $(CONFIG)
 
-.PHONY: setup tran tune settle startup mc mc-corners mc-split crossings pn test signoff layout pex layout-plot clean
+.PHONY: setup tran tune settle startup mc mc-corners mc-split crossings pn model test signoff layout pex layout-plot clean
 
 setup:
 	bash tools/setup.sh
@@ -39,6 +39,11 @@ startup: setup layout
 
 pn: setup layout
 	$(sim) pn --corner $(corner_name) $(at_options)
+
+# the model at one corner, and the range's every code from its table
+model: setup layout
+	$(sim) model --corner $(corner_name) $(at_options) --out build/model
+	$(PYTHON) -m spurquad.model build/model --range $(RANGE)
 
 # the mc bench judges high range code 8 at tt by default, as CI runs it
 mc: setup layout

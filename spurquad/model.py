@@ -11,8 +11,11 @@ range's calibration and holds across its codes, because V_H does not follow
 (1 + r) from code to code as the formula would have it.
 """
 
+import argparse
+import glob
 import math
 import os
+import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -421,3 +424,38 @@ def write_parameters(folder, params):
     lines = ["name,value"] + [f"{name},{value:.6g}" for name, value in values.items()]
     with open(os.path.join(folder, PARAMETERS_FILE), "w") as handle:
         handle.write("\n".join(lines) + "\n")
+
+
+# make model: one range of a model run's table
+
+def print_range(out, band):
+    tables = sorted(glob.glob(os.path.join(out, "**", TABLE_FILE), recursive=True))
+    if len(tables) != 1:
+        raise ModelError(f"{out}: {len(tables)} model tables, expected the one of a single run")
+    folder = os.path.dirname(tables[0])
+    header = "range,code,c_f_ff,c_g_ff,r,tau_s_ps,freq_ghz,phase_error_deg,l1m_dbc"
+    rows = read_table(folder, TABLE_FILE, header, len(RANGES) * CODES)
+    print(f"model, range {band}, from {folder}")
+    print("code  freq (GHz)  quadrature error (deg)  L(1 MHz) (dBc/Hz)")
+    for line, fields in rows:
+        if fields[0] == band:
+            freq, error, noise = (value(TABLE_FILE, line, text, label)
+                                  for text, label in zip(fields[6:], ("freq", "error", "noise")))
+            print(f"{int(fields[1]):4d}  {freq:10.4f}  {error:22.3f}  {noise:17.1f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m spurquad.model")
+    parser.add_argument("out", help="the --out folder of one signoff sim run of the model bench")
+    parser.add_argument("--range", choices=RANGES, default="hi")
+    args = parser.parse_args(argv)
+    try:
+        print_range(args.out, args.range)
+    except waves.MeasureError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -137,6 +137,34 @@ The figures below are from the core bench on the extracted core as first drawn, 
 
 **Core row's spec item not signed off.** With bias_mirror and lo_buffer listed as cells of qcore's configuration, the sign-off tool marked core_quadrature as met on the schematic only, because those cells have no layout, even though the bench ran on the extracted qcore. They are the bench's bias and load, not the block under test, so the core bench now includes their schematics as part of its testbench (as it does the reference source), and qcore's configuration lists qcore alone. The row is then judged on the extracted core.
 
+## Model
+
+The model (spurquad/model.py) gives each core's period as T = 4 C_d V_H / I_T + 2 t_d - 4 r tau_s, with C_d = C_f + C_g / 2, r = C_f / (C_f + C_g) and tau_s = sum(R_k C_k^2) / C_d. Its bench (model) takes every parameter from block runs at the corner it is judged at, on the same netlists as the whole circuit (qcore extracted):
+
+| Parameter | Run |
+|---|---|
+| R_L, I_T | operating point of qcore in the core deck. Each load carries I_T + I_C / 2, a quarter of qcore's supply current, and I_C is 6/7 of I_T by the sinks' unit counts |
+| C_f, C_g, tau_s per code and core | admittance of the timing nodes in the whole circuit, drains held through 1 F, at 250 and 500 MHz (tau_s from the rise of the real part, so conductances drop out) |
+| V_H / I_T, t_d per range | slope and intercept of T + 4 r tau_s against C_d, from three core runs: qcore with its bias, routes, buffers and both banks at code 0 of the range, plus a kit cmim of 0, about 170 and 340 fF (high range) or 0, 450 and 900 fF (low range) across each core's timing nodes |
+| m_ratio, m_eff | AC at qcore's ports in the core deck, as tran measures them |
+| noise densities | .noise of the short-circuit currents at ta, tb, dip and din at the balanced point, 100 MHz |
+
+Two series terms needed care. The floating network carries r I_T, not I_T, so the step at each reversal is 2 r I_T sum(R_k C_k^2) / C_d^2 and the ramp saves 2 r tau_s. And V_H does not follow (1 + r) from one code to the next, so V_H / I_T is held at each range's slope, and V_ov is quoted at the calibration's mean r.
+
+The quadrature error is (df/f) / (2 m_eff) with each core's own network, so it holds only the timing nodes' I/Q difference. On the extracted core that gives -0.1 to -0.3 deg, while the transistors show 0.9 to 1.6 deg, which the drawn core's drains and coupling routes set (Layout, Extracted core). The phase noise is the impulse-sensitivity formula on white densities: a timing port's noise moves the edge by q / I_T while its own node ramps, and the drain noise, filtered by R_L and the drain capacitance, moves the threshold at each switching against a slope of I_T / C_d. Two locked cores are 3 dB below one. It reads -92.3 to -95 dBc/Hz at tt, against -92.8 dBc/Hz from pn at code 6.
+
+**Calibrated on qcore alone, the model was 20% fast.** The first core runs had no bank, so C_g stayed at 231 fF while the whole circuit's codes carry 308 to 382 fF, and the added cmim spanned 0.3 to 1.7 pF in one fit. The period is far from linear in C_d over that span (1.35 ps per fF near 1.1 GHz, 0.83 near 0.4 GHz), and the worst code was 19.6% off at tt (signoff sim of the model bench on the circuit of commit 3b04c59).
+
+Three attempts followed, each on the same runs at tt, ss_cold and ff_hot (signoff sim of the model bench, circuit of commit 3b04c59, the later attempts evaluated again from those runs' files):
+
+| Attempt | Model | Worst error, tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 1 | banks at code 0 in the core runs, one fit a range, V_H = (1 + r) I_T R_L - V_ov per code, -4 tau_s | 4.62% | 5.24% | 4.43% |
+| 2 | as 1 with -4 r tau_s | 2.75% | 2.58% | 3.44% |
+| 3 | as 2 with V_H / I_T held at each range's slope | 1.82% | 2.74% | 1.83% |
+
+A drain-settling term (the threshold relaxing with R_L times the drain capacitance, 98 ps at tt) fitted the high range's curvature when fitted freely but made the worst case no better once its time constant came from the measured drain load, so it is not in the model. The model keeps attempt 3. Its worst point is the low range's code 15 at ss_cold, where the transistors run 2.7% faster than the model.
+
 ## Benches
 
 **No charge reached the core in the first phase-noise run.** `alter @$source[pulse]` does not expand the variable, so the injection sources kept zero amplitude and the measured sensitivity was numerical noise, about 1e9 rad/C. The deck now writes `alter @{$source}[pulse]`, and the sensitivity came out near 1e13 rad/C, as the core's charge swing predicts.
