@@ -115,16 +115,18 @@ foreach core i q
   alter vforce_{$core}b acmag = 0
 end
 
-* drain admittance, dip alone
-alter vforce_ip acmag = 1
-ac lin 1 250e6 250e6
-let y = -i(vforce_ip)
-let yr = real(y)
-let yi = imag(y)
-echo "i,drain,250e6,$&yr,$&yi" >> model_core_ac.csv
-setplot const
-destroy all
-alter vforce_ip acmag = 0
+* admittance of each drain alone
+foreach drain ip in qp qn
+  alter vforce_$drain acmag = 1
+  ac lin 1 250e6 250e6
+  let y = -i(vforce_$drain)
+  let yr = real(y)
+  let yi = imag(y)
+  echo "$drain,drain,250e6,$&yr,$&yi" >> model_core_ac.csv
+  setplot const
+  destroy all
+  alter vforce_$drain acmag = 0
+end
 
 * coupling ratio at 300 MHz, ten times the gate high-pass
 * core device: gate din driven, drain dip and source ta held

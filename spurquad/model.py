@@ -16,7 +16,7 @@ import glob
 import math
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -52,6 +52,7 @@ PARAMETERS_FILE = "model_parameters.csv"
 OP_NAMES = ("vdd_core", "i_core", "v_dip", "v_din", "v_dqp", "v_dqn", "v_ta", "v_tb")
 M_NAMES = ("core_gm", "coupling_gm", "divider")
 NOISE_PORTS = ("ia", "ib", "ip", "in")
+DRAINS = ("ip", "in", "qp", "qn")
 CORE_AC_ROWS = [(core, "differential", AC_LOW_HZ) for core in "iq"]
 
 
@@ -287,23 +288,26 @@ def core_timing(found, name, prefix):
 
 
 def read_core_ac(folder):
-    """Each core's timing network and the drain capacitance of core I."""
+    """Each core's timing network and each core's drain capacitance, the mean of its two drains."""
     def keys(line, fields):
-        core, mode, freq = fields
-        if core not in ("i", "q") or mode not in ("differential", "common", "drain"):
-            raise ModelError(f"{CORE_AC_FILE} line {line}: unknown core or mode {core[:10]!r} {mode[:20]!r}")
-        return core, mode, frequency_label(CORE_AC_FILE, line, freq)
+        port, mode, freq = fields
+        if (mode, port) not in [(mode, core) for mode in ("differential", "common") for core in "iq"] + \
+                [("drain", drain) for drain in DRAINS]:
+            raise ModelError(f"{CORE_AC_FILE} line {line}: unknown port or mode {port[:10]!r} {mode[:20]!r}")
+        return port, mode, frequency_label(CORE_AC_FILE, line, freq)
 
-    rows = read_table(folder, CORE_AC_FILE, "core,mode,freq,real,imag", 7)
+    rows = read_table(folder, CORE_AC_FILE, "core,mode,freq,real,imag", 6 + len(DRAINS))
     found = admittances(rows, CORE_AC_FILE, keys)
     timings = {core: core_timing(found, CORE_AC_FILE, (core,)) for core in "iq"}
-    drain = found.get(("i", "drain", AC_LOW_HZ))
-    if drain is None:
-        raise ModelError(f"{CORE_AC_FILE}: no row for the drain")
-    c_drain = drain.imag / (2 * math.pi * AC_LOW_HZ)
-    if c_drain <= 0:
-        raise ModelError(f"{CORE_AC_FILE}: drain capacitance {c_drain * 1e15:.2f} fF is not positive")
-    return timings, c_drain
+    drains = {}
+    for drain in DRAINS:
+        admittance = found.get((drain, "drain", AC_LOW_HZ))
+        if admittance is None:
+            raise ModelError(f"{CORE_AC_FILE}: no row for drain {drain}")
+        drains[drain] = admittance.imag / (2 * math.pi * AC_LOW_HZ)
+        if drains[drain] <= 0:
+            raise ModelError(f"{CORE_AC_FILE}: drain {drain} capacitance {drains[drain] * 1e15:.2f} fF is not positive")
+    return timings, {core: (drains[f"{core}p"] + drains[f"{core}n"]) / 2 for core in "iq"}
 
 
 def read_caps(folder):
@@ -335,7 +339,11 @@ class Parameters:
     coupling_gm: float
     timing_noise: tuple
     drain_noise: tuple
-    c_drain: float
+    c_drains: dict
+
+    @property
+    def c_drain(self):
+        return sum(self.c_drains.values()) / len(self.c_drains)
 
     def timing(self, band, code):
         """Both cores' mean network, for the frequency of the locked pair."""
@@ -344,9 +352,14 @@ class Parameters:
     def frequency(self, band, code):
         return self.cores[band].frequency(self.timing(band, code))
 
+    def core_of(self, band, core):
+        """The range's core with this core's own delay, which follows its drain load."""
+        share = self.c_drains[core] / self.c_drain
+        return replace(self.cores[band], t_d=self.cores[band].t_d * share)
+
     def phase_error_deg(self, band, code):
-        f_i = self.cores[band].frequency(self.caps[band, code, "i"])
-        f_q = self.cores[band].frequency(self.caps[band, code, "q"])
+        f_i = self.core_of(band, "i").frequency(self.caps[band, code, "i"])
+        f_q = self.core_of(band, "q").frequency(self.caps[band, code, "q"])
         return quadrature_error_deg(f_i, f_q, self.m_eff)
 
     def l1m_dbc(self, band, code):
@@ -380,11 +393,11 @@ def parameters(core_runs, circuit_folder):
     m_values = read_named(first, M_FILE, M_NAMES)
     m_ratio, m_eff = coupling(m_values["core_gm"], m_values["coupling_gm"], m_values["divider"])
     noise = read_noise(first)
-    _, c_drain = read_core_ac(first)
+    _, c_drains = read_core_ac(first)
     return Parameters(cores=cores, residuals=residuals, caps=read_caps(circuit_folder), m_ratio=m_ratio,
                       m_eff=m_eff, core_gm=m_values["core_gm"], coupling_gm=m_values["coupling_gm"],
                       timing_noise=(noise["ia"], noise["ib"]),
-                      drain_noise=(noise["ip"], noise["in"]), c_drain=c_drain)
+                      drain_noise=(noise["ip"], noise["in"]), c_drains=c_drains)
 
 
 def added_lines(band, side_um):

@@ -379,7 +379,7 @@ def run_model(args, folder, report):
                     f"t_d {core.t_d * 1e12:.2f} ps, "
                     f"fit residual {params.residuals[band] * 1e12:.2f} ps")
     report.line(f"m_ratio {params.m_ratio:.3f}, m_eff {params.m_eff:.3f}, drain capacitance "
-                f"{params.c_drain * 1e15:.1f} fF")
+                f"{params.c_drains['i'] * 1e15:.1f} fF on I and {params.c_drains['q'] * 1e15:.1f} fF on Q")
     for (band, code), pair in transistors.items():
         timing = params.timing(band, code)
         report.line(f"range {band} code {code}: C_f {timing.c_f * 1e15:.1f} fF, C_g {timing.c_g * 1e15:.1f} fF, "
