@@ -19,7 +19,7 @@ endif
 at_options = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 sim = signoff sim $(CONFIG)
 
-.PHONY: setup tran tune settle startup mc mc-corners mc-split crossings pn test signoff layout pex layout-plot clean
+.PHONY: setup tran tune settle startup mc mc-corners mc-split crossings pn test signoff layout pex layout-plot plots clean
 
 setup:
 	bash tools/setup.sh
@@ -75,6 +75,22 @@ pex: setup layout
 
 layout-plot: layout
 	$(PYTHON) tools/plot_layout.py build/layout/qcore.gds doc/qcore_layout.png
+
+# the datasheet's plots, each from a fresh run on the extracted core
+runs = build/signoff/spurquad.sim
+run_commit = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain -- ip benches layout signoff spurquad), with changes)
+plot_source = extracted core, signoff sim at commit $(run_commit)
+
+plots: setup layout
+	$(sim) tran_hi --corner tt --at code=8
+	$(PYTHON) tools/plot_waves.py $(runs).tran_hi/spec/tran_hi/tt_code_8.0/tran_c8.raw doc/tran_hi_tt_code8.png \
+		--title "tran_hi at tt, code 8, mixer gates ($(plot_source))"
+	$(sim) startup --corner tt
+	$(PYTHON) tools/plot_startup.py $(runs).startup/spec/startup/tt doc/startup_tt.png --start i_alone \
+		--title "startup at tt, I kicked alone ($(plot_source))"
+	$(sim) mc --samples 30 -j 2 --corner tt --at lo_level=0 --at code=8
+	$(PYTHON) tools/plot_mismatch.py $(runs).mc/spec doc/mismatch_phase_tt.png --samples 30 \
+		--title "mc at tt, code 8, 30 seeds ($(plot_source))"
 
 clean:
 	rm -rf build

@@ -21,11 +21,17 @@ def main():
     parser.add_argument("--title", default="")
     options = parser.parse_args()
 
-    data = raw.read(options.raw_file)
-    time = data.vector("time") * 1e9
+    try:
+        data = raw.read(options.raw_file)
+        time = data.vector("time") * 1e9
+        i = data.vector("v(lo_ip)") - data.vector("v(lo_in)")
+        q = data.vector("v(lo_qp)") - data.vector("v(lo_qn)")
+    except raw.RawError as error:
+        sys.exit(f"plot_waves: {error}")
+    if time[0] > options.from_ns or time[-1] < options.to_ns:
+        sys.exit(f"plot_waves: {options.raw_file} covers {time[0]:.1f} to {time[-1]:.1f} ns, "
+                 f"short of {options.from_ns:g} to {options.to_ns:g} ns")
     shown = (time >= options.from_ns) & (time <= options.to_ns)
-    i = data.vector("v(lo_ip)") - data.vector("v(lo_in)")
-    q = data.vector("v(lo_qp)") - data.vector("v(lo_qn)")
 
     figure, axes = plt.subplots(figsize=(6, 2.6), dpi=100)
     axes.plot(time[shown], 1e3 * i[shown], label="I (lo_ip - lo_in)")
