@@ -115,12 +115,15 @@ def draw(png, values, mean, three_sigma, title):
     edges = np.arange(first, last + BIN_DEG / 2, BIN_DEG)
 
     figure, axes = plt.subplots(figsize=(6, 2.6), dpi=100)
-    axes.hist(values, bins=edges, color="#1f77b4", edgecolor="white", label=f"{len(values)} seeds")
+    counts, _, _ = axes.hist(values, bins=edges, color="#1f77b4", edgecolor="white", label=f"{len(values)} seeds")
     axes.axvline(mean, color="black", linewidth=1.2, label=f"mean {mean:.2f} deg")
     axes.axvline(low, color="#d62728", linewidth=1.2, linestyle="--",
                  label=f"3 sigma about the mean, {low:.2f} to {high:.2f} deg")
     axes.axvline(high, color="#d62728", linewidth=1.2, linestyle="--")
     axes.set_xlim(edges[0], edges[-1])
+
+    # headroom for the legend above the tallest bar
+    axes.set_ylim(0, 1.8 * counts.max())
     axes.set_xlabel("phase error (deg)")
     axes.set_ylabel("seeds")
     axes.yaxis.get_major_locator().set_params(integer=True)
