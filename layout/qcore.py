@@ -173,7 +173,9 @@ class Row:
             for cut in ("V1", "V2", "V3"):
                 cuts(cut, cx - 0.095, y + 0.255, cx + 0.095, y + 0.445)
 
-    def draw(self, above, below):
+    def draw(self, above, below, reach=None):
+        # risers of the nets in reach run on to its y, without cuts
+        reach = reach or {}
         for mos in self.devices:
             y0, y1 = self.y, self.y + mos.h
             down = set()
@@ -186,7 +188,7 @@ class Row:
                     for cut in ("V1", "V2", "V3"):
                         cuts(cut, cx - 0.095, y0 + 0.16, cx + 0.095, y1 - 0.16)
                     bus = above.bus(net)
-                    box("M4", cx - 0.15, y0 + 0.10, cx + 0.15, bus.y2)
+                    box("M4", cx - 0.15, y0 + 0.10, cx + 0.15, max(bus.y2, reach.get(net, bus.y2)))
                     cuts("V3", cx - 0.095, bus.y1 + 0.06, cx + 0.095, bus.y2 - 0.06)
                 else:
                     box("M1", cx - 0.15, y0 + 0.10, cx + 0.15, y1 - 0.10)
@@ -219,7 +221,7 @@ class Row:
             bus = above.bus(mos.g)
             for k in mos.gate_strips():
                 cx = mos.strip(k)
-                box("M4", cx - 0.15, y1 + 0.195, cx + 0.15, bus.y2)
+                box("M4", cx - 0.15, y1 + 0.195, cx + 0.15, max(bus.y2, reach.get(mos.g, bus.y2)))
                 cuts("V3", cx - 0.095, bus.y1 + 0.06, cx + 0.095, bus.y2 - 0.06)
 
 
@@ -386,8 +388,11 @@ sink_row.draw(region_b, vss_d)
 # Every timing node's drops run down past all four strips, so each node
 # crosses the other three alike and I and Q see the same load.
 FLOOR.update({net: region_t.y1 for net in ("ta", "tb", "qa", "qb")})
+# Run the dip risers on past their bus to dqp's top as open stubs: a pair's
+# drain and gate risers couple up to the lower of their two buses, which is
+# dqp for the Q pairs and only dip for the I pairs.
 core = Row(core_row, y_core)
-core.draw(region_a, Combined(region_t, region_b))
+core.draw(region_a, Combined(region_t, region_b), reach={"dip": region_a.bus("dqp").y2})
 coupling_devices = Row(coupling_row, y_coupling)
 coupling_devices.draw(region_g, region_a)
 
