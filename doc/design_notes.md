@@ -147,11 +147,12 @@ The model (spurquad/model.py) gives each core's period as T = 4 C_d V_H / I_T + 
 | C_f, C_g, tau_s per code and core | admittance of the timing nodes in the whole circuit, drains held through 1 F, at 250 and 500 MHz (tau_s from the rise of the real part, so conductances drop out) |
 | V_H / I_T, t_d per range | slope and intercept of T + 4 r tau_s against C_d, from three core runs: qcore with its bias, routes, buffers and both banks at code 0 of the range, plus a kit cmim of 0, about 170 and 340 fF (high range) or 0, 450 and 900 fF (low range) across each core's timing nodes |
 | m_ratio, m_eff | AC at qcore's ports in the core deck, as tran measures them |
+| drain capacitance of each core | AC at each drain alone in the core deck, the other ports held |
 | noise densities | .noise of the short-circuit currents at ta, tb, dip and din at the balanced point, 100 MHz |
 
 Two series terms needed care. The floating network carries r I_T, not I_T, so the step at each reversal is 2 r I_T sum(R_k C_k^2) / C_d^2 and the ramp saves 2 r tau_s. And V_H does not follow (1 + r) from one code to the next, so V_H / I_T is held at each range's slope, and V_ov is quoted at the calibration's mean r.
 
-The quadrature error is (df/f) / (2 m_eff) with each core's own network, so it holds only the timing nodes' I/Q difference. On the extracted core that gives -0.1 to -0.3 deg, while the transistors show 0.9 to 1.6 deg, which the drawn core's drains and coupling routes set (Layout, Extracted core). The phase noise is the impulse-sensitivity formula on white densities: a timing port's noise moves the edge by q / I_T while its own node ramps, and the drain noise, filtered by R_L and the drain capacitance, moves the threshold at each switching against a slope of I_T / C_d. Two locked cores are 3 dB below one. It reads -92.3 to -95 dBc/Hz at tt, against -92.8 dBc/Hz from pn at code 6.
+The quadrature error is (df/f) / (2 m_eff), each core running at its own frequency. Each core has its own timing network from the admittance runs and its own delay, t_d scaled by its drain capacitance over the mean of the two, which is about 2 ps of period per fF of drain load. With the timing networks alone the model read -0.15 to -0.30 deg at tt, the wrong sign, because the drawn core's imbalance sits mostly on its drains (Layout, Extracted core). With the drain share it reads 0.40 to 0.60 deg at tt, against 0.90 to 1.40 deg from the transistors in the same run, so it finds the sign and about half of the drawn core's error. The phase noise is the impulse-sensitivity formula on white densities. A timing port's noise moves the edge by q / I_T while its own node ramps, and the drain noise, filtered by R_L and the drain capacitance, moves the threshold at each switching against a slope of I_T / C_d. Two locked cores are 3 dB below one. It reads -92.9 to -95.4 dBc/Hz at tt over codes 0, 8 and 15 of both ranges, against -92.8 dBc/Hz from pn at code 6 on the high range.
 
 **Calibrated on qcore alone, the model was 20% fast.** The first core runs had no bank, so C_g stayed at 231 fF while the whole circuit's codes carry 308 to 382 fF, and the added cmim spanned 0.3 to 1.7 pF in one fit. The period is far from linear in C_d over that span (1.35 ps per fF near 1.1 GHz, 0.83 near 0.4 GHz), and the worst code was 19.6% off at tt (signoff sim of the model bench on the circuit of commit 3b04c59).
 
