@@ -19,7 +19,7 @@ endif
 at_options = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 sim = signoff sim $(CONFIG)
 
-.PHONY: setup tran tune settle startup mc mc-corners mc-split crossings pn test signoff layout pex layout-plot clean
+.PHONY: setup tran tune settle startup mc mc-corners mc-split crossings model-map model-supply model-coupling pn test signoff layout pex layout-plot clean
 
 setup:
 	bash tools/setup.sh
@@ -53,6 +53,18 @@ mc-corners: setup layout
 
 mc-split: setup layout
 	$(PYTHON) tools/records.py mc-split --samples $(SAMPLES)
+
+# records made with the model bench, about six minutes a run
+MAP_TEMPS ?= -40,27,85
+
+model-map: setup layout
+	$(PYTHON) tools/model_records.py map --temps=$(MAP_TEMPS)
+
+model-supply: setup layout
+	$(PYTHON) tools/model_records.py supply
+
+model-coupling: setup layout
+	$(PYTHON) tools/model_records.py coupling
 
 test: setup
 	$(PYTHON) -m pytest -q tests
