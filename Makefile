@@ -55,7 +55,7 @@ mc-split: setup layout
 	$(PYTHON) tools/records.py mc-split --samples $(SAMPLES)
 
 # records made with the model bench, about six minutes a run
-MAP_TEMPS ?= -40,27,85
+MAP_TEMPS ?= -40,-10,27,55,85
 
 model-map: setup layout
 	$(PYTHON) tools/model_records.py map --temps=$(MAP_TEMPS)
