@@ -900,7 +900,8 @@ def coupling_document(model_result, schematic_result, points, baselines, corner_
         "## Assumptions",
         "",
         f"The core mismatch is 1 % of C_d on core Q, turned into df/f with the model's sensitivity of frequency "
-        f"to C_d, {sweep.slope:.3f}, so df/f is {100 * sweep.slope * MISMATCH:+.3f} %. The frequency is held at "
+        f"to C_d, {sweep.slope:.3f}, so core Q runs {-100 * sweep.slope * MISMATCH:.3f} % slower than core I. "
+        f"The frequency is held at "
         f"the model's {sweep.freq / 1e9:.4f} GHz over the sweep.",
         "",
         "m_eff scales with the coupling device's gm, and we take I_C proportional to m_eff at a fixed gm/I. "

@@ -8,7 +8,7 @@ With the assumptions below, the nominal m_eff of 0.385 lies beyond the limit at 
 
 ## Assumptions
 
-The core mismatch is 1 % of C_d on core Q, turned into df/f with the model's sensitivity of frequency to C_d, -0.635, so df/f is -0.635 %. The frequency is held at the model's 0.9128 GHz over the sweep.
+The core mismatch is 1 % of C_d on core Q, turned into df/f with the model's sensitivity of frequency to C_d, -0.635, so core Q runs 0.635 % slower than core I. The frequency is held at the model's 0.9128 GHz over the sweep.
 
 m_eff scales with the coupling device's gm, and we take I_C proportional to m_eff at a fixed gm/I. I_C is 6/7 of I_T at the nominal m_eff of 0.385 (six coupling units against seven tail units), so the limit I_C R_L = V_H falls at m_eff 0.332.
 
