@@ -20,7 +20,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from spurquad import waves
+from spurquad import pn, waves
 
 BOLTZMANN = 1.380649e-23
 OFFSET_HZ = 1e6
@@ -208,33 +208,11 @@ def worst_error_pct(model_freqs, transistor_freqs):
 # Parameter files written by the decks
 
 def read_table(folder, name, header, count):
-    lines = waves.read_text_lines(folder, name)
-    while lines and not lines[-1]:
-        lines.pop()
-    if not lines:
-        raise ModelError(f"{name}: empty")
-    if lines[0] != header:
-        raise ModelError(f"{name}: header is {lines[0][:60]!r}, expected {header!r}")
-    if len(lines) - 1 != count:
-        raise ModelError(f"{name}: {len(lines) - 1} rows, expected {count} (truncated or run twice)")
-    columns = header.split(",")
-    rows = []
-    for line_number, line in enumerate(lines[1:], 2):
-        fields = [text.strip() for text in line.split(",")]
-        if len(fields) != len(columns) or not all(fields):
-            raise ModelError(f"{name} line {line_number}: garbled row {line[:60]!r}")
-        rows.append((line_number, fields))
-    return rows
+    return pn.read_rows(folder, name, header, count)
 
 
 def value(name, line, text, label):
-    try:
-        result = float(text)
-    except ValueError:
-        raise ModelError(f"{name} line {line}: {label} is not a number ({text[:30]!r})") from None
-    if not math.isfinite(result):
-        raise ModelError(f"{name} line {line}: {label} is not finite ({text})")
-    return result
+    return pn.number(name, line, text, label)
 
 
 def read_named(folder, name, names):

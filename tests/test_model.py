@@ -138,7 +138,7 @@ def test_caps_file_with_a_row_short_fails(tmp_path):
                           f"{level},{code},{core},differential,500e6,1e-3,2e-3",
                           f"{level},{code},{core},common,250e6,1e-3,1e-4"]
     (tmp_path / model.CAPS_FILE).write_text("\n".join(lines[:-1]) + "\n")
-    with pytest.raises(model.ModelError, match="191 rows, expected 192"):
+    with pytest.raises(model.waves.MeasureError, match="191 rows, expected 192"):
         model.read_caps(str(tmp_path))
     (tmp_path / model.CAPS_FILE).write_text("\n".join(lines) + "\n")
     caps = model.read_caps(str(tmp_path))

@@ -20,7 +20,7 @@ sys.path[:0] = [ROOT, TOOLS]
 import numpy as np  # noqa: E402
 
 import records  # noqa: E402
-from records import RecordError, escape, first_error, write  # noqa: E402
+from records import RecordError, escape, first_error, read_status, write  # noqa: E402
 from spurquad import model  # noqa: E402
 
 CONFIG = records.CONFIG
@@ -253,16 +253,6 @@ def simulate(run):
         json.dump({"command": command, "returncode": result.returncode, "commit": commit,
                    "started": started}, status)
     print(f"model records: {run.name} ended with exit code {result.returncode}", flush=True)
-
-
-def read_status(run):
-    try:
-        with open(run.status) as handle:
-            return json.load(handle)
-    except OSError:
-        return None
-    except json.JSONDecodeError as error:
-        raise RecordError(f"{run.status}: {error}") from None
 
 
 def same_design(first, second):

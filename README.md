@@ -113,9 +113,15 @@ make crossings    # tran_hi, tran_lo, startup at the corner crossings, tune at t
 make mc-corners   # mismatch bench, 30 seeds at ss_cold, ff_hot and low range code 15: doc/mismatch_corners.md
 make mc-split     # mismatch on the coupling pairs alone and on the rest alone, 30 seeds: doc/mismatch_split.md
 make settle       # time from a code change to a settled frequency at five conditions: doc/settling.md
+make model-map    # the model at every code, three corners, -40 to 85 C, transistors beside it: doc/model_tuning_map.md
+make model-supply # the model against supply at tt: doc/model_supply.md
+make model-coupling # quadrature error and phase noise against m_eff, three schematic points: doc/coupling_sweep.md
+make plots        # the datasheet's waveform and mismatch plots from tran_hi, startup and mc at tt
 ```
 
-Each installs the Python packages it needs (requirements.txt). `make tune`, `make startup`, `make mc` and `make pn` run the other benches, and `make signoff` the whole sign-off. CORNER=ss selects the slow corner (ss, wcs passives) and CORNER=ff the fast one (ff, bcs passives), and VDD and T override its supply and temperature. `make mc` takes CORNER, RANGE and CODE as `make tran` does, and SAMPLES (default 30). Its defaults are the CI row's (tt, high range, code 8). A record made with fewer samples than the CI row's 30, or for some conditions only (`python3 tools/records.py crossings --only ss_hot`), goes to build/records/ and never into doc/. `make settle` is written by tools/settle_record.py (15 runs of about 6 minutes, two at a time); no row judges it, so CI does not run it.
+`make model RANGE=hi CORNER=ss` runs the model bench at that corner (VDD and T as for `make tran`) and prints the range's frequency, quadrature error and phase noise at every code.
+
+Each installs the Python packages it needs (requirements.txt). `make tune`, `make startup`, `make mc`, `make pn` and `make model` run the other benches, and `make signoff` the whole sign-off. CORNER=ss selects the slow corner (ss, wcs passives) and CORNER=ff the fast one (ff, bcs passives), and VDD and T override its supply and temperature. `make mc` takes CORNER, RANGE and CODE as `make tran` does, and SAMPLES (default 30). Its defaults are the CI row's (tt, high range, code 8). A record made with fewer samples than the CI row's 30, or for some conditions only (`python3 tools/records.py crossings --only ss_hot`), goes to build/records/ and never into doc/. `make settle` is written by tools/settle_record.py (15 runs of about 6 minutes, two at a time); no row judges it, so CI does not run it.
 
 The project needs these tools on the machine: ngspice 45 with the kit's OSDI models, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/spurquad.toml` simulates every bench at the tt, ss_cold and ff_hot corners and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints at the end of every run.
 

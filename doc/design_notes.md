@@ -133,6 +133,8 @@ The figures below are from the core bench on the extracted core as first drawn, 
 
 **Phase error of 3.4 degrees from the layout alone.** The schematic core bench has no phase error, while the first extracted cores showed 2.6 to 3.4 degrees against the 2 degrees that the whole circuit allows. The Q drain buses lay above the I ones, so the Q risers were longer and the Q drains carried about 100 fF against 80 fF on I. Balancing the timing nodes alone (every plate running past all four strips, the Q legs 8 um out) left the error at 3.4 degrees. Restacking the drain buses as dip, dqp, dqn, din brought it to 1.3 to 1.6 degrees at the three corners.
 
+**Drain-to-drain coupling set the remaining phase error.** After the restacking the whole circuit still read 1.40, 1.34 and 1.64 deg at tt, ss_cold and ff_hot (tran_hi, high range). The drains' loads to ground were balanced (about 35 fF a drain on both cores once the coupling between a core's two drains is taken out), but dqp and dqn shared 10.55 fF against 6.15 fF for dip and din. Inside each pair device the drain and gate risers run side by side on Metal4 up to the lower of their two buses, which is dqp (third in the stack) for the Q pairs and dip (the lowest) for the I pairs. The two drains swing in opposite directions, so the coupling counts twice, about 8.8 fF more load on each Q drain, which at about 2 ps per fF is the whole error. The dip risers now run on past their bus to the top of the dqp bus as open Metal4 stubs with no cuts, so both pairs couple alike (dip to din 10.53 fF, dqp to dqn 10.55 fF). The error went to -0.53, -0.49 and -0.56 deg, the amplitude ratio at ff_hot from 0.277 to 0.102 dB, and the high range's top at tt from 1.148 to 1.140 GHz (signoff sim of tran_hi at the three corners and tune_hi at tt, commit e95fec7). This one attempt met the stretch goal of 1 deg, so no other was made. Shorter stubs, about 70% as long, would centre the error nearer zero.
+
 **Timing strips crossed by every drop.** With Metal3 in the strips, each Metal2 plate or stub that passed under a foreign strip added about 1 fF, and adjacent strips 0.6 um apart coupled by 17 to 21 fF. The strips are now Metal4 and Metal5 only, with a Metal3 patch where a node's own plate lands, and 1.6 um apart, which took 5 to 15 fF off each timing node.
 
 **Core row's spec item not signed off.** With bias_mirror and lo_buffer listed as cells of qcore's configuration, the sign-off tool marked core_quadrature as met on the schematic only, because those cells have no layout, even though the bench ran on the extracted qcore. They are the bench's bias and load, not the block under test, so the core bench now includes their schematics as part of its testbench (as it does the reference source), and qcore's configuration lists qcore alone. The row is then judged on the extracted core.
