@@ -50,7 +50,7 @@ Each entry is a failure met while building the first circuit, with its cause and
 
 ## Tuning over temperature
 
-**No binary bank reaches 0.9 to 1.1 GHz at both frequency extremes.** To first order the period is T = 4 C_d (1 + r) R_L (1 - V_ov / V_step) + 2 t_d - 4 tau_s. The reference current follows 1/R of rsil, so I_T R_L and V_step hold still, and the frequency goes as 1/(R_L C) with the load resistor and the timing capacitance. rsil spans 6.02 to 7.98 ohm/sq (0.86 to 1.14 of typical) and rises 3100 ppm/K, so it is 0.79 of its 27 C value at -40 C and 1.18 at 85 C. cmim spans 0.9 to 1.1. Between ss with wcs passives at 85 C and ff with bcs passives at -40 C, R_L C moves by 1.48 / 0.61 = 2.4, and the measured frequency of one code by about 1.95, because the regeneration delay moves less. The locked rows tune_hi_top_hot and tune_hi_bottom_cold need a top of 1.1 GHz at the first point and a bottom of 0.9 GHz at the second, so the 16 codes must span 1.22 x 1.95 = 2.4. With binary weights the period grows by one step b per code from a at code 0, the largest frequency step is b / a at code 0 to 1, and the span is at most 1 + 15 b / a = 1.6 for a 4% step. Even a load with no temperature coefficient leaves process alone with a spread of about 1.45 in frequency, which needs a span of 1.77. The rows are out of reach for any 4-bit binary bank in this interface. A static coarse trim, two more bits that switch the fixed capacitance, would shift the band into place at each die and temperature, and is the mode that would close them.
+**No binary bank reaches 0.9 to 1.1 GHz at both frequency extremes.** To first order the period is T = 4 C_d (1 + r) R_L (1 - V_ov / V_step) + 2 t_d - 4 tau_s. The reference current follows 1/R of rsil, so I_T R_L and V_step hold still, and the frequency goes as 1/(R_L C) with the load resistor and the timing capacitance. rsil spans 6.02 to 7.98 ohm/sq (0.86 to 1.14 of typical) and rises 3100 ppm/K, so it is 0.79 of its 27 C value at -40 C and 1.18 at 85 C. cmim spans 0.9 to 1.1. Between ss with wcs passives at 85 C and ff with bcs passives at -40 C, R_L C moves by 1.48 / 0.61 = 2.4, and the measured frequency of one code by about 1.95, because the regeneration delay moves less. The locked rows tune_hi_top_hot and tune_hi_bottom_cold need a top of 1.1 GHz at the first point and a bottom of 0.9 GHz at the second, so the 16 codes must span 1.22 x 1.95 = 2.4. With binary weights the period grows by one step b per code from a at code 0, the largest frequency step is b / a at code 0 to 1, and the span is at most 1 + 15 b / a = 1.6 for a 4% step. Even a load with no temperature coefficient leaves process alone with a spread of about 1.45 in frequency, which needs a span of 1.77. The rows are out of reach for any 4-bit binary bank in this interface. A typical die alone moves by about 1.42 between -40 and 85 C (the high range's code 0 runs at 1.407 GHz at -40 C and 0.990 GHz at 85 C on the transistors with the extracted core, Tuning map of the model, commit 35b3c42), so it needs a span of 1.22 x 1.42 = 1.73, and the tuning of a typical die at either temperature end is out of reach for the same reason. A static coarse trim, two more bits that switch the fixed capacitance, would shift the band into place at each die and temperature, and is the mode that would close them.
 
 The three attempts below were each measured with tran_hi and tran_lo at codes 0, 1 and 15 (code 0 is the top, code 15 the bottom, and 0 to 1 the largest step) at ss with wcs passives at 85 C and ff with bcs passives at -40 C, schematic, on the circuit with the resized coupling gates. The starting bank (cfix 283 fF, Cu 23.9 fF, krange 3.44, klow 1.6) gave 0.569 to 0.813 GHz and 1.110 to 1.583 GHz on the high range there.
 
