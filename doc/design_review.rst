@@ -25,8 +25,8 @@ model. Rows 29 to 34 came up while the first circuit was built.
      - Every bank and range unit floats between the timing nodes (cmim, NMOS
        switch, cmim). Weak pull-downs hold the inner nodes at ground when on,
        weak PMOS keepers at vdd when off, both above 200 kohm.
-     - tune_hi and tune_lo rows at every corner, the bank bench (C_f, C_g and
-       r per code)
+     - tune_hi and tune_lo rows at every corner, the bank bench, and the
+       model bench's C_f, C_g and r per code on the whole circuit
    * - 2
      - The range bit selected the high range with 1, so the low-range units
        needed its complement, which only an inverter gives.
@@ -66,7 +66,7 @@ model. Rows 29 to 34 came up while the first circuit was built.
        which takes swing and V_H at ss_cold.
      - serious
      - r of at least 0.9 counted with every load as sized.
-     - swing rows, the bank bench's r_min
+     - swing rows, the bank bench's r_min, the model's C_g per code
    * - 8
      - Enable charged 11 to 14 pF of sink gates from 100 uA, 70 to 85 ns.
      - serious
@@ -106,7 +106,8 @@ model. Rows 29 to 34 came up while the first circuit was built.
      - serious
      - Injection on the drains too, five fine points around each switching
        instant, .noise densities on the drains.
-     - phase_noise row
+     - phase_noise row, and the model's phase noise beside pn (Model in the
+       design notes)
    * - 14
      - A code moves by about 2.0 between ss with wcs passives at 85 C and ff
        with bcs passives at -40 C, so no code reaches 0.9 to 1.1 GHz at
@@ -146,7 +147,8 @@ model. Rows 29 to 34 came up while the first circuit was built.
      - tran prints m_eff beside m_ratio. The gate cmim went to 0.4 pF and the
        bias rppd to 20 kohm (m_eff 0.41 on the schematic and 0.385 on the
        extracted core, bias RC near 9 ns).
-     - m_eff printed by tran_hi and tran_lo at every corner
+     - m_eff printed by tran_hi and tran_lo at every corner, and used by the
+       model's quadrature error
    * - 18
      - The iref pin sits near 0.74 V at ss_cold, and an ideal current source
        in the testbench hid whether a real source has the compliance.
@@ -210,14 +212,19 @@ model. Rows 29 to 34 came up while the first circuit was built.
      - The model carries tau_s per code. The timing-node routes are strapped
        under 1 ohm (0.59 to 0.73 ohm with the kit's typical extraction data)
        and bounded by hand in the design notes (Layout).
-     - model_frequency at every corner (not built yet); the hand bound
+     - model_frequency at every corner (1.84 to 2.69% in the CI run of
+       commit 45d6831, low range included), with -4 r tau_s per code; the
+       hand bound
    * - 27
      - Model parameters taken from netlists without the fixed capacitor or
        the drains' full load.
      - serious
      - Parameters from small-signal and period runs on the extracted core
-       with the bank and its real loads.
-     - model_frequency at every corner (not built yet)
+       with the bank and its real loads. The core runs hold both banks at
+       code 0 with a kit cmim added across the timing nodes, because a
+       calibration on qcore alone was 20% off.
+     - model_frequency at every corner (1.84 to 2.69% in the CI run of
+       commit 45d6831)
    * - 28
      - The CI budget, about 170 core-minutes, would reach 290 to 350 with
        the new rows, the model and the extracted netlists.

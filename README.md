@@ -25,44 +25,46 @@ spurquad is the quadrature LO generator of a low-IF receiver on IHP SG13G2. Two 
 
 Every row of the specification is judged at three corners: tt (1.20 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, -40 C) and ff_hot (ff, bcs passives, 1.32 V, 85 C). The hot and cold tuning rows are judged at ss with wcs passives at 85 C and at ff with bcs passives at -40 C. Each figure is the worst over the corners it is judged at.
 
-The extracted column is the CI run of commit 73257ca in a clean clone (`bash .ci/run`, signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0), in which every bench simulates qcore from its extracted layout and the other blocks from their schematics. The schematic column is the circuit before it was re-centred on the extracted core (eight timing units a strip, crange 881 fF, Cu 24.6 fF): the signoff run of commit 0af6be3, except that tune_lo and start-up at ss_cold come from `signoff sim` at commit c450aa3, after klow went to 1.7 and the start-up bench's disabled operating point was fixed, and pn from the reworked bench at commit 10caac2. The margin is the extracted figure's distance to its limit.
+The extracted column is the CI run of commit 45d6831 in a clean clone (`bash .ci/run`, signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0), in which every bench simulates qcore from its extracted layout and the other blocks from their schematics. The schematic column is the circuit before it was re-centred on the extracted core (eight timing units a strip, crange 881 fF, Cu 24.6 fF): the signoff run of commit 0af6be3, except that tune_lo and start-up at ss_cold come from `signoff sim` at commit c450aa3, after klow went to 1.7 and the start-up bench's disabled operating point was fixed, and pn from the reworked bench at commit 10caac2. The margin is the extracted figure's distance to its limit. The datasheet (doc/datasheet.md) adds the model's figures beside these.
 
 | row | figure | limit | schematic | extracted core | margin | status |
 |---|---|---|---|---|---|---|
 | quadrature | I and Q locked, Q lagging by 80 to 100 deg (1 = yes) | at least 1 | 1 | 1 | | met |
-| tune_hi_top | high range, top of the 16 codes | at least 1.1 GHz | 1.178 (tt) | 1.148 (tt) | 0.048 GHz | met |
-| tune_hi_bottom | high range, bottom of the 16 codes | at most 0.9 GHz | 0.846 (ss_cold) | 0.820 (ss_cold) | 0.080 GHz | met |
-| tune_hi_step | high range, largest step between codes | at most 4 % | 3.61 (ff_hot) | 3.80 (tt) | 0.20 % | met |
-| tune_lo_top | low range, top | at least 0.55 GHz | 0.566 (tt) | 0.567 (tt) | 0.017 GHz | met |
-| tune_lo_bottom | low range, bottom | at most 0.45 GHz | 0.420 (ff_hot) | 0.418 (ff_hot) | 0.032 GHz | met |
-| tune_lo_step | low range, largest step | at most 4 % | 3.77 (ss_cold) | 3.29 (ss_cold) | 0.71 % | met |
-| tune_hi_top_hot | high range top, ss with wcs passives at 85 C | at least 1.1 GHz | 0.875 | 0.851 | -0.249 GHz | out of reach |
-| tune_hi_bottom_cold | high range bottom, ff with bcs passives at -40 C | at most 0.9 GHz | 1.158 | 1.126 | -0.226 GHz | out of reach |
-| tune_hi_step_hot, _cold | high range step at those two points | at most 4 % | 3.41, 3.46 | 3.84, 3.65 | 0.16 % | met |
-| tune_lo_top_hot | low range top, ss with wcs passives at 85 C | at least 0.55 GHz | 0.425 | 0.419 | -0.131 GHz | out of reach |
-| tune_lo_bottom_cold | low range bottom, ff with bcs passives at -40 C | at most 0.45 GHz | 0.559 | 0.577 | -0.127 GHz | out of reach |
-| tune_lo_step_hot, _cold | low range step at those two points | at most 4 % | 3.20, 3.40 | 2.98, 3.04 | 0.96 % | met |
-| phase_error_hi | phase error, high range, codes 0, 8, 15 | within 2 deg | 0.002 | 1.64 (ff_hot) | 0.36 deg | met |
-| phase_error_lo | phase error, low range | within 2 deg | 0.002 | 1.13 (ff_hot) | 0.87 deg | met |
-| phase_error_mismatch | phase error, mean and 3 sigma of 30 seeds, tt, code 8 | within 3 deg | -0.69 to 0.58 | 0.77 to 1.87 | 1.13 deg | met |
-| phase_error_stretch | phase error, stretch goal | within 1 deg | 0.002 | 1.64 (ff_hot) | -0.64 deg | unmet (stretch) |
-| amplitude_hi | I/Q amplitude ratio, high range | within 0.3 dB | 0.000 | 0.277 (ff_hot) | 0.023 dB | met |
-| amplitude_lo | I/Q amplitude ratio, low range | within 0.3 dB | 0.000 | 0.082 (ff_hot) | 0.218 dB | met |
-| amplitude_mismatch | amplitude ratio, mean and 3 sigma of 30 seeds, tt | within 0.3 dB | -0.13 to 0.14 | 0.02 to 0.24 | 0.06 dB | met |
-| swing_hi | smaller differential swing at the mixer gates, high range | at least 400 mVpp | 529 (ff_hot) | 437 (ff_hot) | 37 mVpp | met |
+| tune_hi_top | high range, top of the 16 codes | at least 1.1 GHz | 1.178 (tt) | 1.140 (tt) | 0.040 GHz | met |
+| tune_hi_bottom | high range, bottom of the 16 codes | at most 0.9 GHz | 0.846 (ss_cold) | 0.813 (ss_cold) | 0.087 GHz | met |
+| tune_hi_step | high range, largest step between codes | at most 4 % | 3.61 (ff_hot) | 3.83 (tt) | 0.17 % | met |
+| tune_lo_top | low range, top | at least 0.55 GHz | 0.566 (tt) | 0.562 (tt) | 0.012 GHz | met |
+| tune_lo_bottom | low range, bottom | at most 0.45 GHz | 0.420 (ff_hot) | 0.415 (ff_hot) | 0.035 GHz | met |
+| tune_lo_step | low range, largest step | at most 4 % | 3.77 (ss_cold) | 3.27 (ss_cold) | 0.73 % | met |
+| tune_hi_top_hot | high range top, ss with wcs passives at 85 C | at least 1.1 GHz | 0.875 | 0.845 | -0.255 GHz | out of reach |
+| tune_hi_bottom_cold | high range bottom, ff with bcs passives at -40 C | at most 0.9 GHz | 1.158 | 1.118 | -0.218 GHz | out of reach |
+| tune_hi_step_hot, _cold | high range step at those two points | at most 4 % | 3.41, 3.46 | 3.87, 3.67 | 0.13 % | met |
+| tune_lo_top_hot | low range top, ss with wcs passives at 85 C | at least 0.55 GHz | 0.425 | 0.416 | -0.134 GHz | out of reach |
+| tune_lo_bottom_cold | low range bottom, ff with bcs passives at -40 C | at most 0.45 GHz | 0.559 | 0.573 | -0.123 GHz | out of reach |
+| tune_lo_step_hot, _cold | low range step at those two points | at most 4 % | 3.20, 3.40 | 2.98, 3.03 | 0.97 % | met |
+| phase_error_hi | phase error, high range, codes 0, 8, 15 | within 2 deg | 0.002 | -0.56 (ff_hot) | 1.44 deg | met |
+| phase_error_lo | phase error, low range | within 2 deg | 0.002 | -0.59 (ff_hot) | 1.41 deg | met |
+| phase_error_mismatch | phase error, mean and 3 sigma of 30 seeds, tt, code 8 | within 3 deg | -0.69 to 0.58 | -1.03 to 0.05 | 1.97 deg | met |
+| phase_error_stretch | phase error, stretch goal | within 1 deg | 0.002 | -0.56 (ff_hot) | 0.44 deg | met (stretch) |
+| amplitude_hi | I/Q amplitude ratio, high range | within 0.3 dB | 0.000 | 0.102 (ff_hot) | 0.198 dB | met |
+| amplitude_lo | I/Q amplitude ratio, low range | within 0.3 dB | 0.000 | 0.031 (ff_hot) | 0.269 dB | met |
+| amplitude_mismatch | amplitude ratio, mean and 3 sigma of 30 seeds, tt | within 0.3 dB | -0.13 to 0.14 | -0.07 to 0.14 | 0.16 dB | met |
+| swing_hi | smaller differential swing at the mixer gates, high range | at least 400 mVpp | 529 (ff_hot) | 434 (ff_hot) | 34 mVpp | met |
 | swing_lo | the same, low range | at least 400 mVpp | 573 (ss_cold) | 570 (ff_hot) | 170 mVpp | met |
-| startup_time | enable to 90% amplitude, four kicks | at most 50 ns | 4.74 (ss_cold) | 3.69 (ss_cold) | 46 ns | met |
+| startup_time | enable to 90% amplitude, four kicks | at most 50 ns | 4.74 (ss_cold) | 3.71 (ss_cold) | 46 ns | met |
 | startup_order | I leads Q after every start (1 = yes) | at least 1 | 1 | 1 | | met |
-| phase_noise | phase noise at 1 MHz from 1 GHz, an estimate (code 6) | at most -85 dBc/Hz | -90.6 (ss_cold) | -92.1 (ff_hot) | 7.1 dB | met |
-| phase_noise_stretch | the same, stretch goal at tt | at most -92 dBc/Hz | -91.3 | -92.8 | 0.8 dB | met (stretch) |
+| phase_noise | phase noise at 1 MHz from 1 GHz, an estimate (code 6) | at most -85 dBc/Hz | -90.6 (ss_cold) | -92.3 (ff_hot) | 7.3 dB | met |
+| phase_noise_stretch | the same, stretch goal at tt | at most -92 dBc/Hz | -91.3 | -93.1 | 1.1 dB | met (stretch) |
 | power | supply power at tt, high range | at most 9 mW | 5.47 | 5.47 | 3.5 mW | met |
-| model_frequency | the model against the transistors | at most 3 % | | | | not built (the model comes next) |
+| model_frequency | the model's frequency against the transistors, codes 0, 8, 15 of both ranges | at most 3 % | | 2.69 (ss_cold) | 0.31 % | met |
 
-Every miss is listed in `signoff/pending`, which CI prints, with its figure. The four hot and cold tuning rows are out of reach for any 4-bit binary bank with 4% steps, as the design notes work out (Tuning over temperature), and three recorded attempts kept the best bank. The model rows wait for the model.
+Every miss is listed in `signoff/pending`, which CI prints, with its figure. The four hot and cold tuning rows are out of reach for any 4-bit binary bank with 4% steps, as the design notes work out (Tuning over temperature), and three recorded attempts kept the best bank. A typical die at -40 C and at 85 C is out of reach for the same reason, and is listed with its figures from the model's tuning map.
 
 ![I and Q at the mixer gates, tran_hi at tt, code 8](doc/tran_hi_tt_code8.png)
 
 The coupling that the other core sees is m_eff = m_ratio C_c / (C_c + C_gg). tran prints both from AC runs at qcore's ports: m_ratio is 0.465 and m_eff 0.385 at tt on the extracted core (0.379 to 0.390 over the three corners, against 0.413 at tt on the schematic), because the coupling gate buses add about 30 fF a gate. The design notes say why it stays below 0.4.
+
+The model (spurquad/model.py) gives each core's period as T = 4 C_d V_H / I_T + 2 t_d - 4 r tau_s, with every parameter from block runs of its own bench at the corner it is judged at (Model in the design notes). It is held within 3% of the transistors at codes 0, 8 and 15 of both ranges, and prints its quadrature error and phase noise beside them as estimates.
 
 pn is an estimate, not a periodic noise analysis. It measures the impulse sensitivity (ISF) of ta and dip by charge injection, takes the other six core nodes from them by symmetry with four spot injections as a check, and runs .noise at 32 frozen phases of the ISF-weighted sum of all eight held node currents, so each noise source's shares of the nodes it reaches add with their signs. The noise of nbias, vcg and the four coupling gates is followed with signed transfers across the cycle. The rest of the noise in excess of the 1 GHz floor at 1 MHz is added with its magnitudes in phase, which bounds it from above, and that bound is about 70% of the estimate at each corner, so the estimate errs high. The bias path is 1 to 3% of the estimate, checked a second way as the tuning slope df/d(iref) from a 1 uA step times the noise referred to the iref pin.
 
@@ -70,7 +72,7 @@ qcore, the drawn core, is 140 by 117 um (16,352 um2, the LVS figure of the CI ru
 
 ![qcore layout](doc/qcore_layout.png)
 
-The records outside CI are in doc/. The crossings record (Crossings of the sign-off corners, schematic, commit c450aa3) runs tran_hi, tran_lo and start-up at seven crossings and the tune benches at tt, -40 C and 85 C. Every run locked in quadrature and started with I leading, and the only misses are the tuning of a typical die at -40 C and 85 C. The mismatch record (Mismatch at the corners, schematic, commit c450aa3, 30 seeds a case) holds the phase error within -0.86 to 0.74 deg and the amplitude ratio within 0.17 dB at ss_cold, ff_hot and on the low range at code 15. The split runs (Split mismatch runs, schematic, commit 7f92b44) put three sigma of the phase error at 0.15 deg with mismatch on the coupling pairs alone and 0.61 deg with mismatch on the rest alone, so the cores' frequency matching sets the quadrature error. The settling record (Code-change settling, schematic, commit dc9a173) is described in the design notes.
+The records outside CI are in doc/. The crossings record (Crossings of the sign-off corners, schematic, commit c450aa3) runs tran_hi, tran_lo and start-up at seven crossings and the tune benches at tt, -40 C and 85 C. Every run locked in quadrature and started with I leading, and the only misses are the tuning of a typical die at -40 C and 85 C. The mismatch record (Mismatch at the corners, schematic, commit c450aa3, 30 seeds a case) holds the phase error within -0.86 to 0.74 deg and the amplitude ratio within 0.17 dB at ss_cold, ff_hot and on the low range at code 15. The split runs (Split mismatch runs, schematic, commit 7f92b44) put three sigma of the phase error at 0.15 deg with mismatch on the coupling pairs alone and 0.61 deg with mismatch on the rest alone, so the cores' frequency matching sets the quadrature error. The settling record (Code-change settling, schematic, commit dc9a173) is described in the design notes. The model's records (Tuning map of the model, Frequency against supply and Coupling sweep, model and transistors with the extracted core, commits 3b04c59 to 35b3c42, before the drain stubs) give every code from -40 to 85 C at the three corner processes, the frequency from 1.08 to 1.32 V at tt, and the quadrature error and phase noise against m_eff.
 
 ## Operating conditions
 
@@ -88,7 +90,7 @@ The records outside CI are in doc/. The crossings record (Crossings of the sign-
 | pin | direction | description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| iref | in | 100 uA at 27 C into the bias mirror's diode. The pin sits at 0.657 V at tt, 0.732 V at ss_cold and 0.588 V at ff_hot (v_iref from tran_hi in the CI run of 73257ca), so a source that feeds it must stay in saturation with 0.35 V across it at 1.08 V. The testbench's kit PMOS mirror (24 um by 1 um) does |
+| iref | in | 100 uA at 27 C into the bias mirror's diode. The pin sits at 0.657 V at tt, 0.732 V at ss_cold and 0.588 V at ff_hot (v_iref from tran_hi in the CI run of 45d6831), so a source that feeds it must stay in saturation with 0.35 V across it at 1.08 V. The testbench's kit PMOS mirror (24 um by 1 um) does |
 | en | in | enable, static, 1 = running |
 | lo | in | static, 0 = high range (1 GHz), 1 = low range (500 MHz) |
 | code0 to code3 | in | static bank code, binary, code 0 is the highest frequency |
@@ -131,9 +133,9 @@ The project needs these tools on the machine: ngspice 45 with the kit's OSDI mod
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the top level spurquad.sp |
 | benches/ | ngspice decks of the benches, and the shared testbench |
-| spurquad/ | the measurements (numpy) that every bench runs as its post script |
+| spurquad/ | the measurements (numpy) that every bench runs as its post script, and the model |
 | tests/ | pytest of the measurements and of the record generator, with inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | layout/ | the KLayout script that draws qcore from the kit's PCells |
-| doc/ | design review, design notes, the records and the plots |
+| doc/ | datasheet, design review, design notes, the records and the plots |
 | tools/ | setup, the waveform and layout plots, and the generators of the records |

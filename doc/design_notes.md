@@ -154,7 +154,11 @@ The model (spurquad/model.py) gives each core's period as T = 4 C_d V_H / I_T + 
 
 Two series terms needed care. The floating network carries r I_T, not I_T, so the step at each reversal is 2 r I_T sum(R_k C_k^2) / C_d^2 and the ramp saves 2 r tau_s. And V_H does not follow (1 + r) from one code to the next, so V_H / I_T is held at each range's slope, and V_ov is quoted at the calibration's mean r.
 
-The quadrature error is (df/f) / (2 m_eff), each core running at its own frequency. Each core has its own timing network from the admittance runs and its own delay, t_d scaled by its drain capacitance over the mean of the two, which is about 2 ps of period per fF of drain load. With the timing networks alone the model read -0.15 to -0.30 deg at tt, the wrong sign, because the drawn core's imbalance sits mostly on its drains (Layout, Extracted core). With the drain share it reads 0.40 to 0.60 deg at tt, against 0.90 to 1.40 deg from the transistors in the same run, so it finds the sign and about half of the drawn core's error. The phase noise is the impulse-sensitivity formula on white densities. A timing port's noise moves the edge by q / I_T while its own node ramps, and the drain noise, filtered by R_L and the drain capacitance, moves the threshold at each switching against a slope of I_T / C_d. Two locked cores are 3 dB below one. It reads -92.9 to -95.4 dBc/Hz at tt over codes 0, 8 and 15 of both ranges, against -92.8 dBc/Hz from pn at code 6 on the high range.
+The quadrature error is (df/f) / (2 m_eff), each core running at its own frequency. Each core has its own timing network from the admittance runs and its own delay, t_d scaled by its drain capacitance over the mean of the two, which is about 2 ps of period per fF of drain load. Before the drain stubs (Layout, Extracted core) the model read 0.40 to 0.60 deg at tt against 0.90 to 1.40 deg from the transistors, and with the timing networks alone it had read -0.15 to -0.30 deg, the wrong sign. In the CI run of commit 45d6831 it reads -0.04 to -0.15 deg against -0.38 to -0.59 deg from the transistors over the three corners, so it finds the sign and a fifth to a quarter of the drawn core's error. A drain's capacitance is measured with the other drain held, so the coupling between a core's two drains, which swing in opposite directions, counts once in the model where it acts twice.
+
+The phase noise is the impulse-sensitivity formula on white densities. A timing port's noise moves the edge by q / I_T while its own node ramps, and the drain noise, filtered by R_L and the drain capacitance, moves the threshold at each switching against a slope of I_T / C_d. Two locked cores are 3 dB below one. At code 6 of the high range it reads -93.3 to -93.6 dBc/Hz over the three corners, against -92.3 to -93.1 dBc/Hz from pn (CI run of commit 45d6831).
+
+In that run the model's worst frequency error is 1.84% at tt, 2.69% at ss_cold and 1.85% at ff_hot, each over codes 0, 8 and 15 of both ranges.
 
 **Calibrated on qcore alone, the model was 20% fast.** The first core runs had no bank, so C_g stayed at 231 fF while the whole circuit's codes carry 308 to 382 fF, and the added cmim spanned 0.3 to 1.7 pF in one fit. The period is far from linear in C_d over that span (1.35 ps per fF near 1.1 GHz, 0.83 near 0.4 GHz), and the worst code was 19.6% off at tt (signoff sim of the model bench on the circuit of commit 3b04c59).
 
