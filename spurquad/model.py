@@ -64,9 +64,9 @@ class ModelError(waves.MeasureError):
 
 @dataclass(frozen=True)
 class Timing:
-    c_f: float
-    c_g: float
-    tau_s: float
+    c_f: float  # floating, from the differential and common admittance
+    c_g: float  # to ground, from the common admittance
+    tau_s: float  # series loss, from the rise of the real part
 
     @property
     def c_d(self):
@@ -98,11 +98,11 @@ def timing_from_admittance(y_low, y_high, y_common):
 
 @dataclass(frozen=True)
 class Core:
-    r_load: float
-    i_tail: float
-    v_h: float
-    t_d: float
-    r: float
+    r_load: float  # qcore's operating point
+    i_tail: float  # qcore's operating point and the sinks' unit counts
+    v_h: float  # slope of the core runs
+    t_d: float  # intercept of the core runs
+    r: float  # mean r of the core runs
 
     @property
     def v_ov(self):
