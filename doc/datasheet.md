@@ -99,15 +99,15 @@ Each waveform plot comes from one run of its bench through `signoff sim` at the 
 
 ![I and Q at the mixer gates, tran_hi at tt, code 8](tran_hi_tt_code8.png)
 
-I and Q at the mixer gates over the last 5 ns of the 60 ns run. tran_hi at tt, high range, code 8, extracted core, `signoff sim` at commit 9bcf973.
+I and Q at the mixer gates over the last 5 ns of the 60 ns run. tran_hi at tt, high range, code 8, extracted core, `signoff sim` at commit eb45d39.
 
 ![Start-up after enable, startup at tt](startup_tt.png)
 
-en and the I and Q differential outputs from 2 ns before to 20 ns after enable, taken as the moment en crosses half the supply. The start shown is the bench's first, with the seeded kick on core I alone. startup at tt, high range, code 8, extracted core, `signoff sim` at commit 9bcf973.
+en and the I and Q differential outputs from 2 ns before to 20 ns after enable, taken as the moment en crosses half the supply. The start shown is the bench's first, with the seeded kick on core I alone. startup at tt, high range, code 8, extracted core, `signoff sim` at commit eb45d39.
 
 ![Phase error over 30 seeds of mismatch, mc at tt](mismatch_phase_tt.png)
 
-Phase error over 30 fixed seeds of device mismatch, with the mean and the bounds at 3 sigma (sample sigma) about it. The phase error is positive when Q lags I by more than 90 degrees. mc at tt, high range, code 8, extracted core, `signoff sim` with 30 samples at commit 9bcf973, as CI runs it.
+Phase error over 30 fixed seeds of device mismatch, with the mean and the bounds at 3 sigma (sample sigma) about it. The phase error is positive when Q lags I by more than 90 degrees. mc at tt, high range, code 8, extracted core, `signoff sim` with 30 samples at commit eb45d39, as CI runs it.
 
 ![qcore layout](qcore_layout.png)
 
