@@ -47,6 +47,7 @@ M_FILE = "model_core_m.csv"
 NOISE_FILE = "model_core_noise.csv"
 CAPS_FILE = "model_caps.csv"
 TABLE_FILE = "model_table.csv"
+TABLE_HEADER = "range,code,c_f_ff,c_g_ff,r,tau_s_ps,freq_ghz,phase_error_deg,l1m_dbc"
 PARAMETERS_FILE = "model_parameters.csv"
 
 OP_NAMES = ("vdd_core", "i_core", "v_dip", "v_din", "v_dqp", "v_dqn", "v_ta", "v_tb")
@@ -389,8 +390,7 @@ def added_lines(band, side_um):
 
 def write_table(folder, params):
     """Every code's model figures, for the records."""
-    header = "range,code,c_f_ff,c_g_ff,r,tau_s_ps,freq_ghz,phase_error_deg,l1m_dbc"
-    lines = [header]
+    lines = [TABLE_HEADER]
     for band in RANGES:
         for code in range(CODES):
             timing = params.timing(band, code)
@@ -424,8 +424,7 @@ def print_range(out, band):
     if len(tables) != 1:
         raise ModelError(f"{out}: {len(tables)} model tables, expected the one of a single run")
     folder = os.path.dirname(tables[0])
-    header = "range,code,c_f_ff,c_g_ff,r,tau_s_ps,freq_ghz,phase_error_deg,l1m_dbc"
-    rows = read_table(folder, TABLE_FILE, header, len(RANGES) * CODES)
+    rows = read_table(folder, TABLE_FILE, TABLE_HEADER, len(RANGES) * CODES)
     print(f"model, range {band}, from {folder}")
     print("code  freq (GHz)  quadrature error (deg)  L(1 MHz) (dBc/Hz)")
     for line, fields in rows:

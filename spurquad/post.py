@@ -207,7 +207,11 @@ def run_tune(args, folder, report):
 
 
 def tune_code(folder, code, args):
-    name = f"tune_c{code}.raw"
+    return window_pair(folder, f"tune_c{code}.raw", args)
+
+
+def window_pair(folder, name, args):
+    """The I/Q pair over the last window of a run that must reach args.stop_ns."""
     time, ip, in_, qp, qn = load(folder, name, ["time", "v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"])
     check_stop(name, time, args.stop_ns)
     return last_window(time, differential(ip, in_), differential(qp, qn), time[-1], args.window_ns)
@@ -408,7 +412,7 @@ def model_runs(args, folder, report):
             core_folder = os.path.join(folder, f"core_{band}{index}")
             os.makedirs(core_folder, exist_ok=True)
             decks.run(core_folder, "model_core", decks.compose(MODEL_CORE_DECK, extra=model.added_lines(band, side)))
-            pair = model_pair(core_folder, "model_core.raw", args)
+            pair = window_pair(core_folder, "model_core.raw", args)
             if pair.reason:
                 raise waves.MeasureError(f"core run {band}{index}: {NOT_LOCKED} ({pair.reason})")
             core_runs[band].append((core_folder, 1 / pair.freq))
@@ -418,17 +422,11 @@ def model_runs(args, folder, report):
     transistors = {}
     for level, band in enumerate(model.RANGES):
         for code in model.CHECK_CODES:
-            pair = model_pair(folder, f"model_r{level}_c{code}.raw", args)
+            pair = window_pair(folder, f"model_r{level}_c{code}.raw", args)
             if pair.reason:
                 raise waves.MeasureError(f"range {band} code {code}: {NOT_LOCKED} ({pair.reason})")
             transistors[band, code] = pair
     return model.parameters(core_runs, folder), transistors
-
-
-def model_pair(folder, name, args):
-    time, ip, in_, qp, qn = load(folder, name, ["time", "v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"])
-    check_stop(name, time, args.stop_ns)
-    return last_window(time, differential(ip, in_), differential(qp, qn), time[-1], args.window_ns)
 
 
 # Command line

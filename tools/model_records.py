@@ -49,7 +49,7 @@ BASELINE_SIDE = "0.01u"
 CMIM_AREA_FF_UM2 = 1.5
 CMIM_EDGE_FF_UM = 0.04
 
-TABLE_HEADER = "range,code,c_f_ff,c_g_ff,r,tau_s_ps,freq_ghz,phase_error_deg,l1m_dbc"
+TABLE_HEADER = model.TABLE_HEADER
 PARAMETER_NAMES = ("r_load_ohm", "i_tail_ua", "v_h_hi_mv", "v_ov_hi_mv", "t_d_hi_ps", "fit_residual_hi_ps",
                    "v_h_lo_mv", "v_ov_lo_mv", "t_d_lo_ps", "fit_residual_lo_ps", "m_ratio", "m_eff",
                    "core_gm_ms", "coupling_gm_ms", "c_drain_ff", "timing_noise_a2hz", "drain_noise_a2hz")

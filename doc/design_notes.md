@@ -160,6 +160,8 @@ The phase noise is the impulse-sensitivity formula on white densities. A timing 
 
 In that run the model's worst frequency error is 1.84% at tt, 2.69% at ss_cold and 1.85% at ff_hot, each over codes 0, 8 and 15 of both ranges.
 
+**Timing admittance read negative on the whole circuit.** The first admittance runs held only the timing nodes, and on the whole circuit they gave a negative differential capacitance (-554 fF at the high range's code 0), because the cross-coupled pairs' loop was closed through the free drains. The drains are now held through 1 F as in the core deck, and C_d came out at 343 fF there.
+
 **Calibrated on qcore alone, the model was 20% fast.** The first core runs had no bank, so C_g stayed at 231 fF while the whole circuit's codes carry 308 to 382 fF, and the added cmim spanned 0.3 to 1.7 pF in one fit. The period is far from linear in C_d over that span (1.35 ps per fF near 1.1 GHz, 0.83 near 0.4 GHz), and the worst code was 19.6% off at tt (signoff sim of the model bench on the circuit of commit 3b04c59).
 
 Three attempts followed, each on the same runs at tt, ss_cold and ff_hot (signoff sim of the model bench, circuit of commit 3b04c59, the later attempts evaluated again from those runs' files):
@@ -201,5 +203,7 @@ A drain-settling term (the threshold relaxing with R_L times the drain capacitan
 **Phase-noise runs of 10 to 12 minutes.** The first pn deck saved every node of a 600 ns transient at 5 ps steps, grew to 1.1 GB and took 12.2 minutes at ff_hot on an idle machine. Its injections sat 10 cycles apart, each with its own line fits before and after, while the period still lengthens by a few hundredths of a picosecond each cycle 25 to 80 ns after start. The cycle deck now saves only the drains and the held nets, steps 10 ps at most, places each injection from the crossings just simulated and stops about six cycles later. All crossings are fitted at once as a cubic spline with a knot every 12 cycles plus one step at each injection, leaving out 1.5 cycles after each, and the largest residual is 0.04 ps at tt. A corner takes about 4 minutes.
 
 **Decks that a command bench runs itself.** The noise deck's gains are the ISF that the cycle deck measures, so pn is a command bench that writes and runs both decks. signoff's netlist for such a bench holds only the cells named in the bench's cell list, so the list names all four. ngspice reads the kit's compact models from .spiceinit, which a command bench's run folder does not have, so the bench writes one.
+
+**A planted fault stopped applying.** Moving the top level's route estimates into spurquad_routes changed the lines after the Q buffer, and the Q buffer fault's patch no longer applied with `git apply` (its context named the old comment line). The patch's context was taken again from the new file; the change it plants is the same.
 
 **ngspice quirks met in the noise deck.** `ac lin 2 1e6 1e9` returns only its first frequency, so the transfers run as `ac dec 1 1e6 1e9` with 1 GHz the fourth point. A .noise run whose input source has no AC value aborts, so iprobe carries `ac 0`.
