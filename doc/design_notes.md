@@ -24,7 +24,13 @@ Each entry is a failure met while building the first circuit, with its cause and
 
 **A failed operating point passes silently.** ngspice falls back to a transient operating point when the DC one fails, and `.option nooptran` is accepted without effect. The bias and buffer decks now run `optran 0 1 1 0 0 0` and stop with an error when nbias has no value.
 
-**Swing below 400 mVpp at ff, 1.08 V, 85 C.** The crossings record (Crossings of the sign-off corners, tran_hi) gives 380.5 mVpp at code 0 (1.19 GHz) with bcs passives and a low supply, 427 and 444 mVpp at codes 8 and 15. The same corner at 1.32 V gave 454 mVpp. One diagnostic run of code 0 at that point put the differential drain swing at 590 mVpp, the follower gates at 536 mVpp (0.91, as sized), the follower sources at 417 mVpp and the mixer gates at 381 mVpp, so most of the loss is the follower's gain of 0.78 at the top frequency. The follower gate peaks at 1.11 V on a 1.08 V supply. This is not fixed yet. A wider follower or more sink current at the top of the band are the candidates, and the swing at ss_cold must be checked again with either.
+**Swing below 400 mVpp at ff, 85 C and 1.08 V.** On the extracted core, tran_hi at ff with bcs passives, 85 C and 1.08 V gave 329.6 mVpp at code 0 (1.150 GHz), against 433.9 mVpp at the same corner at 1.32 V and 486.6 mVpp at 1.08 V and -40 C. Internal nodes of that run (a copy of tran_hi that saves them) put the differential drain swing at 518 mVpp, the follower gates at 470 mVpp (the input divider's 0.91), the follower sources at 366 mVpp (a gain of 0.78) and the mixer gates at 334 mVpp (Cc's 0.91). At 1.32 V the same chain read 667, 606, 481 and 439 mVpp, so the follower loses the same 22% at both supplies and the difference starts at the drains.
+
+We tried the buffer first, alone in a short testbench that drives it from two 300 ohm sources swinging 516 mVpp at 1.15 GHz, which reproduced the chain within 2 mVpp (332 mVpp at the mixer gates). More sink current changed nothing, and a wider follower, a wider enable switch or a larger Cc each lost a few mVpp, because the follower's gain was held by its body effect and not by its bandwidth. Putting each follower in a kit isolbox with its bulk on its source raised the gain to 0.84 at that point, and a 0.6 pF input capacitor brought the input divider to 0.96, for 374 mVpp in the testbench and 352.5 mVpp in the whole circuit. The isolbox is the kit's own model, so its well capacitance is on the source node in every run.
+
+The rest had to come from the core. With the reference current scaled by 1.15 in the testbench (iref_scale), the whole circuit gave 461.8 mVpp at code 0 and 1.180 GHz, against 352.5 mVpp at 1.169 GHz, so the drain swing at the top of the high range rises about twice as fast as the current there. The core runs 10% less current at 1.08 V than at 1.32 V at ff and 85 C (the drop across the loads, 0.244 against 0.269 V, because the tail sinks sit lower), and near 1.15 GHz the drains are close to sine waves that do not reach their levels within a half period. The bias mirror's reference device went from 16 to 14 um, so every unit sinks 8/7 of its former current (57 uA at 100 uA of iref), and the vcg and vfb resistors were shortened by the same ratio to keep their drops.
+
+With both changes tran_hi gives 477.1 to 600.3 mVpp at ff, 85 C and 1.08 V and 717.9 to 746.3 mVpp at ss_cold, and the supply power at tt rises from 5.47 to 6.30 mW (signoff sim of tran_hi on the extracted core, before commit). The buffer's gain (0.96 x 0.84 x 0.91) does not depend on the core. The faster core of the coarse trim keeps I_T R_L and is less delay-bound at the serving band's code 0, so its drains should swing at least as far there, and the swing rows will be run again on it.
 
 **meas lines counted as figures.** A `meas` result prints as `name = value`, which the sign-off tool reads as a figure. The decks index vectors instead, or print only what is a figure.
 
