@@ -4,7 +4,7 @@
 .subckt qcore vdd vss en nbias vcg dip din dqp dqn ta tb qa qb
 
 * core I, loads
-xlia vdd dip vss rsil w={load_w} l={load_l} $ 448 ohm, 0.31 V core step at I_T 0.35 mA
+xlia vdd dip vss rsil w={load_w} l={load_l} $ 448 ohm, 0.36 V core step at I_T 0.40 mA
 xlib vdd din vss rsil w={load_w} l={load_l}
 
 * core I, Schmitt pair in two halves a device
@@ -44,7 +44,7 @@ xcib4 tb ta cap_cmim w={timing_side} l={timing_side}
 xcib5 tb ta cap_cmim w={timing_side} l={timing_side}
 
 * core Q, loads
-xlqa vdd dqp vss rsil w={load_w} l={load_l} $ 448 ohm, 0.31 V core step at I_T 0.35 mA
+xlqa vdd dqp vss rsil w={load_w} l={load_l} $ 448 ohm, 0.36 V core step at I_T 0.40 mA
 xlqb vdd dqn vss rsil w={load_w} l={load_l}
 
 * core Q, Schmitt pair in two halves a device

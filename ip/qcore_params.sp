@@ -6,7 +6,7 @@
 * rsil loads
 .param load_w=1u load_l=64u
 
-* tail switches and sink units, 50 uA a unit at nbias
+* tail switches and sink units, 57 uA a unit at nbias
 .param switch_w=10u switch_l=0.13u switch_ng=2
 .param unit_w=8u unit_l=0.5u unit_ng=2
 
