@@ -3,14 +3,61 @@
 * the settle record.
 .param en_start=1 en_at=1n
 .param code_level0=0 code_level1=0 code_level2=0 code_level3=0
-.csparam supply={vdd}
+
+* the post script takes the same settling time and count of cycles
+.param tune_settle=6n tune_cycles=8 seed_stop=15n
+.csparam supply={vdd} settle={tune_settle} cycles={tune_cycles} seed_stop={seed_stop}
 
 * The circuit comes up balanced, so I is kicked on purpose.
 ikick 0 xdut.ta pwl(0 0 0.5n 0 0.6n 50u 0.9n 50u 1n 0)
 
+* Seeded start. Once the cores oscillate, the timing nodes' mean rises by
+* about 40 mV, which steps the coupling gates through their cmim, and the
+* gates and vcg then take about 20 ns to recover, moving the period by 0.1%.
+* Every code starts with vcg at its operating point and each gate below it by
+* the step that its divider will pass, measured once in a seeding run.
+.param seed_ga_iq={vdd-0.2} seed_gb_iq={vdd-0.2} seed_ga_qi={vdd-0.2} seed_gb_qi={vdd-0.2} seed_vcg={vdd-0.2}
+.ic v(xdut.xqcore.ga_iq)={seed_ga_iq} v(xdut.xqcore.gb_iq)={seed_gb_iq}
+.ic v(xdut.xqcore.ga_qi)={seed_ga_qi} v(xdut.xqcore.gb_qi)={seed_gb_qi}
+.ic v(xdut.vcg)={seed_vcg}
+
 .control
 * no transient fallback, so a failed operating point stops the deck
 optran 0 1 1 0 0 0
+
+* Every operating point goes through gmin stepping. A direct Newton start
+* from the last run's state can converge to a latched solution, and the gates
+* then need tens of ns to recover.
+option noopiter
+
+* operating point at code 0, which .ic leaves alone
+op
+set vcg_op = "$&v(xdut.vcg)"
+set timing_op = "$&v(xdut.ta)"
+
+* seeding run at code 0, measured over its last 8 ns
+tran 10p $&seed_stop
+let i_diff = v(lo_ip)-v(lo_in)
+let window_start = seed_stop-8e-9
+meas tran edge_first when i_diff=0 rise=1 td=$&window_start > /dev/null
+meas tran edge_last when i_diff=0 rise=3 td=$&window_start > /dev/null
+let period = (edge_last-edge_first)/2
+let from = edge_first
+let to = edge_last
+foreach pair ta:ga_iq tb:gb_iq qa:ga_qi qb:gb_qi
+  strslice timing $pair 0 2
+  strslice gate $pair 3 5
+  let timing_wave = v(xdut.$timing)
+  let gate_wave = v(xdut.xqcore.$gate)
+  meas tran timing_mean avg timing_wave from=$&from to=$&to > /dev/null
+  meas tran timing_pp pp timing_wave from=$&from to=$&to > /dev/null
+  meas tran gate_pp pp gate_wave from=$&from to=$&to > /dev/null
+  let seed = $vcg_op - gate_pp / timing_pp * (timing_mean - $timing_op)
+  alterparam seed_$gate = $&seed
+end
+alterparam seed_vcg = $vcg_op
+set estimate = "$&period"
+reset
 
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let level0 = supply*($code - 2*floor($code/2))
@@ -22,16 +69,21 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vcode2 dc = $&level2
   alter vcode3 dc = $&level3
 
-  op
-  unset bias
-  set bias = "$&v(xdut.nbias)"
-  strcmp missing "$bias" ""
-  if $missing = 0
-    echo "Error: the operating point at code $code did not converge"
-    quit 1
-  end
-
-  tran 10p $&tune_stop
+  * A fixed count of cycles after the settling time. A code is at most a
+  * few percent slower than the one before, so the last period measured
+  * sets the length with 20% to spare.
+  destroy all
+  let stop = settle + 1.2 * (cycles + 1) * $estimate
+  set run_stop = "$&stop"
+  echo "$code $run_stop" >> tune_stops.txt
+  tran 10p $run_stop
   write tune_c{$code}.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
+
+  let i_diff = v(lo_ip)-v(lo_in)
+  let window_start = $run_stop - 3 * $estimate
+  meas tran edge_first when i_diff=0 rise=1 td=$&window_start > /dev/null
+  meas tran edge_last when i_diff=0 rise=2 td=$&window_start > /dev/null
+  let period = edge_last-edge_first
+  set estimate = "$&period"
 end
 .endc

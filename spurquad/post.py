@@ -15,6 +15,7 @@ MODEL_CORE_DECK = "benches/model_core.sp"
 MODEL_CIRCUIT_DECK = "benches/model_circuit.sp"
 CORE_FILE = "core.raw"
 CASES_FILE = "settle_cases.txt"
+STOPS_FILE = "tune_stops.txt"
 SETTLE_CASES = {"lo_3_4": ("low", 3, 4), "lo_7_8": ("low", 7, 8), "hi_7_8": ("high", 7, 8)}
 STARTS = ("i_alone", "q_alone", "in_phase", "q_ahead")
 NOT_LOCKED = "not locked in quadrature"
@@ -174,15 +175,17 @@ def run_core(args, folder, report):
 # tune
 
 def run_tune(args, folder, report):
-    if args.window_ns >= args.stop_ns:
-        report.fail(f"--window-ns {args.window_ns:g} must be shorter than --stop-ns {args.stop_ns:g}")
+    try:
+        stops = stops_from_file(folder)
+    except waves.MeasureError as error:
+        report.fail(str(error))
         return
     freqs = []
     unlocked = []
     missing = []
     for code in range(CODES):
         try:
-            pair = tune_code(folder, code, args)
+            pair = tune_code(folder, code, stops, args)
         except (raw.RawError, waves.MeasureError) as error:
             report.fail(f"code {code}: {error}")
             missing.append(code)
@@ -200,14 +203,52 @@ def run_tune(args, folder, report):
         report.fail(f"{code_list(unlocked)} {NOT_LOCKED}, so no tuning figure is printed")
     if missing or unlocked:
         return
-    top, bottom, step_max = waves.tuning_figures(freqs)
-    report.figure("f_top_ghz", top / 1e9, 5)
-    report.figure("f_bottom_ghz", bottom / 1e9, 5)
-    report.figure("step_max_pct", step_max, 3)
+
+    # one band of 16 codes
+    low, high = (edge * 1e9 for edge in args.band_ghz)
+    tuning = waves.band_figures([freqs], low, high)
+    report.figure("f_top_ghz", tuning.top / 1e9, 5)
+    report.figure("f_bottom_ghz", tuning.bottom / 1e9, 5)
+    report.figure("step_max_pct", tuning.step_max, 3)
+    if tuning.gap_max is None:
+        report.line(f"gap_max_pct not measured: no two frequencies lie about "
+                    f"{args.band_ghz[0]:g} to {args.band_ghz[1]:g} GHz")
+    else:
+        report.figure("gap_max_pct", tuning.gap_max, 3)
 
 
-def tune_code(folder, code, args):
-    return window_pair(folder, f"tune_c{code}.raw", args)
+def stops_from_file(folder):
+    """Each code's planned stop time, as the deck wrote it: one line of code and seconds a code."""
+    stops = {}
+    for line in waves.read_text_lines(folder, STOPS_FILE):
+        if not line:
+            continue
+        words = line.split()
+        try:
+            if len(words) != 2:
+                raise ValueError("two numbers expected")
+            code = code_number(words[0])
+            stop = float(words[1])
+        except (ValueError, argparse.ArgumentTypeError) as error:
+            raise waves.MeasureError(f"{STOPS_FILE}: garbled line {line[:60]!r} ({error})") from None
+        if not math.isfinite(stop) or stop <= 0:
+            raise waves.MeasureError(f"{STOPS_FILE}: code {code} stops at {words[1]!r}, not a positive time")
+        if code in stops:
+            raise waves.MeasureError(f"{STOPS_FILE}: code {code} appears twice")
+        stops[code] = stop
+    return stops
+
+
+def tune_code(folder, code, stops, args):
+    """The I/Q pair over the last args.cycles cycles of the code's run, all after args.settle_ns."""
+    if code not in stops:
+        raise waves.MeasureError(f"no stop time in {STOPS_FILE}")
+    name = f"tune_c{code}.raw"
+    time, ip, in_, qp, qn = load(folder, name, ["time", "v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"])
+    check_stop(name, time, stops[code] * 1e9)
+    i = differential(ip, in_)
+    start = waves.last_cycles_start(time, i, args.settle_ns * 1e-9, args.cycles)
+    return waves.measure_pair(time, i, differential(qp, qn), start, time[-1])
 
 
 def window_pair(folder, name, args):
@@ -438,6 +479,13 @@ def code_number(text):
     return code
 
 
+def whole_cycles(text):
+    count = int(text)
+    if count <= waves.MIN_CYCLES:
+        raise argparse.ArgumentTypeError(f"{count} cycles, more than {waves.MIN_CYCLES} needed")
+    return count
+
+
 def positive(text):
     value = float(text)
     if not math.isfinite(value) or value <= 0:
@@ -459,8 +507,10 @@ def parser():
     core.add_argument("--stop-ns", type=positive, help="fail when the run ends before this time")
 
     tune = kinds.add_parser("tune", help="tune_hi and tune_lo benches")
-    tune.add_argument("--stop-ns", type=positive, default=35.0, help="fail when a code's run ends before this time")
-    tune.add_argument("--window-ns", type=positive, default=18.0)
+    tune.add_argument("--band-ghz", type=positive, nargs=2, required=True, metavar=("LOW", "HIGH"),
+                      help="the target band of the range")
+    tune.add_argument("--cycles", type=whole_cycles, default=8, help="cycles measured at the end of each code's run")
+    tune.add_argument("--settle-ns", type=positive, default=6.0, help="the measured cycles all start after this time")
 
     settle = kinds.add_parser("settle", help="settle bench")
     settle.add_argument("--change-ns", type=positive, default=30.0)

@@ -136,6 +136,17 @@ class Pair:
         return wrap_degrees(self.lag - 90.0)
 
 
+def last_cycles_start(time, i, settle, cycles):
+    """Start of a window that holds the last cycles whole cycles of i, all after settle."""
+    span, values = clip(time, i, settle, time[-1])
+    edges = rising_crossings(span, values)
+    if len(edges) < cycles + 1:
+        raise MeasureError(f"{max(len(edges) - 1, 0)} whole cycles of I after {settle * 1e9:.3g} ns, "
+                           f"fewer than the {cycles} measured")
+    first = edges[-(cycles + 1)]
+    return max(settle, first - (edges[-1] - first) / cycles / 2)
+
+
 def measure_pair(time, i, q, start, stop):
     span, i_values = clip(time, i, start, stop)
     q_values = clip(time, q, start, stop)[1]
@@ -205,6 +216,34 @@ def largest_step_pct(freqs):
 
 def tuning_figures(freqs):
     return max(freqs), min(freqs), largest_step_pct(freqs)
+
+
+def largest_gap_pct(freqs, low, high):
+    """Largest step between successive frequencies, all bands together, over the gaps that touch low to high."""
+    ordered = sorted(freqs)
+    gaps = [100 * (upper / lower - 1) for lower, upper in zip(ordered[:-1], ordered[1:])
+            if upper >= low and lower <= high]
+    return max(gaps) if gaps else None
+
+
+@dataclass
+class Tuning:
+    top: float
+    bottom: float
+    step_max: float
+    gap_max: float
+
+
+def band_figures(bands, low, high):
+    """Top and bottom over every band, the step within the bands that reach into low to high, and the gap.
+
+    A band wholly outside low to high serves no frequency there. Where none reaches into it, every band's
+    step is taken, so a point whose range misses the target band still has a step figure.
+    """
+    every = [freq for band in bands for freq in band]
+    serving = [band for band in bands if max(band) >= low and min(band) <= high] or bands
+    return Tuning(max(every), min(every), max(largest_step_pct(band) for band in serving),
+                  largest_gap_pct(every, low, high))
 
 
 def later(*times):

@@ -334,15 +334,32 @@ def test_unknown_kind(tmp_path):
 
 HIGH_RANGE = [1.12e9 / 1.036 ** code for code in range(16)]
 LOW_RANGE = [0.56e9 / 1.028 ** code for code in range(16)]
+HIGH_BAND = ("--band-ghz", "0.9", "1.1")
+LOW_BAND = ("--band-ghz", "0.45", "0.55")
+SETTLE = 6e-9
+CYCLES = 8
 
 
-def write_tune(folder, freqs, skip=(), **settings):
-    """One raw file a code; settings maps a name of synth.tune_code to one value a code."""
+def tune_length(freq):
+    """The deck's run of one code: the settling time and the measured cycles with 20% to spare."""
+    return SETTLE + 1.2 * (CYCLES + 1) / freq
+
+
+def write_tune(folder, freqs, skip=(), stops=None, **settings):
+    """One raw file a code and the stop file; settings maps a name of synth.tune_code to one value a code."""
+    lines = []
     for code, freq in enumerate(freqs):
+        length = tune_length(freq)
+        lines.append(f"{code} {length if stops is None else stops[code]:.6e}")
         if code in skip:
             continue
-        mine = {name: values[code] for name, values in settings.items()}
+        mine = {"duration": length, "settle": SETTLE, **{name: values[code] for name, values in settings.items()}}
         synth.write(folder, f"tune_c{code}.raw", synth.tune_code(freq, **mine))
+    (folder / "tune_stops.txt").write_text("\n".join(lines) + "\n")
+
+
+def tune(folder, band=HIGH_BAND, *extra):
+    return post(folder, "tune", *band, "--cycles", str(CYCLES), "--settle-ns", str(SETTLE * 1e9), *extra)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -350,34 +367,69 @@ def test_tune(tmp_path, order):
     freqs = list(HIGH_RANGE[::order])
     freqs[6] *= 1.01
     write_tune(tmp_path, freqs)
-    run = post(tmp_path, "tune", "--stop-ns", "35", "--window-ns", "18")
+    run = tune(tmp_path)
     assert run.code == 0, run.stderr
     lines = [line for line in run.lines if " = " not in line]
     assert len(lines) == 16
     assert lines[3] == f"code 3: {freqs[3] / 1e9:.4f} GHz, locked"
 
     steps = [100 * (max(a, b) / min(a, b) - 1) for a, b in zip(freqs[:-1], freqs[1:])]
-    assert [name for name, _ in run.figures] == ["f_top_ghz", "f_bottom_ghz", "step_max_pct"]
+    assert [name for name, _ in run.figures] == ["f_top_ghz", "f_bottom_ghz", "step_max_pct", "gap_max_pct"]
     assert run.value("f_top_ghz") == pytest.approx(max(freqs) / 1e9, abs=2e-5)
     assert run.value("f_bottom_ghz") == pytest.approx(min(freqs) / 1e9, abs=2e-5)
     assert run.value("step_max_pct") == pytest.approx(max(steps), abs=2e-3)
 
 
-def test_tune_default_timing(tmp_path):
+# Code 6 raised by 1% gives the largest step (6 to 7, 4.6%) below 0.9 GHz, so
+# the gap over 0.9 to 1.1 GHz stops short of it.
+def test_tune_gap(tmp_path):
+    freqs = list(HIGH_RANGE)
+    freqs[6] *= 1.01
+    write_tune(tmp_path, freqs)
+    run = tune(tmp_path)
+    inside = sorted(freq for freq in freqs)
+    gaps = [100 * (b / a - 1) for a, b in zip(inside[:-1], inside[1:]) if b >= 0.9e9 and a <= 1.1e9]
+    assert freqs[6] > 0.9e9 > freqs[7]
+    assert run.value("gap_max_pct") == pytest.approx(max(gaps), abs=2e-3)
+    assert run.value("gap_max_pct") == pytest.approx(100 * (freqs[6] / freqs[7] - 1), abs=2e-3)
+
+
+def test_tune_gap_outside_band(tmp_path):
+    freqs = [0.85e9 / 1.02 ** code for code in range(16)]
+    write_tune(tmp_path, freqs)
+    run = tune(tmp_path)
+    assert run.code == 0, run.stderr
+    assert run.values("gap_max_pct") == []
+    assert "gap_max_pct not measured: no two frequencies lie about 0.9 to 1.1 GHz" in run.stdout
+
+
+def test_tune_low_range(tmp_path):
     write_tune(tmp_path, LOW_RANGE)
-    run = post(tmp_path, "tune")
+    run = tune(tmp_path, LOW_BAND)
     assert run.code == 0, run.stderr
     assert run.value("f_top_ghz") == pytest.approx(LOW_RANGE[0] / 1e9, abs=2e-5)
     assert run.value("f_bottom_ghz") == pytest.approx(LOW_RANGE[-1] / 1e9, abs=2e-5)
+    assert run.value("gap_max_pct") == pytest.approx(2.8, abs=2e-3)
 
 
+# The detuned start must stay out of the measured cycles; cut the settling
+# time short and the cycles measured reach into it.
 def test_tune_start_is_skipped(tmp_path):
-    write_tune(tmp_path, HIGH_RANGE, settle=[20e-9] * 16)
-    assert post(tmp_path, "tune", "--window-ns", "15").code == 0
-    run = post(tmp_path, "tune", "--window-ns", "18")
+    freqs = LOW_RANGE
+    write_tune(tmp_path, freqs, settle=[SETTLE + 1.2 / freq for freq in freqs])
+    assert tune(tmp_path, LOW_BAND).code == 0
+    run = post(tmp_path, "tune", *LOW_BAND, "--cycles", str(CYCLES + 2), "--settle-ns", "1")
     assert run.code != 0
     assert run.figures == []
     assert run.stdout.count("not locked in quadrature (not locked: I at") == 16
+
+
+def test_tune_too_few_cycles(tmp_path):
+    write_tune(tmp_path, HIGH_RANGE)
+    run = post(tmp_path, "tune", *HIGH_BAND, "--cycles", str(CYCLES + 3), "--settle-ns", str(SETTLE * 1e9))
+    assert run.code != 0
+    assert run.figures == []
+    assert "code 0: " in run.stderr and f"fewer than the {CYCLES + 3} measured" in run.stderr
 
 
 @pytest.mark.parametrize("code, q_shift", [(0, 1.01), (9, 0.5), (15, 1.003)])
@@ -385,7 +437,7 @@ def test_tune_unlocked_code(tmp_path, code, q_shift):
     q_shifts = [1.0] * 16
     q_shifts[code] = q_shift
     write_tune(tmp_path, HIGH_RANGE, q_shift=q_shifts)
-    run = post(tmp_path, "tune")
+    run = tune(tmp_path)
     assert run.code != 0
     assert run.figures == []
     assert sum("locked in quadrature" in line for line in run.lines) == 1
@@ -393,21 +445,22 @@ def test_tune_unlocked_code(tmp_path, code, q_shift):
     assert f"code {code} not locked in quadrature, so no tuning figure is printed" in run.stderr
 
 
-# The window must tell a locked pair from two cores 0.1% apart at the bottom
-# of the low range, where it holds the fewest cycles.
+# Eight cycles must tell a locked pair from two cores 0.1% apart, at the
+# bottom of the low range as at the top of the high range.
+@pytest.mark.parametrize("freqs, band", [(LOW_RANGE, LOW_BAND), (HIGH_RANGE, HIGH_BAND)])
 @pytest.mark.parametrize("q_shift, locked", [(1.0015, False), (0.9985, False), (1.0005, True), (0.9995, True)])
-def test_tune_lock_resolution(tmp_path, q_shift, locked):
+def test_tune_lock_resolution(tmp_path, freqs, band, q_shift, locked):
     q_shifts = [1.0] * 16
     q_shifts[15] = q_shift
-    write_tune(tmp_path, LOW_RANGE, q_shift=q_shifts)
-    run = post(tmp_path, "tune")
+    write_tune(tmp_path, freqs, q_shift=q_shifts)
+    run = tune(tmp_path, band)
     assert (run.code == 0) == locked
     assert ("code 15: not locked in quadrature" in run.stdout) != locked
 
 
 def test_tune_q_leading(tmp_path):
     write_tune(tmp_path, HIGH_RANGE, lag=[-90] * 16)
-    run = post(tmp_path, "tune")
+    run = tune(tmp_path)
     assert run.code != 0
     assert run.figures == []
     assert run.stdout.count("Q leading") == 16
@@ -416,7 +469,7 @@ def test_tune_q_leading(tmp_path):
 @pytest.mark.parametrize("code", [0, 7, 15])
 def test_tune_missing_code(tmp_path, code):
     write_tune(tmp_path, HIGH_RANGE, skip=[code])
-    run = post(tmp_path, "tune")
+    run = tune(tmp_path)
     assert run.code != 0
     assert run.figures == []
     assert len(run.lines) == 15
@@ -425,20 +478,42 @@ def test_tune_missing_code(tmp_path, code):
 
 
 def test_tune_short_run(tmp_path):
-    write_tune(tmp_path, HIGH_RANGE)
-    synth.write(tmp_path, "tune_c4.raw", synth.tune_code(HIGH_RANGE[4], duration=30e-9, settle=10e-9))
-    run = post(tmp_path, "tune")
+    stops = [tune_length(freq) for freq in HIGH_RANGE]
+    stops[4] += 5e-9
+    write_tune(tmp_path, HIGH_RANGE, stops=stops)
+    run = tune(tmp_path)
     assert run.code != 0
     assert run.figures == []
-    assert "code 4: tune_c4.raw ends at 30.000 ns, before the run's stop at 35 ns" in run.stderr
+    assert f"code 4: tune_c4.raw ends at {tune_length(HIGH_RANGE[4]) * 1e9:.3f} ns, before the run's stop" in run.stderr
 
 
-def test_tune_window_longer_than_run(tmp_path):
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read"),
+    ("0 1.5e-8\n0 1.6e-8\n", "code 0 appears twice"),
+    ("0 1.5e-8 3\n", "garbled line"),
+    ("0 -1.5e-8\n", "not a positive time"),
+    ("16 1.5e-8\n", "garbled line"),
+])
+def test_tune_broken_stops(tmp_path, text, message):
     write_tune(tmp_path, HIGH_RANGE)
-    run = post(tmp_path, "tune", "--window-ns", "40", "--stop-ns", "30")
+    path = tmp_path / "tune_stops.txt"
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    run = tune(tmp_path)
     assert run.code != 0
     assert run.figures == []
-    assert "--window-ns 40 must be shorter than --stop-ns 30" in run.stderr
+    assert message in run.stderr
+
+
+def test_tune_stop_missing_for_code(tmp_path):
+    write_tune(tmp_path, HIGH_RANGE)
+    path = tmp_path / "tune_stops.txt"
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("9 ")) + "\n")
+    run = tune(tmp_path)
+    assert run.code != 0
+    assert "code 9: no stop time in tune_stops.txt" in run.stderr
 
 
 @pytest.mark.parametrize("spoil, message", [
@@ -450,7 +525,7 @@ def test_tune_broken_code(tmp_path, spoil, message):
     write_tune(tmp_path, HIGH_RANGE)
     path = tmp_path / "tune_c11.raw"
     path.write_bytes(spoil(path.read_bytes()))
-    run = post(tmp_path, "tune")
+    run = tune(tmp_path)
     assert run.code != 0
     assert run.figures == []
     assert len(run.lines) == 15

@@ -45,7 +45,8 @@ def test_startup_figures_and_errors():
 
 def test_tune_figures():
     post = records.parse_post(case("tune_post.log"), "tune")
-    assert post.figures == {"": {"f_top_ghz": "1.00500", "f_bottom_ghz": "0.71200", "step_max_pct": "3.240"}}
+    assert post.figures == {"": {"f_top_ghz": "1.00500", "f_bottom_ghz": "0.71200", "step_max_pct": "3.240",
+                                 "gap_max_pct": "3.240"}}
 
 
 @pytest.mark.parametrize("bad, message", [
@@ -173,14 +174,14 @@ def test_crossings_document(tmp_path):
     assert "| ss_hot | in_phase | not printed | **0 miss** (at least 1) | startup in_phase: settle_ns not " \
            "measured (I never reaches 90% of its final amplitude) |" in lines
     assert "| ss_hot | q_ahead | **51.20 miss** (at most 50) | 1 |  |" in lines
-    assert "| tt_cold | **1.00500 miss** (at least 1.1) | 0.71200 | 3.240 |  |" in lines
+    assert "| tt_cold | **1.00500 miss** (at least 1.1) | 0.71200 | 3.240 | 3.240 |  |" in lines
 
     # failed runs stay in the record with their first error line
     failed = [line for line in lines if line.startswith("| ss_cold_fixed_iref | all |")]
     assert len(failed) == 1
     assert "| failed | failed |" in failed[0]
     assert "failed: startup ss_cold iref_fixed=1.0: ngspice: doAnalyses: TRAN:  Timestep too small" in failed[0]
-    assert "| tt_cold | failed | failed | failed | failed: not run to its end (no exit status) |" in lines
+    assert "| tt_cold | failed | failed | failed | failed | failed: not run to its end (no exit status) |" in lines
 
     summary = lines[lines.index("## Misses and failed runs"):lines.index("## tran_hi")]
     assert "| tran_hi | ss_hot | code 8 | phase_error_deg | -2.417 | -2 to 2 |" in summary

@@ -218,6 +218,44 @@ def test_tuning_figures_either_order(order):
     assert step == pytest.approx(100 * (1.12 / 1.02 - 1))
 
 
+# Two bands overlapping by one code: the gaps that touch 0.9 to 1.1 are
+# 0.88 to 0.91, 0.91 to 0.95 and so on up to 1.08 to 1.15, the largest 6.5%.
+BANDS = [[1.15, 1.08, 1.02, 0.99, 0.95], [0.97, 0.91, 0.88, 0.84, 0.70]]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_gap_either_order(order):
+    freqs = [freq for band in BANDS for freq in band][::order]
+    assert waves.largest_gap_pct(freqs, 0.9, 1.1) == pytest.approx(100 * (1.15 / 1.08 - 1))
+    assert waves.largest_gap_pct(freqs, 0.9, 1.05) == pytest.approx(100 * (1.08 / 1.02 - 1))
+
+
+def test_largest_gap_outside():
+    assert waves.largest_gap_pct([0.70, 0.75, 0.80], 0.9, 1.1) is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_figures_either_order(order):
+    bands = [band[::order] for band in BANDS[::order]]
+    tuning = waves.band_figures(bands, 0.9, 1.1)
+    assert (tuning.top, tuning.bottom) == (1.15, 0.70)
+    assert tuning.step_max == pytest.approx(100 * (0.84 / 0.70 - 1))
+    assert tuning.gap_max == pytest.approx(100 * (1.15 / 1.08 - 1))
+
+
+def test_band_figures_serving_bands_only():
+    bands = [[1.15, 1.10, 1.06], [0.99, 0.97, 0.95], [0.80, 0.60]]
+    tuning = waves.band_figures(bands, 0.9, 1.1)
+    assert tuning.step_max == pytest.approx(100 * (1.15 / 1.10 - 1))
+    assert tuning.bottom == 0.60
+
+
+def test_band_figures_no_serving_band():
+    tuning = waves.band_figures([[0.80, 0.78, 0.70]], 0.9, 1.1)
+    assert tuning.step_max == pytest.approx(100 * (0.78 / 0.70 - 1))
+    assert tuning.gap_max is None
+
+
 @pytest.mark.parametrize("times", [(3e-9, 7e-9), (7e-9, 3e-9)])
 def test_later_either_order(times):
     assert waves.later(*times) == 7e-9
