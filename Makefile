@@ -19,7 +19,7 @@ endif
 at_options = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 sim = signoff sim $(CONFIG)
 
-.PHONY: setup tran tune settle startup mc mc-corners mc-split crossings model-map model-supply model-coupling pn model test signoff layout pex layout-plot plots clean
+.PHONY: setup tran tune settle startup mc mc-corners mc-split crossings speed model-map model-supply model-coupling pn model test signoff layout pex layout-plot plots clean
 
 setup:
 	bash tools/setup.sh
@@ -58,6 +58,10 @@ mc-corners: setup layout
 
 mc-split: setup layout
 	$(PYTHON) tools/records.py mc-split --samples $(SAMPLES)
+
+# the period at code 0 against added drain and timing capacitance, extracted core
+speed: setup layout
+	$(PYTHON) tools/speed_record.py
 
 # records made with the model bench, about six minutes a run
 MAP_TEMPS ?= -40,-10,27,55,85

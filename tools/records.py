@@ -28,7 +28,7 @@ TRAN_FIGURES = ("freq_ghz", "phase_error_deg", "amp_ratio_db", "swing_mvpp", "po
 TRAN_CODES = ("0", "8", "15")
 STARTUP_FIGURES = ("settle_ns", "i_leads_q")
 STARTS = ("i_alone", "q_alone", "in_phase", "q_ahead")
-TUNE_FIGURES = ("f_top_ghz", "f_bottom_ghz", "step_max_pct")
+TUNE_FIGURES = ("f_top_ghz", "f_bottom_ghz", "step_max_pct", "gap_max_pct")
 MISMATCH_FIGURES = ("phase_error_deg", "amp_ratio_db")
 
 
@@ -52,7 +52,7 @@ LAYOUTS = {
     "tune": Layout("tune", r"code (\d+)", ("",), TUNE_FIGURES),
 }
 BENCH_KINDS = {"tran_hi": "tran", "tran_lo": "tran", "mc": "tran", "startup": "startup",
-               "tune_hi": "tune", "tune_lo": "tune"}
+               "tune_hi": "tune", "tune_lo": "tune", "speed": "tran"}
 
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 NUMBER = re.compile(r"^[-+]?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$")
@@ -346,12 +346,12 @@ class Run:
         return self.out + ".json"
 
 
-def simulate(run, project, config, samples, cores):
+def simulate(run, project, config, samples, cores, schematic=True):
     for path in (run.log, run.status):
         if os.path.exists(path):
             os.remove(path)
     os.makedirs(os.path.dirname(run.out), exist_ok=True)
-    command = ["signoff", "sim", config, run.bench, *run.condition.options(), "--schematic",
+    command = ["signoff", "sim", config, run.bench, *run.condition.options(), *(["--schematic"] if schematic else []),
                "-j", str(cores), "--out", os.path.abspath(run.out)]
     if samples:
         command += ["--samples", str(samples)]
