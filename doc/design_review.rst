@@ -6,7 +6,13 @@ the specification and the plan. They worked concrete cases by hand and reported
 only faults they could show. The table keeps every finding with the fix that went
 into the plan and the test or run that must show it works. Rows 14 to 28 came
 from a review of the first circuit and of the plan for the drawn core and the
-model. Rows 29 to 34 came up while the first circuit was built.
+model. Rows 29 to 35 came up while the first circuit was built. Rows 36 to 45
+came from runs of the drawn core where CI does not look (its internal nodes at
+the failing point) and from one review of the revised plan for the faster core
+and the coarse trim, worked by hand from the plan's tables and the kit's model
+cards. A row whose fix belongs to the coarse trim, the model across the bands or
+the records on the circuit as it ships stands in signoff/pending until it is
+built.
 
 .. list-table::
    :header-rows: 1
@@ -293,3 +299,95 @@ model. Rows 29 to 34 came up while the first circuit was built.
        measured from its own operating point. A stronger hold-rail pull-up
        would shorten it.
      - the settle record (make settle, Code-change settling)
+   * - 36
+     - tran_hi at ff with bcs passives, 85 C and 1.08 V gives 330 mVpp at code 0
+       (1.15 GHz) on the extracted core, 412 mVpp at tt, 85 C, 1.08 V. No CI
+       corner pairs fast and hot with the low supply, and the crossings record
+       that held this point was of the schematic before the core was drawn.
+     - serious
+     - Followers in kit isolboxes with their bulk on the source (gain 0.78 to
+       0.84), 0.6 pF input capacitors (divider 0.91 to 0.96), and every sink
+       unit at 8/7 of its former current, which the drains at the top of the
+       high range need most (design notes, Buffers and bias). 477 mVpp there.
+     - rows swing_hi_low_supply and swing_lo_low_supply
+   * - 37
+     - The extracted core at ss with wcs passives and 85 C has C_g 300 fF
+       against C_f 206 fF at code 0 (r 0.41) and 2 t_d is 602 of 1195 ps. The
+       period is delay-bound, so no trim of capacitance lifts the high range's
+       top there to 1.1 GHz.
+     - fatal for tune_hi_top_hot
+     - A faster core sized from measured sensitivities (the speed record,
+       Period against added capacitance, and Sizing of a faster core in the
+       design notes), then the two-bit coarse trim. Pending until built.
+     - tune_hi_top_hot, tune_lo_top_hot
+   * - 38
+     - Only the model shows phase noise against coupling, and it barely moves
+       (-93.74 to -93.57 dBc/Hz from m_eff 0.10 to 0.43), while the
+       specification claims that strong coupling lowers phase noise.
+     - moderate
+     - pn at the coupling record's three transistor widths beside the model.
+       Pending with the records on the circuit as it ships.
+     - the coupling record
+   * - 39
+     - The crossings, mismatch-at-corners, split and settling records are of the
+       schematic before the core was drawn and the bank re-centred, and miss
+       row 36's point.
+     - moderate
+     - Every record made again on the circuit as it ships, from one commit.
+       Pending until the coarse trim has landed.
+     - the records in doc/
+   * - 40
+     - The model's quadrature error is a quarter of the transistors' at every
+       point tried (-0.05 to -0.13 against -0.48 to -0.54 deg at ss, wcs,
+       85 C), and scipy is imported nowhere.
+     - moderate
+     - Each core's own drain load and the drain-to-drain coupling in the
+       model's error, scipy where the model fits. Pending with the model across
+       the bands.
+     - model_phase_error_deg beside the transistors'
+   * - 41
+     - Scaling R_L and I_T by k = 0.75 gives 896 ps, short of 885 ps. Widths
+       kept leave the sinks out of saturation at ss with bcs passives at -40 C;
+       widths scaled grow the devices' share of the drain load.
+     - serious
+     - k sized from the period against cmim added at the drains and at the
+       timing nodes (the speed record) with widths scaled, and the headroom
+       crossing run again on the faster core. Pending until built.
+     - the speed record; tune_hi_top_hot; the crossings record
+   * - 42
+     - Off trim units hang their switch junctions on the timing nodes through
+       their series cmim, an estimated 50 to 110 fF a node at band 0, code 0,
+       which lowers r and the fastest top by 1 to 3%.
+     - moderate
+     - Counted in the band 0 budget from the grounded-capacitance slope of the
+       speed record. Measured with the full bank when the trim is built.
+     - tune_hi_top_hot
+   * - 43
+     - A faster core moves band 0, code 0 at ff, 85 C, 1.08 V to about 1.55 GHz,
+       where the follower's gain falls to about 0.73 (315 mVpp).
+     - serious
+     - The band-judging benches run the serving band, the slowest whose code 0
+       reaches the top of the target band. The follower's gain no longer
+       carries the body effect (row 36). The serving band is pending with the
+       coarse trim.
+     - swing_hi, swing_hi_low_supply
+   * - 44
+     - With two bands reaching the target band at most corners, the tune
+       benches run about 166 codes a range against 80, and CI would grow from
+       about 25 to about 36 minutes.
+     - serious
+     - Each code now starts with the coupling gates and vcg seeded where they
+       settle and runs a fixed count of cycles after 6 ns, in place of 35 ns
+       (Benches in the design notes).
+     - the CI run's time, in the README
+   * - 45
+     - V_H taken as the slope of the period against a floating cmim includes
+       V_H's own rise with r, so either the delay is about 70% of the period or
+       one code unit steps 5% at band 0, code 0 at ss, wcs, 85 C. The model
+       row, judged in one band, would not show it.
+     - serious
+     - V_H per code from r, I_T R_L and V_ov from a floating and a grounded
+       added cmim, the model compared in the fastest and the slowest band, the
+       code unit set from band 0's measured first step. Pending with the model
+       across the bands and the coarse trim.
+     - model_frequency; tune_hi_step_hot

@@ -68,6 +68,39 @@ The three attempts below were each measured with tran_hi and tran_lo at codes 0,
 
 Attempt 2 is kept, with klow later taken back to 1.7 to hold the low range's largest step at ss_cold under 4% (Bank, above). Smaller unit switches put less junction capacitance on the timing nodes, and their larger series resistance shortens the period more at high codes, so the period is more nearly linear in the code and the same largest step buys a wider span (1.49 against 1.47 on the high range at tt). Attempt 3 cuts the load's temperature coefficient from 3100 to about 1600 ppm/K and nearly closes the high-range rows, but it breaks the rsil tracking that holds I_T R_L still, so the CI corners no longer cancel: ss_cold drops the low range to 0.529 GHz at code 0, and the swing at ss with wcs passives at 85 C falls to 461 mVpp. It also departs from the rsil loads that the specification names. The four hot and cold rows stay in signoff/pending with the figures of attempt 2.
 
+### Sizing of a faster core
+
+The coarse trim can only add capacitance, so the fastest band's top at ss with wcs passives and 85 C must come from a faster core. The speed record (Period against added capacitance, `make speed`) measures the period of the whole circuit on the extracted core at code 0 there, with kit cmim added at the drains, across the timing nodes and from each timing node to vss. On the high range the period is 1149 ps (0.870 GHz, after the bias change in Buffers and bias), and it grows by 1.366 ps per fF at each drain, 1.754 ps per fF across each core and 0.958 ps per fF at each timing node. On the low range the period is 2348 ps (0.426 GHz), and the slopes are 3.803, 1.178 and 0.413 ps per fF.
+
+The model bench at that point (circuit of commit 45d6831) puts C_f at 206 fF and C_g at 300 fF a node at the high range's code 0, and each drain carries about 215 fF. Multiplying each by its slope splits the high range's period into 294 ps from the drains, 361 ps from C_f, 287 ps from C_g and 207 ps that none of them explains (the devices' own regeneration). When R_L is scaled by k, I_T by 1/k and the devices' widths by 1/k, a fixed capacitance's share scales by k, while a device's share stays, because its capacitance grows as R_L and the ramp's C / I_T shrink. The split between the two is an estimate from the extraction (Extracted core, in Layout) and the device sizes:
+
+| Load | Fixed (scales by k) | Device (stays) |
+|---|---|---|
+| each drain, 215 fF | wiring about 48 fF, buffer input about 33 fF, route estimate 8 fF | other pair device's gate, own drain, coupling drains, about 126 fF |
+| C_f, 206 fF | fixed cmim, off bank units, wiring | none |
+| C_g, 300 fF a node | wiring about 80 fF, bank's grounded share about 90 fF | pair sources, tail switch, coupling gate branch, about 130 fF |
+
+The off trim units add an estimated 50 to 110 fF of grounded capacitance to each timing node at band 0, which scales by k as well. Scaling everything by k then gives T = 504 ps + 723 k at 80 fF of trim load, which reaches 885 ps (1.13 GHz) only at k = 0.53, about 8.7 mW at tt. That leaves no room, so the choice mixes the levers. The pair devices grow by only 1/sqrt(k), so their share of the drain and of C_g grows more slowly than the current, while the sinks, tail switches, coupling pairs and gate cmim scale by 1/k to keep the sinks' headroom at ss_cold and at ss with bcs passives and -40 C. With the pair at 1/sqrt(k) and the trim load at its upper estimate (110 fF), k = 0.55 gives about 872 ps (1.147 GHz) at band 0, code 0, and the lower estimate (50 fF) about 841 ps.
+
+| Quantity | Today | Faster core, k = 0.55 |
+|---|---|---|
+| R_L (rsil, 1 um wide) | 448 ohm, 64 um | 246 ohm, 35 um |
+| core tail | 7 units, 0.40 mA | 13 units, 0.74 mA |
+| coupling tail | 6 units, 0.34 mA | 11 units, 0.63 mA |
+| pair device | 40 um | 54 um |
+| coupling device and its gate cmim | 20 um, 0.4 pF | 36 um, 0.73 pF |
+| buffer sink | 10 units | 8 units |
+| high range, band 0 code 0, ss, wcs, 85 C (linear estimate) | 0.870 GHz | 1.15 to 1.19 GHz |
+| low range, band 0 code 0, same point (linear estimate) | 0.426 GHz | about 0.63 GHz |
+| supply power at tt | 6.30 mW | about 8.1 mW (estimate), 8.24 mW (schematic check below) |
+| m_eff at tt | 0.388 | about 0.44 (0.388 times the schematic check's rise of 1.13) |
+
+The low range needs 0.5665 GHz there (3% over 0.55 GHz), and the same scaling gives about 1590 ps (0.63 GHz) from its slopes, so its band 0 has room and the range capacitor can be split between the bands as the high range's trim is. The drains hold a larger share of the low range's period (818 ps of 2348 ps at 215 fF) than of the high range's, which is why a lighter drain helps it most.
+
+The power adds 24 tail units and 10 coupling units at 57 uA and takes 8 buffer units away, about 1.48 mA more at tt. m_eff stays at 0.39 where the pair is in weak inversion and rises in strong inversion, since the core device's gm then grows more slowly than the coupling device's. The Schmitt limit (I_C R_L / 2 below V_H / 2) holds, because I_C R_L is unchanged. These are linear estimates from slopes taken at k = 1.
+
+One check was run on an uncommitted copy of the circuit, on schematics (signoff sim --schematic of tran_hi and tran_lo at code 0), with qcore's extracted wiring stood in by 45 fF at each drain and 80 fF at each timing node and no trim units. At ss with wcs passives and 85 C the copy as it is ran at 0.935 GHz on the high range and 0.436 GHz on the low range, and the copy scaled to the table above at 1.322 and 0.672 GHz. The high range's period fell to 0.707 of its value, where the linear split predicts 0.708 without trim load, and the low range's to 0.648 against 0.677. The scaled copy drew 8.24 mW at tt at code 0 of the high range, its m_eff at ss, wcs, 85 C was 0.477 against 0.423 unscaled, and its swing at ss, wcs, 85 C was 594.8 mVpp at 1.32 GHz. Applied to the extracted core's 1149 ps, the same factor with 110 fF of trim load gives about 871 ps (1.148 GHz). The faster core is built and measured with the trim, and its sizing is then set from its own band 0 runs at ss with wcs passives and 85 C.
+
 ## Layout
 
 qcore is drawn by layout/qcore.py, which places the kit's PCells and draws the buses by hand (`make layout`, `make layout-plot`). The unit sizes come from the parameter file that the schematic includes, so the two cannot drift apart. The cell is 140 um by 117 um (16,352 um2 in the LVS figure).
@@ -197,6 +230,31 @@ A drain-settling term (the threshold relaxing with R_L times the drain capacitan
 **Disabled operating point lost at ss_cold.** The first sign-off run on qcore printed no start-up figure at ss_cold, because the operating point with en low did not converge (gmin and source stepping both failed). With the tails off, the timing nodes are held only by subthreshold leakage from the drains, which is too small at ss and -40 C. An `rshunt` of 1e12 ohm on every node made it converge but cut the time step threefold, so a start-up run took about 10 minutes. The bench now puts 10 Gohm from each timing node to ground (50 pA at 0.5 V), and startup at ss_cold settles in 3.39 to 4.74 ns, in a run of 5 minutes.
 
 **Tune benches still short at ss and 85 C.** With 150 ns a code, tune_lo at ss with wcs passives and 85 C measured code 4 before the units of bit 2 had engaged (I at 0.3933 GHz, Q at 0.3946 GHz, not locked), so its rows got no figure. The settle record puts that change (3 to 4) at about 230 ns there. Compared code by code at tt with the same 20 ps step, the stepped bench also read the low range's codes 8 to 15 0.1 to 0.45% high, because bit 3 was still engaging, while every other code agreed within 0.06%. The tune benches now set each code statically, start it from its own operating point, kick I and run 35 ns, and measure the last 18 ns. A run at tt takes about 3 minutes instead of 6 to 7.5, and every code of both ranges locks at tt, ss_cold, ff_hot, ss at 85 C and ff at -40 C.
+
+**Tune benches too slow for four bands.** At about 23 core-seconds a code (35 ns of transient and two operating points), four bands a range would have taken CI past 30 minutes. Most of the 35 ns went to waiting out a drift. Once the cores oscillate, the timing nodes' mean rises by about 40 mV from the balanced operating point, which steps the four coupling gates up through their cmim, and the gates and vcg then recover with time constants near 9 and 20 ns. The period moved by 0.1% over the first 30 ns (code 8 of the high range at tt). The tune benches now start every code from a seeded state, with vcg held at its own operating point and each coupling gate below it by the step that its divider will pass, both taken once from a 15 ns seeding run at code 0. A code then settles within 0.03% by 6 ns, and each code runs 6 ns plus eight of its own cycles with 20% to spare, its length set from the period of the code before. The separate `op` ahead of each transient went too, since the transient finds the same operating point.
+
+Both benches were run on the same circuit, the extracted core of commit ffe7aa2, at tt and 27 C (signoff sim of tune_hi and tune_lo, the 35 ns bench being the deck and post script of commit aa4475b), and they agree within 0.04% at every code of the high range and within 0.08% on the low range, about the resolution of the printed frequencies. The high range's top, bottom and largest step read 1.1690 GHz, 0.78345 GHz and 3.777% with 35 ns and 1.1688 GHz, 0.78373 GHz and 3.768% with the seeded start, and the low range's 0.57162 GHz, 0.39162 GHz and 3.133% against 0.57147 GHz, 0.39136 GHz and 3.140%. A code now costs 11.1 core-seconds on the high range and 17.8 on the low range, against 23.6 and 22.1, because eight cycles at 0.4 GHz take longer than at 1.1 GHz.
+
+| code | high range, 35 ns (GHz) | high range, 6 ns and 8 cycles (GHz) | low range, 35 ns (GHz) | low range, 6 ns and 8 cycles (GHz) |
+|---|---|---|---|---|
+| 0 | 1.1690 | 1.1688 | 0.5716 | 0.5715 |
+| 1 | 1.1265 | 1.1264 | 0.5545 | 0.5543 |
+| 2 | 1.0874 | 1.0873 | 0.5376 | 0.5374 |
+| 3 | 1.0523 | 1.0523 | 0.5228 | 0.5226 |
+| 4 | 1.0194 | 1.0194 | 0.5074 | 0.5072 |
+| 5 | 0.9899 | 0.9901 | 0.4944 | 0.4943 |
+| 6 | 0.9623 | 0.9625 | 0.4813 | 0.4811 |
+| 7 | 0.9371 | 0.9373 | 0.4698 | 0.4696 |
+| 8 | 0.9127 | 0.9129 | 0.4570 | 0.4568 |
+| 9 | 0.8909 | 0.8911 | 0.4467 | 0.4465 |
+| 10 | 0.8701 | 0.8703 | 0.4360 | 0.4358 |
+| 11 | 0.8509 | 0.8511 | 0.4268 | 0.4266 |
+| 12 | 0.8322 | 0.8324 | 0.4165 | 0.4163 |
+| 13 | 0.8152 | 0.8154 | 0.4082 | 0.4079 |
+| 14 | 0.7987 | 0.7989 | 0.3993 | 0.3990 |
+| 15 | 0.7834 | 0.7837 | 0.3916 | 0.3914 |
+
+**Seeded code that started off balance.** The first seeded run read code 0 of the high range as not locked (I at 1.2028 GHz, Q at 1.2004 GHz), and its period fell by 11% over the run. The operating point after the seeding run had converged at once from that run's last state, without the gmin stepping that every other code went through, and the cores started far from the balanced point. A cross-coupled pair with a tail sink on each side also has latched DC solutions, and the seeds assume the balanced one. A `.nodeset` of the four timing nodes at their balanced value did not stop it, and a later run met the same fault at code 2 (I at 1.1201 GHz, Q at 1.1178 GHz). The deck now sets `option noopiter`, so every operating point goes through gmin stepping, as each one did when the deck ran `op` first.
 
 **Frequencies read low with 20 ps steps.** The stepped tune bench used a 20 ps step and read the top of the high range at 1.163 GHz at tt, where tran_hi at 10 ps read 1.167 GHz. The period converges with about the square of the largest step. At code 0 of the high range, 20, 10 and 5 ps give 1.1629, 1.1671 and 1.1682 GHz, and at code 15 0.8097, 0.8104 and 0.8106 GHz. The low range moves by less than 0.1% between 20 and 10 ps. The tune and settle benches now use 10 ps, as the tran benches do, which still reads the top of the high range about 0.1% low.
 
