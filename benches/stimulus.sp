@@ -6,12 +6,15 @@
 * The loop amplifier belongs to that generator, not to the IP.
 * iref_fixed=1 replaces the rsil leg by a fixed 100 uA, and iref_scale
 * scales either one.
+* The loop amplifier's output stays between the rails, as a real one does.
+* With a linear gain of 1e4 the operating point could also converge with it
+* near 11 kV, the mirror off and iref at 0.
 .param iref_fixed=0 iref_scale=1
 .subckt iref_source out vdd vss
 vbg bg vss {0.1*iref_scale*(1-iref_fixed)}
 xrref sense vss vss rsil w=1u l=140u
 ifix sense vss {100u*iref_scale*iref_fixed}
-eloop drive vss sense bg 1e4
+bloop drive vss v = v(vdd, vss) / 2 * (1 + tanh(2e4 * v(sense, bg) / v(vdd, vss)))
 rloop drive gate 1meg
 cloop gate vss 100p
 csense sense vss 0.2p

@@ -25,11 +25,6 @@ ikick 0 xdut.ta pwl(0 0 0.5n 0 0.6n 50u 0.9n 50u 1n 0)
 * no transient fallback, so a failed operating point stops the deck
 optran 0 1 1 0 0 0
 
-* Every operating point goes through gmin stepping. A direct Newton start
-* from the last run's state can converge to a latched solution, and the gates
-* then need tens of ns to recover.
-option noopiter
-
 * operating point at code 0, which .ic leaves alone
 op
 set vcg_op = "$&v(xdut.vcg)"

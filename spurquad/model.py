@@ -6,9 +6,9 @@ V_H = (1 + r) I_T R_L - V_ov. The parameters come from the block runs of the
 model bench (benches/model_core.sp and benches/model_circuit.sp) at one corner.
 
 The floating network carries r I_T, not I_T, so the step of 2 r I_T sum(R_k C_k^2) / C_d^2
-at each reversal saves 2 r tau_s of ramp. V_H / I_T is the slope of each
-range's calibration and holds across its codes, because V_H does not follow
-(1 + r) from code to code as the formula would have it.
+at each reversal saves 2 r tau_s of ramp. Each range's V_H and its slope
+against r come from core runs with kit cmim added across the timing nodes and
+from them to ground, which move C_d and r apart.
 """
 
 import argparse
@@ -19,6 +19,7 @@ import sys
 from dataclasses import dataclass, replace
 
 import numpy as np
+import scipy.linalg
 
 from spurquad import pn, waves
 
@@ -38,8 +39,10 @@ TAIL_UNITS = 7
 COUPLING_UNITS = 6
 
 # added kit cmim across each core's timing nodes in the core runs, side in um,
-# so that the runs span the range's codes
+# so that the runs span the range's codes, and one run with about 150 fF from
+# each timing node to ground, which lowers r at nearly the same C_d
 ADDED_SIDES_UM = {"hi": (None, 10.65, 15.06), "lo": (None, 17.32, 24.49)}
+GROUNDED_SIDE_UM = 9.95
 
 OP_FILE = "model_core_op.csv"
 CORE_AC_FILE = "model_core_ac.csv"
@@ -101,37 +104,49 @@ def timing_from_admittance(y_low, y_high, y_common):
 class Core:
     r_load: float  # qcore's operating point
     i_tail: float  # qcore's operating point and the sinks' unit counts
-    v_h: float  # slope of the core runs
+    v_h: float  # core runs, at their mean r
     t_d: float  # intercept of the core runs
     r: float  # mean r of the core runs
+    v_h_slope: float = 0.0  # dV_H / dr of the core runs, I_T R_L in the formula
 
     @property
     def v_ov(self):
         """V_ov from V_H = (1 + r) I_T R_L - V_ov at the calibration's mean r."""
         return (1 + self.r) * self.i_tail * self.r_load - self.v_h
 
+    def v_h_at(self, r):
+        return self.v_h + self.v_h_slope * (r - self.r)
+
     def period(self, timing):
-        return 4 * timing.c_d * self.v_h / self.i_tail + 2 * self.t_d - 4 * timing.r * timing.tau_s
+        return 4 * timing.c_d * self.v_h_at(timing.r) / self.i_tail + 2 * self.t_d - 4 * timing.r * timing.tau_s
 
     def frequency(self, timing):
         return 1 / self.period(timing)
 
 
 def fit_core(timings, periods, r_load, i_tail):
-    """V_H and t_d from the period against C_d with added timing capacitance.
+    """V_H, its slope against r and t_d from the period with added timing capacitance.
 
-    T + 4 r tau_s = 4 C_d V_H / I_T + 2 t_d, so the slope gives V_H and the
-    intercept t_d. Returns the core and the largest residual in s.
+    T + 4 r tau_s = 4 C_d (V_H + S (r - r0)) / I_T + 2 t_d, linear in V_H, S and
+    t_d, with r0 the runs' mean r. Floating capacitance raises C_d and r
+    together, so a run with grounded capacitance is needed to tell them apart.
+    Returns the core and the largest residual in s.
     """
-    if len(timings) != len(periods) or len(periods) < 2:
-        raise ModelError(f"the fit needs two or more core runs, not {len(periods)}")
+    if len(timings) != len(periods) or len(periods) < 4:
+        raise ModelError(f"the fit needs four or more core runs, not {len(periods)}")
     c_d = np.array([timing.c_d for timing in timings])
+    r = np.array([timing.r for timing in timings])
     if np.ptp(c_d) <= 0.05 * c_d.mean():
         raise ModelError("the core runs' C_d are too close together for a slope")
+    mean_r = float(r.mean())
+    design = np.column_stack([4 * c_d / i_tail, 4 * c_d * (r - mean_r) / i_tail, 2 * np.ones_like(c_d)])
+    scale = np.abs(design).max(axis=0)
+    if np.linalg.cond(design / scale) > 1e3:
+        raise ModelError("the core runs do not move r apart from C_d, so V_H's slope against r is not found")
     loss = np.array([4 * timing.r * timing.tau_s for timing in timings])
-    slope, intercept = np.polyfit(c_d, np.asarray(periods) + loss, 1)
-    core = Core(r_load=r_load, i_tail=i_tail, v_h=slope * i_tail / 4, t_d=intercept / 2,
-                r=float(np.mean([timing.r for timing in timings])))
+    solution, *_ = scipy.linalg.lstsq(design / scale, np.asarray(periods) + loss)
+    v_h, v_h_slope, t_d = solution / scale
+    core = Core(r_load=r_load, i_tail=i_tail, v_h=float(v_h), t_d=float(t_d), r=mean_r, v_h_slope=float(v_h_slope))
     residual = max(abs(core.period(timing) - period) for timing, period in zip(timings, periods))
     return core, residual
 
@@ -172,7 +187,7 @@ def quadrature_error_deg(f_i, f_q, m_eff):
 def sensitivities(core, timing):
     """d ln f / d ln x for R_L, C_d and I_T, with V_ov held, per unit of mismatch."""
     period = core.period(timing)
-    charge = 4 * timing.c_d * core.v_h / core.i_tail
+    charge = 4 * timing.c_d * core.v_h_at(timing.r) / core.i_tail
     resistive = 4 * timing.c_d * (1 + core.r) * core.r_load
     return {"r_load": -resistive / period,
             "c_d": -charge / period,
@@ -379,13 +394,20 @@ def parameters(core_runs, circuit_folder):
                       drain_noise=(noise["ip"], noise["in"]), c_drains=c_drains)
 
 
-def added_lines(band, side_um):
+def added_lines(band, side_um, grounded=False):
     """Netlist lines of the core run: its range, and the added kit cmim on each core's timing nodes."""
     lines = [f".param lo_level={RANGES.index(band)}"]
     if side_um is None:
         return lines
+    if grounded:
+        return lines + [f"xadd_{node} {node} 0 cap_cmim w={side_um}u l={side_um}u" for node in ("ta", "tb", "qa", "qb")]
     return lines + [f"xadd_i ta tb cap_cmim w={side_um}u l={side_um}u",
                      f"xadd_q qa qb cap_cmim w={side_um}u l={side_um}u"]
+
+
+def core_runs_lines(band):
+    """The added lines of each core run of a range: the floating ones, then the grounded one."""
+    return [added_lines(band, side) for side in ADDED_SIDES_UM[band]] + [added_lines(band, GROUNDED_SIDE_UM, True)]
 
 
 def write_table(folder, params):
@@ -406,6 +428,7 @@ def write_parameters(folder, params):
     values = {"r_load_ohm": params.cores["hi"].r_load, "i_tail_ua": params.cores["hi"].i_tail * 1e6}
     for band, core in params.cores.items():
         values[f"v_h_{band}_mv"] = core.v_h * 1e3
+        values[f"v_h_slope_{band}_mv"] = core.v_h_slope * 1e3
         values[f"v_ov_{band}_mv"] = core.v_ov * 1e3
         values[f"t_d_{band}_ps"] = core.t_d * 1e12
         values[f"fit_residual_{band}_ps"] = params.residuals[band] * 1e12

@@ -211,7 +211,7 @@ def run_tune(args, folder, report):
     report.figure("f_bottom_ghz", tuning.bottom / 1e9, 5)
     report.figure("step_max_pct", tuning.step_max, 3)
     if tuning.gap_max is None:
-        report.line(f"gap_max_pct not measured: no two frequencies lie about "
+        report.line(f"gap_max_pct not measured: every frequency lies on one side of "
                     f"{args.band_ghz[0]:g} to {args.band_ghz[1]:g} GHz")
     else:
         report.figure("gap_max_pct", tuning.gap_max, 3)
@@ -421,6 +421,7 @@ def run_model(args, folder, report):
     for band, core in params.cores.items():
         report.line(f"range {band}: R_L {core.r_load:.2f} ohm, I_T {core.i_tail * 1e6:.1f} uA, "
                     f"V_H {core.v_h * 1e3:.1f} mV, V_ov {core.v_ov * 1e3:.1f} mV at r {core.r:.3f}, "
+                    f"dV_H/dr {core.v_h_slope * 1e3:.1f} mV against I_T R_L {core.i_tail * core.r_load * 1e3:.1f} mV, "
                     f"t_d {core.t_d * 1e12:.2f} ps, "
                     f"fit residual {params.residuals[band] * 1e12:.2f} ps")
     report.line(f"m_ratio {params.m_ratio:.3f}, m_eff {params.m_eff:.3f}, drain capacitance "
@@ -447,12 +448,12 @@ def model_runs(args, folder, report):
     """Each range's core runs with added capacitance, then the whole circuit; the parameters and the
     transistors' pairs."""
     core_runs = {}
-    for band, sides in model.ADDED_SIDES_UM.items():
+    for band in model.RANGES:
         core_runs[band] = []
-        for index, side in enumerate(sides):
+        for index, lines in enumerate(model.core_runs_lines(band)):
             core_folder = os.path.join(folder, f"core_{band}{index}")
             os.makedirs(core_folder, exist_ok=True)
-            decks.run(core_folder, "model_core", decks.compose(MODEL_CORE_DECK, extra=model.added_lines(band, side)))
+            decks.run(core_folder, "model_core", decks.compose(MODEL_CORE_DECK, extra=lines))
             pair = window_pair(core_folder, "model_core.raw", args)
             if pair.reason:
                 raise waves.MeasureError(f"core run {band}{index}: {NOT_LOCKED} ({pair.reason})")

@@ -63,21 +63,47 @@ def test_timing_from_admittance_rejects_inductive_reading():
         model.timing_from_admittance(complex(1e-3, -1e-4), complex(1e-3, -2e-4), complex(0, 1e-4))
 
 
-def test_fit_recovers_hysteresis_and_delay():
-    truth = model.Core(r_load=450, i_tail=380e-6, v_h=0.15, t_d=70e-12, r=0.7)
-    timings = [model.Timing(c_f=c_f, c_g=150e-15, tau_s=3e-12) for c_f in (300e-15, 450e-15, 600e-15)]
-    core, residual = model.fit_core(timings, [truth.period(timing) for timing in timings], 450, 380e-6)
+# three floating runs and one with 150 fF more from each node to ground
+CALIBRATION = [model.Timing(c_f=c_f, c_g=c_g, tau_s=3e-12)
+               for c_f, c_g in ((300e-15, 150e-15), (450e-15, 150e-15), (600e-15, 150e-15), (300e-15, 300e-15))]
+
+
+def test_fit_recovers_hysteresis_its_slope_and_delay():
+    mean_r = np.mean([timing.r for timing in CALIBRATION])
+    truth = model.Core(r_load=450, i_tail=380e-6, v_h=0.15, t_d=70e-12, r=mean_r, v_h_slope=0.09)
+    core, residual = model.fit_core(CALIBRATION, [truth.period(timing) for timing in CALIBRATION], 450, 380e-6)
     assert core.v_h == pytest.approx(truth.v_h, rel=1e-9)
+    assert core.v_h_slope == pytest.approx(truth.v_h_slope, rel=1e-9)
     assert core.t_d == pytest.approx(truth.t_d, rel=1e-9)
-    assert core.r == pytest.approx(np.mean([timing.r for timing in timings]))
+    assert core.r == pytest.approx(mean_r)
     assert core.v_ov == pytest.approx((1 + core.r) * 380e-6 * 450 - 0.15)
     assert residual < 1e-18
 
 
+def test_hysteresis_follows_r():
+    # V_H 0.15 V at r 0.6 and 0.09 V per unit r: 0.159 V at r 0.7
+    core = model.Core(r_load=450, i_tail=380e-6, v_h=0.15, t_d=70e-12, r=0.6, v_h_slope=0.09)
+    assert core.v_h_at(0.7) == pytest.approx(0.159)
+    timing = model.Timing(c_f=350e-15, c_g=150e-15, tau_s=0)
+    assert core.period(timing) == pytest.approx(4 * timing.c_d * 0.159 / 380e-6 + 140e-12)
+
+
 def test_fit_needs_spread_in_capacitance():
-    timings = [model.Timing(c_f=300e-15, c_g=150e-15, tau_s=0)] * 3
+    timings = [model.Timing(c_f=300e-15, c_g=150e-15, tau_s=0)] * 4
     with pytest.raises(model.ModelError, match="too close"):
-        model.fit_core(timings, [1e-9] * 3, 450, 380e-6)
+        model.fit_core(timings, [1e-9] * 4, 450, 380e-6)
+
+
+def test_fit_needs_a_grounded_run():
+    floating = [model.Timing(c_f=c_f, c_g=150e-15, tau_s=0) for c_f in (300e-15, 350e-15, 400e-15, 450e-15)]
+    # with C_g fixed, r moves with C_d along one curve, close to a line over this span
+    with pytest.raises(model.ModelError, match="do not move r apart"):
+        model.fit_core(floating, [1e-9, 1.1e-9, 1.2e-9, 1.3e-9], 450, 380e-6)
+
+
+def test_fit_needs_four_runs():
+    with pytest.raises(model.ModelError, match="four or more"):
+        model.fit_core(CALIBRATION[:3], [1e-9] * 3, 450, 380e-6)
 
 
 def test_load_and_tail_split_by_unit_count():

@@ -400,7 +400,7 @@ def test_tune_gap_outside_band(tmp_path):
     run = tune(tmp_path)
     assert run.code == 0, run.stderr
     assert run.values("gap_max_pct") == []
-    assert "gap_max_pct not measured: no two frequencies lie about 0.9 to 1.1 GHz" in run.stdout
+    assert "gap_max_pct not measured: every frequency lies on one side of 0.9 to 1.1 GHz" in run.stdout
 
 
 def test_tune_low_range(tmp_path):

@@ -50,8 +50,9 @@ CMIM_AREA_FF_UM2 = 1.5
 CMIM_EDGE_FF_UM = 0.04
 
 TABLE_HEADER = model.TABLE_HEADER
-PARAMETER_NAMES = ("r_load_ohm", "i_tail_ua", "v_h_hi_mv", "v_ov_hi_mv", "t_d_hi_ps", "fit_residual_hi_ps",
-                   "v_h_lo_mv", "v_ov_lo_mv", "t_d_lo_ps", "fit_residual_lo_ps", "m_ratio", "m_eff",
+PARAMETER_NAMES = ("r_load_ohm", "i_tail_ua", "v_h_hi_mv", "v_h_slope_hi_mv", "v_ov_hi_mv", "t_d_hi_ps",
+                   "fit_residual_hi_ps", "v_h_lo_mv", "v_h_slope_lo_mv", "v_ov_lo_mv", "t_d_lo_ps",
+                   "fit_residual_lo_ps", "m_ratio", "m_eff",
                    "core_gm_ms", "coupling_gm_ms", "c_drain_ff", "timing_noise_a2hz", "drain_noise_a2hz")
 CHECK_FIGURES = ("model_freq_ghz", "transistor_freq_ghz", "model_phase_error_deg",
                  "transistor_phase_error_deg", "model_l1m_dbc")
@@ -415,7 +416,8 @@ def core_of(parameters, band):
     i_tail = parameters["i_tail_ua"] * 1e-6
     v_h = parameters[f"v_h_{band}_mv"] * 1e-3
     r = (parameters[f"v_ov_{band}_mv"] * 1e-3 + v_h) / (i_tail * r_load) - 1
-    return model.Core(r_load=r_load, i_tail=i_tail, v_h=v_h, t_d=parameters[f"t_d_{band}_ps"] * 1e-12, r=r)
+    return model.Core(r_load=r_load, i_tail=i_tail, v_h=v_h, t_d=parameters[f"t_d_{band}_ps"] * 1e-12, r=r,
+                      v_h_slope=parameters[f"v_h_slope_{band}_mv"] * 1e-3)
 
 
 def timing_of(row):
