@@ -388,6 +388,7 @@ built.
      - serious
      - V_H per code from r, I_T R_L and V_ov from a floating and a grounded
        added cmim, the model compared in the fastest and the slowest band, the
-       code unit set from band 0's measured first step. Pending with the model
-       across the bands and the coarse trim.
+       code unit set from band 0's measured first step. The model now fits V_H's
+       slope against r from a fourth core run with grounded cmim (Model in the
+       design notes); the bands wait for the coarse trim and stay pending.
      - model_frequency; tune_hi_step_hot

@@ -186,18 +186,18 @@ The model (spurquad/model.py) gives each core's period as T = 4 C_d V_H / I_T + 
 |---|---|
 | R_L, I_T | operating point of qcore in the core deck. Each load carries I_T + I_C / 2, a quarter of qcore's supply current, and I_C is 6/7 of I_T by the sinks' unit counts |
 | C_f, C_g, tau_s per code and core | admittance of the timing nodes in the whole circuit, drains held through 1 F, at 250 and 500 MHz (tau_s from the rise of the real part, so conductances drop out) |
-| V_H / I_T, t_d per range | slope and intercept of T + 4 r tau_s against C_d, from three core runs: qcore with its bias, routes, buffers and both banks at code 0 of the range, plus a kit cmim of 0, about 170 and 340 fF (high range) or 0, 450 and 900 fF (low range) across each core's timing nodes |
+| V_H, its slope against r, t_d per range | least-squares fit of T + 4 r tau_s = 4 C_d V_H(r) / I_T + 2 t_d over four core runs: qcore with its bias, routes, buffers and both banks at code 0 of the range, plus a kit cmim of 0, about 170 and 340 fF (high range) or 0, 450 and 900 fF (low range) across each core's timing nodes, and one run with about 150 fF from each timing node to ground |
 | m_ratio, m_eff | AC at qcore's ports in the core deck, as tran measures them |
 | drain capacitance of each core | AC at each drain alone in the core deck, the other ports held |
 | noise densities | .noise of the short-circuit currents at ta, tb, dip and din at the balanced point, 100 MHz |
 
-Two series terms needed care. The floating network carries r I_T, not I_T, so the step at each reversal is 2 r I_T sum(R_k C_k^2) / C_d^2 and the ramp saves 2 r tau_s. And V_H does not follow (1 + r) from one code to the next, so V_H / I_T is held at each range's slope, and V_ov is quoted at the calibration's mean r.
+Two series terms needed care. The floating network carries r I_T, not I_T, so the step at each reversal is 2 r I_T sum(R_k C_k^2) / C_d^2 and the ramp saves 2 r tau_s. And V_H does not follow (1 + r) I_T R_L from one code to the next, so its slope against r is measured (Model past 3% after the bias change, below), and V_ov is quoted at the calibration's mean r.
 
 The quadrature error is (df/f) / (2 m_eff), each core running at its own frequency. Each core has its own timing network from the admittance runs and its own delay, t_d scaled by its drain capacitance over the mean of the two, which is about 2 ps of period per fF of drain load. Before the drain stubs (Layout, Extracted core) the model read 0.40 to 0.60 deg at tt against 0.90 to 1.40 deg from the transistors, and with the timing networks alone it had read -0.15 to -0.30 deg, the wrong sign. In the CI run of commit 45d6831 it reads -0.04 to -0.15 deg against -0.38 to -0.59 deg from the transistors over the three corners, so it finds the sign and a fifth to a quarter of the drawn core's error. A drain's capacitance is measured with the other drain held, so the coupling between a core's two drains, which swing in opposite directions, counts once in the model where it acts twice.
 
 The phase noise is the impulse-sensitivity formula on white densities. A timing port's noise moves the edge by q / I_T while its own node ramps, and the drain noise, filtered by R_L and the drain capacitance, moves the threshold at each switching against a slope of I_T / C_d. Two locked cores are 3 dB below one. At code 6 of the high range it reads -93.3 to -93.6 dBc/Hz over the three corners, against -92.3 to -93.1 dBc/Hz from pn (CI run of commit 45d6831).
 
-In that run the model's worst frequency error is 1.84% at tt, 2.69% at ss_cold and 1.85% at ff_hot, each over codes 0, 8 and 15 of both ranges.
+In that run the model's worst frequency error was 1.84% at tt, 2.69% at ss_cold and 1.85% at ff_hot, each over codes 0, 8 and 15 of both ranges.
 
 **Timing admittance read negative on the whole circuit.** The first admittance runs held only the timing nodes, and on the whole circuit they gave a negative differential capacitance (-554 fF at the high range's code 0), because the cross-coupled pairs' loop was closed through the free drains. The drains are now held through 1 F as in the core deck, and C_d came out at 343 fF there.
 
@@ -210,6 +210,8 @@ Three attempts followed, each on the same runs at tt, ss_cold and ff_hot (signof
 | 1 | banks at code 0 in the core runs, one fit a range, V_H = (1 + r) I_T R_L - V_ov per code, -4 tau_s | 4.62% | 5.24% | 4.43% |
 | 2 | as 1 with -4 r tau_s | 2.75% | 2.58% | 3.44% |
 | 3 | as 2 with V_H / I_T held at each range's slope | 1.82% | 2.74% | 1.83% |
+
+**Model past 3% after the bias change.** With every unit at 8/7 of its former current (Buffers and bias), the CI run of commit db34b13 put the model 3.14% slow of the transistors on the low range's code 15 at ss_cold (0.38307 against 0.39550 GHz), against 2.69% before. The core runs explained why. At ss_cold the calibration run with 900 fF added across the timing nodes and the bank's own code 15 have the same C_d (2229 and 2231 fF), but the bank carries more grounded capacitance, so its r is 0.840 against 0.863, and it runs 84 ps faster even after the 4 r tau_s term. A lower r means a lower V_H, and a V_H held at one value per range cannot see it. Each range now gets a fourth core run with about 150 fF from each timing node to ground, which lowers r at nearly the same C_d, and the fit (scipy's least squares) finds V_H at the runs' mean r, its slope against r and t_d. The slope comes out at 20 to 53 mV per unit of r on the low range, a tenth to a third of I_T R_L, and near zero (-7 to -13 mV) on the high range, whose period is mostly delay. The worst error is now 1.53% at tt, 2.22% at ss_cold and 1.67% at ff_hot (signoff sim of the model bench on the circuit of commit db34b13 with this model).
 
 A drain-settling term (the threshold relaxing with R_L times the drain capacitance, 98 ps at tt) fitted the high range's curvature when fitted freely but made the worst case no better once its time constant came from the measured drain load, so it is not in the model. The model keeps attempt 3. Its worst point is the low range's code 15 at ss_cold, where the transistors run 2.7% faster than the model.
 
@@ -231,30 +233,30 @@ A drain-settling term (the threshold relaxing with R_L times the drain capacitan
 
 **Tune benches still short at ss and 85 C.** With 150 ns a code, tune_lo at ss with wcs passives and 85 C measured code 4 before the units of bit 2 had engaged (I at 0.3933 GHz, Q at 0.3946 GHz, not locked), so its rows got no figure. The settle record puts that change (3 to 4) at about 230 ns there. Compared code by code at tt with the same 20 ps step, the stepped bench also read the low range's codes 8 to 15 0.1 to 0.45% high, because bit 3 was still engaging, while every other code agreed within 0.06%. The tune benches now set each code statically, start it from its own operating point, kick I and run 35 ns, and measure the last 18 ns. A run at tt takes about 3 minutes instead of 6 to 7.5, and every code of both ranges locks at tt, ss_cold, ff_hot, ss at 85 C and ff at -40 C.
 
-**Tune benches too slow for four bands.** At about 23 core-seconds a code (35 ns of transient and two operating points), four bands a range would have taken CI past 30 minutes. Most of the 35 ns went to waiting out a drift. Once the cores oscillate, the timing nodes' mean rises by about 40 mV from the balanced operating point, which steps the four coupling gates up through their cmim, and the gates and vcg then recover with time constants near 9 and 20 ns. The period moved by 0.1% over the first 30 ns (code 8 of the high range at tt). The tune benches now start every code from a seeded state, with vcg held at its own operating point and each coupling gate below it by the step that its divider will pass, both taken once from a 15 ns seeding run at code 0. A code then settles within 0.03% by 6 ns, and each code runs 6 ns plus eight of its own cycles with 20% to spare, its length set from the period of the code before. The separate `op` ahead of each transient went too, since the transient finds the same operating point.
+**Tune benches too slow for four bands.** At about 29 core-seconds a code with four runs sharing the machine (35 ns of transient and two operating points), four bands a range would have taken CI past 30 minutes. Most of the 35 ns went to waiting out a drift. Once the cores oscillate, the timing nodes' mean rises by about 40 mV from the balanced operating point, which steps the four coupling gates up through their cmim, and the gates and vcg then recover with time constants near 9 and 20 ns. The period moved by 0.1% over the first 30 ns (code 8 of the high range at tt). The tune benches now start every code from a seeded state, with vcg held at its own operating point and each coupling gate below it by the step that its divider will pass, both taken once from a 15 ns seeding run at code 0. A code then settles within 0.03% by 6 ns, and each code runs 6 ns plus eight of its own cycles with 20% to spare, its length set from the period of the code before. The separate `op` ahead of each transient went too, since the transient finds the same operating point.
 
-Both benches were run on the same circuit, the extracted core of commit ffe7aa2, at tt and 27 C (signoff sim of tune_hi and tune_lo, the 35 ns bench being the deck and post script of commit aa4475b), and they agree within 0.04% at every code of the high range and within 0.08% on the low range, about the resolution of the printed frequencies. The high range's top, bottom and largest step read 1.1690 GHz, 0.78345 GHz and 3.777% with 35 ns and 1.1688 GHz, 0.78373 GHz and 3.768% with the seeded start, and the low range's 0.57162 GHz, 0.39162 GHz and 3.133% against 0.57147 GHz, 0.39136 GHz and 3.140%. A code now costs 11.1 core-seconds on the high range and 17.8 on the low range, against 23.6 and 22.1, because eight cycles at 0.4 GHz take longer than at 1.1 GHz.
+Both benches were run at tt and 27 C on the same circuit and testbench, the extracted core of commit ffe7aa2 with the reference amplifier of the next entry, four runs sharing the machine (signoff sim of tune_hi and tune_lo, the 35 ns bench being the deck and post script of commit aa4475b). They agree within 0.04% at every code of the high range and within 0.08% on the low range, about the resolution of the printed frequencies. The high range's top, bottom and largest step read 1.1690 GHz, 0.78346 GHz and 3.776% with 35 ns and 1.1688 GHz, 0.78375 GHz and 3.768% with the seeded start, and the low range's 0.57166 GHz, 0.39167 GHz and 3.133% against 0.57151 GHz, 0.39141 GHz and 3.139%. A code cost 28.9 core-seconds on the high range and 28.8 on the low range with 35 ns, and costs 14.4 and 22.6 now, because eight cycles at 0.4 GHz take longer than at 1.1 GHz.
 
 | code | high range, 35 ns (GHz) | high range, 6 ns and 8 cycles (GHz) | low range, 35 ns (GHz) | low range, 6 ns and 8 cycles (GHz) |
 |---|---|---|---|---|
-| 0 | 1.1690 | 1.1688 | 0.5716 | 0.5715 |
-| 1 | 1.1265 | 1.1264 | 0.5545 | 0.5543 |
-| 2 | 1.0874 | 1.0873 | 0.5376 | 0.5374 |
-| 3 | 1.0523 | 1.0523 | 0.5228 | 0.5226 |
-| 4 | 1.0194 | 1.0194 | 0.5074 | 0.5072 |
-| 5 | 0.9899 | 0.9901 | 0.4944 | 0.4943 |
+| 0 | 1.1690 | 1.1688 | 0.5717 | 0.5715 |
+| 1 | 1.1265 | 1.1263 | 0.5545 | 0.5544 |
+| 2 | 1.0874 | 1.0873 | 0.5377 | 0.5375 |
+| 3 | 1.0523 | 1.0523 | 0.5228 | 0.5227 |
+| 4 | 1.0193 | 1.0194 | 0.5075 | 0.5073 |
+| 5 | 0.9899 | 0.9901 | 0.4945 | 0.4943 |
 | 6 | 0.9623 | 0.9625 | 0.4813 | 0.4811 |
 | 7 | 0.9371 | 0.9373 | 0.4698 | 0.4696 |
 | 8 | 0.9127 | 0.9129 | 0.4570 | 0.4568 |
-| 9 | 0.8909 | 0.8911 | 0.4467 | 0.4465 |
-| 10 | 0.8701 | 0.8703 | 0.4360 | 0.4358 |
-| 11 | 0.8509 | 0.8511 | 0.4268 | 0.4266 |
-| 12 | 0.8322 | 0.8324 | 0.4165 | 0.4163 |
-| 13 | 0.8152 | 0.8154 | 0.4082 | 0.4079 |
-| 14 | 0.7987 | 0.7989 | 0.3993 | 0.3990 |
-| 15 | 0.7834 | 0.7837 | 0.3916 | 0.3914 |
+| 9 | 0.8909 | 0.8911 | 0.4468 | 0.4466 |
+| 10 | 0.8701 | 0.8703 | 0.4361 | 0.4359 |
+| 11 | 0.8509 | 0.8512 | 0.4269 | 0.4267 |
+| 12 | 0.8322 | 0.8324 | 0.4166 | 0.4163 |
+| 13 | 0.8152 | 0.8154 | 0.4082 | 0.4080 |
+| 14 | 0.7987 | 0.7989 | 0.3993 | 0.3991 |
+| 15 | 0.7835 | 0.7837 | 0.3917 | 0.3914 |
 
-**Seeded code that started off balance.** The first seeded run read code 0 of the high range as not locked (I at 1.2028 GHz, Q at 1.2004 GHz), and its period fell by 11% over the run. The operating point after the seeding run had converged at once from that run's last state, without the gmin stepping that every other code went through, and the cores started far from the balanced point. A cross-coupled pair with a tail sink on each side also has latched DC solutions, and the seeds assume the balanced one. A `.nodeset` of the four timing nodes at their balanced value did not stop it, and a later run met the same fault at code 2 (I at 1.1201 GHz, Q at 1.1178 GHz). The deck now sets `option noopiter`, so every operating point goes through gmin stepping, as each one did when the deck ran `op` first.
+**Codes that started with no reference current.** The first seeded runs read some codes slow and drifting, for example code 0 of the high range at 1.2028 GHz on I and 1.2004 GHz on Q, not locked, and in the CI run of commit db34b13 codes 10 and 15 of tune_lo at ff with bcs passives and -40 C and, in the bank fault's run of tune_hi at tt, codes 0, 1 and 14. Each bad code's operating point had converged at once from the last run's state, without the gmin stepping that the other codes went through. A `.nodeset` of the timing nodes, `option noopiter` and seeded drains each left some codes bad. Every node's value at the start of a bad code (code 9 against codes 11 and 13 of one run at tt) showed the cause in the testbench. Its reference generator's loop amplifier, a linear E source with a gain of 1e4, sat at 10984 V, so the PMOS mirror was off, iref sat at 1.199 V with no current, and nbias, vcg and vfb drifted away from their levels during the run. The amplifier is now a B source whose output stays between its supply rails with the same gain of 1e4 around its middle, so that solution no longer exists. The old bench ran `op` before every transient, and each of those went through gmin stepping in the runs read here.
 
 **Frequencies read low with 20 ps steps.** The stepped tune bench used a 20 ps step and read the top of the high range at 1.163 GHz at tt, where tran_hi at 10 ps read 1.167 GHz. The period converges with about the square of the largest step. At code 0 of the high range, 20, 10 and 5 ps give 1.1629, 1.1671 and 1.1682 GHz, and at code 15 0.8097, 0.8104 and 0.8106 GHz. The low range moves by less than 0.1% between 20 and 10 ps. The tune and settle benches now use 10 ps, as the tran benches do, which still reads the top of the high range about 0.1% low.
 
