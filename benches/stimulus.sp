@@ -6,17 +6,20 @@
 * The loop amplifier belongs to that generator, not to the IP.
 * iref_fixed=1 replaces the rsil leg by a fixed 100 uA, and iref_scale
 * scales either one.
-* The loop amplifier's output stays between the rails, as a real one does.
-* With a linear gain of 1e4 the operating point could also converge with it
-* near 11 kV, the mirror off and iref at 0.
+* Clamp diodes hold the mirror's gate within a diode drop of the rails, as a
+* real amplifier's output would be. Without them the operating point could
+* also converge with the gate near 11 kV, the mirror off and iref at 0.
 .param iref_fixed=0 iref_scale=1
 .subckt iref_source out vdd vss
 vbg bg vss {0.1*iref_scale*(1-iref_fixed)}
 xrref sense vss vss rsil w=1u l=140u
 ifix sense vss {100u*iref_scale*iref_fixed}
-bloop drive vss v = v(vdd, vss) / 2 * (1 + tanh(2e4 * v(sense, bg) / v(vdd, vss)))
+eloop drive vss sense bg 1e4
 rloop drive gate 1meg
 cloop gate vss 100p
+dclamp_top gate vdd clamp
+dclamp_bottom vss gate clamp
+.model clamp d
 csense sense vss 0.2p
 xmref sense gate vdd vdd sg13_lv_pmos w=24u l=1u ng=4
 xmout out gate vdd vdd sg13_lv_pmos w=24u l=1u ng=4

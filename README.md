@@ -108,13 +108,14 @@ make test     # pytest on the measurement code
 
 `make tran` draws qcore first (`make layout`, KLayout on layout/qcore.py, writing build/layout/qcore.gds), because every whole-circuit bench simulates its extraction. `make pex CORNER=tt` draws the core, runs `signoff run signoff/qcore.toml` (DRC, LVS, extraction and the core bench at the three corners) and then tran_hi on the extracted core at the corner given, and `make layout-plot` redraws doc/qcore_layout.png.
 
-and the records outside CI, each written into doc/ by tools/records.py with at most two simulations at a time:
+and the records outside CI, each written into doc/ by tools/records.py (tools/speed_record.py for make speed) with at most two simulations at a time (four for make speed):
 
 ```
 make crossings    # tran_hi, tran_lo, startup at the corner crossings, tune at tt, -40 and 85 C: doc/crossings.md
 make mc-corners   # mismatch bench, 30 seeds at ss_cold, ff_hot and low range code 15: doc/mismatch_corners.md
 make mc-split     # mismatch on the coupling pairs alone and on the rest alone, 30 seeds: doc/mismatch_split.md
 make settle       # time from a code change to a settled frequency at five conditions: doc/settling.md
+make speed        # period at code 0 against cmim added at the drains and timing nodes, ss, wcs, 85 C, extracted core: doc/speed_sensitivity.md
 make model-map    # the model at every code, three corners, -40 to 85 C, transistors beside it: doc/model_tuning_map.md
 make model-supply # the model against supply at tt: doc/model_supply.md
 make model-coupling # quadrature error and phase noise against m_eff, three schematic points: doc/coupling_sweep.md

@@ -54,6 +54,8 @@ The benches run at three corners: tt (1.20 V, 27 C), ss_cold (ss with wcs passiv
 
 Every row is judged at tt (1.20 V, 27 C), ss_cold (ss with wcs passives, 1.08 V, -40 C) and ff_hot (ff with bcs passives, 1.32 V, 85 C), and each figure is the worst over the corners it is judged at, with the corner in parentheses. The hot and cold tuning rows are judged at ss with wcs passives at 85 C and ff with bcs passives at -40 C.
 
+These results predate the swing fix at ff, 85 C and 1.08 V (isolated followers, larger input capacitors and units at 8/7 of their current) and the model's grounded calibration, which moved most figures and added four rows. The README's results table gives the CI run after them, and this sheet is redrawn from one final run once the coarse trim has landed.
+
 The extracted-core column is the CI run of commit 45d6831, in which every bench simulates qcore from its extracted layout and the other blocks from their schematics. The schematic column is the circuit before it was re-centred on the extracted core, from the signoff run of commit 0af6be3 (tune_lo and start-up at ss_cold from commit c450aa3, pn from commit 10caac2). The model column comes from the model bench in the same CI run of commit 45d6831, except the hot and cold tuning rows, which come from the model's tuning map (commit 35b3c42, before the drain stubs). The model has no figure for the rows left blank.
 
 | row | figure | limit | schematic | extracted core | model | status |

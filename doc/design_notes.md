@@ -30,7 +30,7 @@ We tried the buffer first, alone in a short testbench that drives it from two 30
 
 The rest had to come from the core. With the reference current scaled by 1.15 in the testbench (iref_scale), the whole circuit gave 461.8 mVpp at code 0 and 1.180 GHz, against 352.5 mVpp at 1.169 GHz, so the drain swing at the top of the high range rises about twice as fast as the current there. The core runs 10% less current at 1.08 V than at 1.32 V at ff and 85 C (the drop across the loads, 0.244 against 0.269 V, because the tail sinks sit lower), and near 1.15 GHz the drains are close to sine waves that do not reach their levels within a half period. The bias mirror's reference device went from 16 to 14 um, so every unit sinks 8/7 of its former current (57 uA at 100 uA of iref), and the vcg and vfb resistors were shortened by the same ratio to keep their drops.
 
-With both changes tran_hi gives 477.1 to 600.3 mVpp at ff, 85 C and 1.08 V and 717.9 to 746.3 mVpp at ss_cold, and the supply power at tt rises from 5.47 to 6.30 mW (signoff sim of tran_hi on the extracted core, before commit). The buffer's gain (0.96 x 0.84 x 0.91) does not depend on the core. The faster core of the coarse trim keeps I_T R_L and is less delay-bound at the serving band's code 0, so its drains should swing at least as far there, and the swing rows will be run again on it.
+With both changes tran_hi gives 477.1 to 600.3 mVpp at ff, 85 C and 1.08 V and 717.9 to 746.3 mVpp at ss_cold, and the supply power at tt rises from 5.47 to 6.30 mW (signoff sim of tran_hi on the extracted core, circuit of commit 85224a6). The buffer's gain (0.96 x 0.84 x 0.91) does not depend on the core. The faster core of the coarse trim keeps I_T R_L and is less delay-bound at the serving band's code 0, so its drains should swing at least as far there, and the swing rows will be run again on it.
 
 **meas lines counted as figures.** A `meas` result prints as `name = value`, which the sign-off tool reads as a figure. The decks index vectors instead, or print only what is a figure.
 
@@ -256,7 +256,7 @@ Both benches were run at tt and 27 C on the same circuit and testbench, the extr
 | 14 | 0.7987 | 0.7989 | 0.3993 | 0.3991 |
 | 15 | 0.7835 | 0.7837 | 0.3917 | 0.3914 |
 
-**Codes that started with no reference current.** The first seeded runs read some codes slow and drifting, for example code 0 of the high range at 1.2028 GHz on I and 1.2004 GHz on Q, not locked, and in the CI run of commit db34b13 codes 10 and 15 of tune_lo at ff with bcs passives and -40 C and, in the bank fault's run of tune_hi at tt, codes 0, 1 and 14. Each bad code's operating point had converged at once from the last run's state, without the gmin stepping that the other codes went through. A `.nodeset` of the timing nodes, `option noopiter` and seeded drains each left some codes bad. Every node's value at the start of a bad code (code 9 against codes 11 and 13 of one run at tt) showed the cause in the testbench. Its reference generator's loop amplifier, a linear E source with a gain of 1e4, sat at 10984 V, so the PMOS mirror was off, iref sat at 1.199 V with no current, and nbias, vcg and vfb drifted away from their levels during the run. The amplifier is now a B source whose output stays between its supply rails with the same gain of 1e4 around its middle, so that solution no longer exists. The old bench ran `op` before every transient, and each of those went through gmin stepping in the runs read here.
+**Codes that started with no reference current.** The first seeded runs read some codes slow and drifting, for example code 0 of the high range at 1.2028 GHz on I and 1.2004 GHz on Q, not locked, and in the CI run of commit db34b13 codes 10 and 15 of tune_lo at ff with bcs passives and -40 C and, in the bank fault's run of tune_hi at tt, codes 0, 1 and 14. Each bad code's operating point had converged at once from the last run's state, without the gmin stepping that the other codes went through. A `.nodeset` of the timing nodes, `option noopiter` and seeded drains each left some codes bad. Every node's value at the start of a bad code (code 9 against codes 11 and 13 of one run at tt) showed the cause in the testbench. Its reference generator's loop amplifier, a linear E source with a gain of 1e4, sat at 10984 V, so the PMOS mirror was off, iref sat at 1.199 V with no current, and nbias, vcg and vfb drifted away from their levels during the run. Two clamp diodes now hold the mirror's gate within a diode drop of the reference supply and ground, as a real amplifier's output would be, so that solution no longer exists. A first bound, a B source with a tanh and then an arctangent limit, voided the CI run of commit fa74996 at ss_cold: where a Newton step diverged, ngspice squared about 1e156 in the source's derivative and printed an error, which voids a run. The old bench ran `op` before every transient, and each of those went through gmin stepping in the runs read here.
 
 **Frequencies read low with 20 ps steps.** The stepped tune bench used a 20 ps step and read the top of the high range at 1.163 GHz at tt, where tran_hi at 10 ps read 1.167 GHz. The period converges with about the square of the largest step. At code 0 of the high range, 20, 10 and 5 ps give 1.1629, 1.1671 and 1.1682 GHz, and at code 15 0.8097, 0.8104 and 0.8106 GHz. The low range moves by less than 0.1% between 20 and 10 ps. The tune and settle benches now use 10 ps, as the tran benches do, which still reads the top of the high range about 0.1% low.
 
