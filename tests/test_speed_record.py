@@ -61,6 +61,7 @@ def test_document(tmp_path):
         log = None if per_ff is None else tran_log(1e3 / (1000 + per_ff * value))
         results[band].append((place, value, records.collect(fake(tmp_path, condition, log))))
     text, failures = speed_record.document(results, 1.65, "abc1234")
+    assert "(tools/speed_record.py)" in text and "from the whole circuit with qcore extracted." in text
     assert "| at each of the four drains, to vss | 1.500 | 1000.0 |" in text
     assert "| across each core's timing nodes | 0.800 | 1000.0 |" in text
     assert not re.search(r"\| from each of the four timing nodes to vss \| [-0-9.]+ \|", text)

@@ -67,9 +67,8 @@ def slope(points):
 
 
 def document(results, area, commit_name):
-    lines = records.heading("Period against added capacitance", "speed", commit_name)
-    lines[2] = lines[2].replace("tools/records.py", "tools/speed_record.py").replace(
-        "Every figure is from the schematic.", "Every figure is from the whole circuit with qcore extracted.")
+    lines = records.heading("Period against added capacitance", "speed", commit_name, tool="tools/speed_record.py",
+                            source="the whole circuit with qcore extracted")
     lines += [f"Each run is tran_hi's measurement at code 0 of the range at ss with {passive_corner()} passives, "
               f"1.08 V and {TEMP} C, with kit cmim added by benches/speed.sp. The capacitance is the cmim's at that "
               f"corner ({area} fF/um2 and {CMIM_EDGE_FF_UM} fF/um of edge). The slope is a least-squares line through "

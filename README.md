@@ -23,48 +23,54 @@ spurquad is the quadrature LO generator of a low-IF receiver on IHP SG13G2. Two 
 
 ## Results
 
-Every row of the specification is judged at three corners: tt (1.20 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, -40 C) and ff_hot (ff, bcs passives, 1.32 V, 85 C). The hot and cold tuning rows are judged at ss with wcs passives at 85 C and at ff with bcs passives at -40 C. Each figure is the worst over the corners it is judged at.
+Every row of the specification is judged at three corners: tt (1.20 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, -40 C) and ff_hot (ff, bcs passives, 1.32 V, 85 C). The hot and cold tuning rows are judged at ss with wcs passives at 85 C and at ff with bcs passives at -40 C, and the low-supply swing rows at ff with bcs passives, 85 C and 1.08 V. Each figure is the worst over the corners it is judged at.
 
-The extracted column is the CI run of commit 45d6831 in a clean clone (`bash .ci/run`, signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0), in which every bench simulates qcore from its extracted layout and the other blocks from their schematics. The schematic column is the circuit before it was re-centred on the extracted core (eight timing units a strip, crange 881 fF, Cu 24.6 fF): the signoff run of commit 0af6be3, except that tune_lo and start-up at ss_cold come from `signoff sim` at commit c450aa3, after klow went to 1.7 and the start-up bench's disabled operating point was fixed, and pn from the reworked bench at commit 10caac2. The margin is the extracted figure's distance to its limit. The datasheet (doc/datasheet.md) adds the model's figures beside these.
+The current column is the CI run of commit 2efee92 in a clean clone (`bash .ci/run`, signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0, 28 min 16 s on 8 cores), in which every bench simulates qcore from its extracted layout and the other blocks from their schematics. The earlier column is the CI run of commit 45d6831, before the swing fix at ff, 85 C and 1.08 V (followers in isolboxes, 0.6 pF input capacitors and every sink unit at 8/7 of its current), the seeded tune benches and the model's grounded calibration. The margin is the current figure's distance to its limit.
 
-| row | figure | limit | schematic | extracted core | margin | status |
+| row | figure | limit | commit 45d6831 | commit 2efee92 | margin | status |
 |---|---|---|---|---|---|---|
 | quadrature | I and Q locked, Q lagging by 80 to 100 deg (1 = yes) | at least 1 | 1 | 1 | | met |
-| tune_hi_top | high range, top of the 16 codes | at least 1.1 GHz | 1.178 (tt) | 1.140 (tt) | 0.040 GHz | met |
-| tune_hi_bottom | high range, bottom of the 16 codes | at most 0.9 GHz | 0.846 (ss_cold) | 0.813 (ss_cold) | 0.087 GHz | met |
-| tune_hi_step | high range, largest step between codes | at most 4 % | 3.61 (ff_hot) | 3.83 (tt) | 0.17 % | met |
-| tune_lo_top | low range, top | at least 0.55 GHz | 0.566 (tt) | 0.562 (tt) | 0.012 GHz | met |
-| tune_lo_bottom | low range, bottom | at most 0.45 GHz | 0.420 (ff_hot) | 0.415 (ff_hot) | 0.035 GHz | met |
-| tune_lo_step | low range, largest step | at most 4 % | 3.77 (ss_cold) | 3.27 (ss_cold) | 0.73 % | met |
-| tune_hi_top_hot | high range top, ss with wcs passives at 85 C | at least 1.1 GHz | 0.875 | 0.845 | -0.255 GHz | out of reach |
-| tune_hi_bottom_cold | high range bottom, ff with bcs passives at -40 C | at most 0.9 GHz | 1.158 | 1.118 | -0.218 GHz | out of reach |
-| tune_hi_step_hot, _cold | high range step at those two points | at most 4 % | 3.41, 3.46 | 3.87, 3.67 | 0.13 % | met |
-| tune_lo_top_hot | low range top, ss with wcs passives at 85 C | at least 0.55 GHz | 0.425 | 0.416 | -0.134 GHz | out of reach |
-| tune_lo_bottom_cold | low range bottom, ff with bcs passives at -40 C | at most 0.45 GHz | 0.559 | 0.573 | -0.123 GHz | out of reach |
-| tune_lo_step_hot, _cold | low range step at those two points | at most 4 % | 3.20, 3.40 | 2.98, 3.03 | 0.97 % | met |
-| phase_error_hi | phase error, high range, codes 0, 8, 15 | within 2 deg | 0.002 | -0.56 (ff_hot) | 1.44 deg | met |
-| phase_error_lo | phase error, low range | within 2 deg | 0.002 | -0.59 (ff_hot) | 1.41 deg | met |
-| phase_error_mismatch | phase error, mean and 3 sigma of 30 seeds, tt, code 8 | within 3 deg | -0.69 to 0.58 | -1.03 to 0.05 | 1.97 deg | met |
-| phase_error_stretch | phase error, stretch goal | within 1 deg | 0.002 | -0.56 (ff_hot) | 0.44 deg | met (stretch) |
-| amplitude_hi | I/Q amplitude ratio, high range | within 0.3 dB | 0.000 | 0.102 (ff_hot) | 0.198 dB | met |
-| amplitude_lo | I/Q amplitude ratio, low range | within 0.3 dB | 0.000 | 0.031 (ff_hot) | 0.269 dB | met |
-| amplitude_mismatch | amplitude ratio, mean and 3 sigma of 30 seeds, tt | within 0.3 dB | -0.13 to 0.14 | -0.07 to 0.14 | 0.16 dB | met |
-| swing_hi | smaller differential swing at the mixer gates, high range | at least 400 mVpp | 529 (ff_hot) | 434 (ff_hot) | 34 mVpp | met |
-| swing_lo | the same, low range | at least 400 mVpp | 573 (ss_cold) | 570 (ff_hot) | 170 mVpp | met |
-| startup_time | enable to 90% amplitude, four kicks | at most 50 ns | 4.74 (ss_cold) | 3.71 (ss_cold) | 46 ns | met |
+| tune_hi_top | high range, top of the 16 codes | at least 1.1 GHz | 1.140 (tt) | 1.169 (tt) | 0.069 GHz | met |
+| tune_hi_bottom | high range, bottom of the 16 codes | at most 0.9 GHz | 0.813 (ss_cold) | 0.838 (ss_cold) | 0.062 GHz | met |
+| tune_hi_step | high range, largest step between codes | at most 4 % | 3.83 (tt) | 3.77 (tt) | 0.23 % | met |
+| tune_hi_gap | high range, largest gap between successive frequencies over 0.9 to 1.1 GHz (a row of the project) | at most 4 % | | 3.59 (tt) | 0.41 % | met |
+| tune_lo_top | low range, top | at least 0.55 GHz | 0.562 (tt) | 0.571 (tt) | 0.021 GHz | met |
+| tune_lo_bottom | low range, bottom | at most 0.45 GHz | 0.415 (ff_hot) | 0.421 (ff_hot) | 0.029 GHz | met |
+| tune_lo_step | low range, largest step | at most 4 % | 3.27 (ss_cold) | 3.38 (ss_cold) | 0.62 % | met |
+| tune_lo_gap | low range, largest gap over 0.45 to 0.55 GHz (a row of the project) | at most 4 % | | 3.38 (ss_cold) | 0.62 % | met |
+| tune_hi_top_hot | high range top, ss with wcs passives at 85 C | at least 1.1 GHz | 0.845 | 0.870 | -0.230 GHz | out of reach |
+| tune_hi_bottom_cold | high range bottom, ff with bcs passives at -40 C | at most 0.9 GHz | 1.118 | 1.138 | -0.238 GHz | out of reach |
+| tune_hi_step_hot, _cold | high range step at those two points | at most 4 % | 3.87, 3.67 | 3.77, 3.64 | 0.23 % | met |
+| tune_lo_top_hot | low range top, ss with wcs passives at 85 C | at least 0.55 GHz | 0.416 | 0.426 | -0.124 GHz | out of reach |
+| tune_lo_bottom_cold | low range bottom, ff with bcs passives at -40 C | at most 0.45 GHz | 0.573 | 0.571 | -0.121 GHz | out of reach |
+| tune_lo_step_hot, _cold | low range step at those two points | at most 4 % | 2.98, 3.03 | 3.07, 3.12 | 0.88 % | met |
+| phase_error_hi | phase error, high range, codes 0, 8, 15 | within 2 deg | -0.56 (ff_hot) | -0.55 (ff_hot) | 1.45 deg | met |
+| phase_error_lo | phase error, low range | within 2 deg | -0.59 (ff_hot) | -0.58 (ff_hot) | 1.42 deg | met |
+| phase_error_mismatch | phase error, mean and 3 sigma of 30 seeds, tt, code 8 | within 3 deg | -1.03 to 0.05 | -1.03 to 0.05 | 1.97 deg | met |
+| phase_error_stretch | phase error, stretch goal | within 1 deg | -0.56 (ff_hot) | -0.55 (ff_hot) | 0.45 deg | met (stretch) |
+| amplitude_hi | I/Q amplitude ratio, high range | within 0.3 dB | 0.102 (ff_hot) | 0.086 (ff_hot) | 0.214 dB | met |
+| amplitude_lo | I/Q amplitude ratio, low range | within 0.3 dB | 0.031 (ff_hot) | 0.029 (ff_hot) | 0.271 dB | met |
+| amplitude_mismatch | amplitude ratio, mean and 3 sigma of 30 seeds, tt | within 0.3 dB | -0.07 to 0.14 | -0.06 to 0.12 | 0.18 dB | met |
+| swing_hi | smaller differential swing at the mixer gates, high range | at least 400 mVpp | 434 (ff_hot) | 578 (ff_hot) | 178 mVpp | met |
+| swing_lo | the same, low range | at least 400 mVpp | 570 (ff_hot) | 719 (ff_hot) | 319 mVpp | met |
+| swing_hi_low_supply | the same, high range, ff with bcs passives, 85 C, 1.08 V | at least 400 mVpp | 330 (signoff sim at commit aa4475b, same circuit) | 477 | 77 mVpp | met |
+| swing_lo_low_supply | the same, low range, at that point | at least 400 mVpp | | 638 | 238 mVpp | met |
+| startup_time | enable to 90% amplitude, four kicks | at most 50 ns | 3.71 (ss_cold) | 6.57 (ss_cold) | 43 ns | met |
 | startup_order | I leads Q after every start (1 = yes) | at least 1 | 1 | 1 | | met |
-| phase_noise | phase noise at 1 MHz from 1 GHz, an estimate (code 6) | at most -85 dBc/Hz | -90.6 (ss_cold) | -92.3 (ff_hot) | 7.3 dB | met |
-| phase_noise_stretch | the same, stretch goal at tt | at most -92 dBc/Hz | -91.3 | -93.1 | 1.1 dB | met (stretch) |
-| power | supply power at tt, high range | at most 9 mW | 5.47 | 5.47 | 3.5 mW | met |
-| model_frequency | the model's frequency against the transistors, codes 0, 8, 15 of both ranges | at most 3 % | | 2.69 (ss_cold) | 0.31 % | met |
+| phase_noise | phase noise at 1 MHz from 1 GHz, an estimate (code 6) | at most -85 dBc/Hz | -92.3 (ff_hot) | -92.7 (ff_hot) | 7.7 dB | met |
+| phase_noise_stretch | the same, stretch goal at tt | at most -92 dBc/Hz | -93.1 | -93.5 | 1.5 dB | met (stretch) |
+| power | supply power at tt, high range | at most 9 mW | 5.47 | 6.30 | 2.7 mW | met |
+| model_frequency | the model's frequency against the transistors, codes 0, 8, 15 of both ranges | at most 3 % | 2.69 (ss_cold) | 2.22 (ss_cold) | 0.78 % | met |
 
-Every miss is listed in `signoff/pending`, which CI prints, with its figure. The four hot and cold tuning rows are out of reach for any 4-bit binary bank with 4% steps, as the design notes work out (Tuning over temperature), and three recorded attempts kept the best bank. A typical die at -40 C and at 85 C is out of reach for the same reason, and is listed with its figures from the model's tuning map.
+Every miss is listed in `signoff/pending`, which CI prints, with its figure. The four hot and cold tuning rows are out of reach for any 4-bit binary bank with 4% steps, as the design notes work out (Tuning over temperature), and three recorded attempts kept the best bank. The locked rows list those attempts as out_of_reach, which signoff reads as file names, so it reports each row as an error, not as out of reach; the pending list says so. A typical die at -40 C and at 85 C is out of reach for the same reason, and is listed with its figures from the model's tuning map. The faster core and the coarse trim that will close them are sized in the design notes (Sizing of a faster core) from the speed record (Period against added capacitance, extracted core, commit 026a9c2).
+
+The tune benches start every code with the coupling gates and vcg seeded where they settle and run eight of its own cycles after 6 ns, in place of 35 ns. At tt they agree with the 35 ns bench within 0.04% at every code of the high range and 0.08% of the low range, at 14.4 and 22.6 core-seconds a code against 28.9 and 28.8 (design notes, Benches). In the CI run of commit 2efee92 their ten runs took 42 of the 146 minutes of simulation in the spec check (29%), and the bank fault reran tune_hi at the three corners.
 
 ![I and Q at the mixer gates, tran_hi at tt, code 8](doc/tran_hi_tt_code8.png)
 
-The coupling that the other core sees is m_eff = m_ratio C_c / (C_c + C_gg). tran prints both from AC runs at qcore's ports: m_ratio is 0.465 and m_eff 0.385 at tt on the extracted core (0.379 to 0.390 over the three corners, against 0.413 at tt on the schematic), because the coupling gate buses add about 30 fF a gate. The design notes say why it stays below 0.4.
+The coupling that the other core sees is m_eff = m_ratio C_c / (C_c + C_gg). tran prints both from AC runs at qcore's ports: m_ratio is 0.469 and m_eff 0.388 at tt on the extracted core (0.380 to 0.392 over the three corners, CI run of commit 2efee92), because the coupling gate buses add about 30 fF a gate. The design notes say why it stays below 0.4.
 
-The model (spurquad/model.py) gives each core's period as T = 4 C_d V_H / I_T + 2 t_d - 4 r tau_s, with every parameter from block runs of its own bench at the corner it is judged at (Model in the design notes). It is held within 3% of the transistors at codes 0, 8 and 15 of both ranges, and prints its quadrature error and phase noise beside them as estimates.
+The model (spurquad/model.py) gives each core's period as T = 4 C_d V_H / I_T + 2 t_d - 4 r tau_s, with V_H following r with a slope that a core run with grounded cmim measures, and every parameter from block runs of its own bench at the corner it is judged at (Model in the design notes). It is held within 3% of the transistors at codes 0, 8 and 15 of both ranges, and prints its quadrature error and phase noise beside them as estimates.
 
 pn is an estimate, not a periodic noise analysis. It measures the impulse sensitivity (ISF) of ta and dip by charge injection, takes the other six core nodes from them by symmetry with four spot injections as a check, and runs .noise at 32 frozen phases of the ISF-weighted sum of all eight held node currents, so each noise source's shares of the nodes it reaches add with their signs. The noise of nbias, vcg and the four coupling gates is followed with signed transfers across the cycle. The rest of the noise in excess of the 1 GHz floor at 1 MHz is added with its magnitudes in phase, which bounds it from above, and that bound is about 70% of the estimate at each corner, so the estimate errs high. The bias path is 1 to 3% of the estimate, checked a second way as the tuning slope df/d(iref) from a 1 uA step times the noise referred to the iref pin.
 
@@ -90,7 +96,7 @@ The records outside CI are in doc/. The crossings record (Crossings of the sign-
 | pin | direction | description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| iref | in | 100 uA at 27 C into the bias mirror's diode. The pin sits at 0.657 V at tt, 0.732 V at ss_cold and 0.588 V at ff_hot (v_iref from tran_hi in the CI run of 45d6831), so a source that feeds it must stay in saturation with 0.35 V across it at 1.08 V. The testbench's kit PMOS mirror (24 um by 1 um) does |
+| iref | in | 100 uA at 27 C into the bias mirror's diode. The pin sits at 0.670 V at tt, 0.743 V at ss_cold and 0.602 V at ff_hot (v_iref from tran_hi in the CI run of commit 2efee92), so a source that feeds it must stay in saturation with 0.33 V across it at 1.08 V. The testbench's kit PMOS mirror (24 um by 1 um) does |
 | en | in | enable, static, 1 = running |
 | lo | in | static, 0 = high range (1 GHz), 1 = low range (500 MHz) |
 | code0 to code3 | in | static bank code, binary, code 0 is the highest frequency |
