@@ -214,10 +214,6 @@ def largest_step_pct(freqs):
     return max(100 * (max(a, b) / min(a, b) - 1) for a, b in pairs)
 
 
-def tuning_figures(freqs):
-    return max(freqs), min(freqs), largest_step_pct(freqs)
-
-
 def largest_gap_pct(freqs, low, high):
     """Largest step between successive frequencies, all bands together, over the gaps that touch low to high."""
     ordered = sorted(freqs)

@@ -210,14 +210,6 @@ def test_largest_step_anywhere():
     assert waves.largest_step_pct(ramp[::-1]) == pytest.approx(expected)
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_tuning_figures_either_order(order):
-    freqs = [0.88, 0.91, 0.95, 1.02, 1.12][::order]
-    top, bottom, step = waves.tuning_figures(freqs)
-    assert (top, bottom) == (1.12, 0.88)
-    assert step == pytest.approx(100 * (1.12 / 1.02 - 1))
-
-
 # Two bands overlapping by one code: the gaps that touch 0.9 to 1.1 are
 # 0.88 to 0.91, 0.91 to 0.95 and so on up to 1.08 to 1.15, the largest 6.5%.
 BANDS = [[1.15, 1.08, 1.02, 0.99, 0.95], [0.97, 0.91, 0.88, 0.84, 0.70]]
