@@ -25,7 +25,7 @@ spurquad is the quadrature LO generator of a low-IF receiver on IHP SG13G2. Two 
 
 Every row of the specification is judged at three corners: tt (1.20 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, -40 C) and ff_hot (ff, bcs passives, 1.32 V, 85 C). The hot and cold tuning rows are judged at ss with wcs passives at 85 C and at ff with bcs passives at -40 C, and the low-supply swing rows at ff with bcs passives, 85 C and 1.08 V. Each figure is the worst over the corners it is judged at.
 
-The current column is the CI run of commit 2efee92 in a clean clone (`bash .ci/run`, signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0, 28 min 16 s on 8 cores), in which every bench simulates qcore from its extracted layout and the other blocks from their schematics. The earlier column is the CI run of commit 45d6831, before the swing fix at ff, 85 C and 1.08 V (followers in isolboxes, 0.6 pF input capacitors and every sink unit at 8/7 of its current), the seeded tune benches and the model's grounded calibration. The margin is the current figure's distance to its limit.
+The current column is the CI run of commit 2efee92 in a clean clone (`bash .ci/run`, signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0, 28 min 16 s on 8 cores), in which every bench simulates qcore from its extracted layout and the other blocks from their schematics. The CI run of commit 36e3683, on the same circuit and benches, gave every figure of the table, m_eff and v_iref again, and took 20 min 35 s. The earlier column is the CI run of commit 45d6831, before the swing fix at ff, 85 C and 1.08 V (followers in isolboxes, 0.6 pF input capacitors and every sink unit at 8/7 of its current), the seeded tune benches and the model's grounded calibration. The margin is the current figure's distance to its limit.
 
 | row | figure | limit | commit 45d6831 | commit 2efee92 | margin | status |
 |---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ The current column is the CI run of commit 2efee92 in a clean clone (`bash .ci/r
 
 Every miss is listed in `signoff/pending`, which CI prints, with its figure. The four hot and cold tuning rows are out of reach for any 4-bit binary bank with 4% steps, as the design notes work out (Tuning over temperature), and three recorded attempts kept the best bank. The locked rows list those attempts as out_of_reach, which signoff reads as file names, so it reports each row as an error, not as out of reach; the pending list says so. A typical die at -40 C and at 85 C is out of reach for the same reason, and is listed with its figures from the model's tuning map. The faster core and the coarse trim that will close them are sized in the design notes (Sizing of a faster core) from the speed record (Period against added capacitance, extracted core, commit 026a9c2).
 
-The tune benches start every code with the coupling gates and vcg seeded where they settle and run eight of its own cycles after 6 ns, in place of 35 ns. At tt they agree with the 35 ns bench within 0.04% at every code of the high range and 0.08% of the low range, at 14.4 and 22.6 core-seconds a code against 28.9 and 28.8 (design notes, Benches). In the CI run of commit 2efee92 their ten runs took 42 of the 146 minutes of simulation in the spec check (29%), and the bank fault reran tune_hi at the three corners.
+The tune benches start every code with the coupling gates and vcg seeded where they settle and run eight of its own cycles after 6 ns, in place of 35 ns. At tt they agree with the 35 ns bench within 0.04% at every code of the high range and 0.08% of the low range, at 14.4 and 22.6 core-seconds a code against 28.9 and 28.8 (design notes, Benches). Their ten runs took 35 of the 110 minutes of simulation in the spec check (32%) in the CI run of commit 36e3683, and 42 of 146 (29%) in that of commit 2efee92, each summed from the times of the run folders' files; the bank fault reruns tune_hi at the three corners on top.
 
 ![I and Q at the mixer gates, tran_hi at tt, code 8](doc/tran_hi_tt_code8.png)
 
