@@ -81,6 +81,13 @@ def check_stop(name, time, stop_ns):
                                  f"at {stop_ns:g} ns")
 
 
+def load_lo(folder, name, stop_ns):
+    """Time and the differential I and Q outputs of a run that must reach stop_ns."""
+    time, ip, in_, qp, qn = load(folder, name, ["time", "v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"])
+    check_stop(name, time, stop_ns)
+    return time, differential(ip, in_), differential(qp, qn)
+
+
 # tran
 
 def run_tran(args, folder, report):
@@ -244,18 +251,15 @@ def tune_code(folder, code, stops, args):
     if code not in stops:
         raise waves.MeasureError(f"no stop time in {STOPS_FILE}")
     name = f"tune_c{code}.raw"
-    time, ip, in_, qp, qn = load(folder, name, ["time", "v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"])
-    check_stop(name, time, stops[code] * 1e9)
-    i = differential(ip, in_)
+    time, i, q = load_lo(folder, name, stops[code] * 1e9)
     start = waves.last_cycles_start(time, i, args.settle_ns * 1e-9, args.cycles)
-    return waves.measure_pair(time, i, differential(qp, qn), start, time[-1])
+    return waves.measure_pair(time, i, q, start, time[-1])
 
 
 def window_pair(folder, name, args):
     """The I/Q pair over the last window of a run that must reach args.stop_ns."""
-    time, ip, in_, qp, qn = load(folder, name, ["time", "v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"])
-    check_stop(name, time, args.stop_ns)
-    return last_window(time, differential(ip, in_), differential(qp, qn), time[-1], args.window_ns)
+    time, i, q = load_lo(folder, name, args.stop_ns)
+    return last_window(time, i, q, time[-1], args.window_ns)
 
 
 def last_window(time, i, q, stop, window_ns):
@@ -308,20 +312,16 @@ def settle_case(folder, name, args, report):
 
     # settled value of the new code, from its own operating point
     reference_name = f"settle_{name}_ref.raw"
-    time, ip, in_, qp, qn = load(folder, reference_name, ["time", "v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"])
-    check_stop(reference_name, time, args.reference_stop_ns)
-    target = last_window(time, differential(ip, in_), differential(qp, qn), time[-1], args.window_ns)
+    time, i, q = load_lo(folder, reference_name, args.reference_stop_ns)
+    target = last_window(time, i, q, time[-1], args.window_ns)
     if target.reason:
         raise waves.MeasureError(f"code {new} from its own operating point is {NOT_LOCKED} ({target.reason})")
 
     change_name = f"settle_{name}.raw"
-    time, ip, in_, qp, qn = load(folder, change_name, ["time", "v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"])
-    check_stop(change_name, time, args.stop_ns)
+    time, i, q = load_lo(folder, change_name, args.stop_ns)
     if time[-1] <= change:
         raise waves.MeasureError(f"{change_name} ends at {time[-1] * 1e9:.3f} ns, before the code change "
                                  f"at {args.change_ns:g} ns")
-    i = differential(ip, in_)
-    q = differential(qp, qn)
     before = last_window(time, i, q, change, args.window_ns)
     if before.reason:
         raise waves.MeasureError(f"code {old} is {NOT_LOCKED} before the change ({before.reason})")

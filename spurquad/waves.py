@@ -227,7 +227,7 @@ class Tuning:
     top: float
     bottom: float
     step_max: float
-    gap_max: float
+    gap_max: float | None  # None where no gap touches the target band
 
 
 def band_figures(bands, low, high):
