@@ -21,8 +21,8 @@ records = speed_record.records
 @pytest.mark.parametrize("capacitance", [30.0, 100.0, 500.0])
 @pytest.mark.parametrize("area", [1.35, 1.5, 1.65])
 def test_side_gives_capacitance(capacitance, area):
-    side = speed_record.side_um(capacitance, area)
-    assert area * side ** 2 + 4 * speed_record.CMIM_EDGE_FF_UM * side == pytest.approx(capacitance)
+    side = records.cmim_side_um(capacitance, area)
+    assert area * side ** 2 + 4 * records.CMIM_EDGE_FF_UM * side == pytest.approx(capacitance)
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -20,7 +20,7 @@ sys.path[:0] = [ROOT, TOOLS]
 import numpy as np  # noqa: E402
 
 import records  # noqa: E402
-from records import RecordError, escape, first_error, read_status, write  # noqa: E402
+from records import RecordError, cmim_ff, escape, first_error, read_status, write  # noqa: E402
 from spurquad import model  # noqa: E402
 
 CONFIG = records.CONFIG
@@ -43,11 +43,9 @@ MISMATCH = 0.01
 NOISE_GAMMA = 1.0
 SWEEP_POINTS = 200
 
-# kit cmim of the coupling deck: area and edge capacitance at the typical corner
+# kit cmim of the coupling deck, taken at the typical corner's capacitance
 MISMATCH_SIDE_UM = 1.8
 BASELINE_SIDE = "0.01u"
-CMIM_AREA_FF_UM2 = 1.5
-CMIM_EDGE_FF_UM = 0.04
 
 TABLE_HEADER = model.TABLE_HEADER
 PARAMETER_NAMES = ("r_load_ohm", "i_tail_ua", "v_h_hi_mv", "v_h_slope_hi_mv", "v_ov_hi_mv", "t_d_hi_ps",
@@ -434,10 +432,6 @@ def rebuilt(result, band, code):
         raise RecordError(f"{result.run.name}: range {band} code {code} rebuilds to {freq / 1e9:.5f} GHz "
                           f"against the table's {printed / 1e9:.5f} GHz")
     return core, timing, freq
-
-
-def cmim_ff(side_um):
-    return CMIM_AREA_FF_UM2 * side_um**2 + CMIM_EDGE_FF_UM * 4 * side_um
 
 
 # Documents

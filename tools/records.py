@@ -58,6 +58,21 @@ FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 NUMBER = re.compile(r"^[-+]?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$")
 TRACEBACK = "Traceback (most recent call last):"
 
+# kit cmim: area capacitance at each passive corner, and edge capacitance
+CMIM_AREA_FF_UM2 = {"typical": 1.5, "bcs": 1.35, "wcs": 1.65}
+CMIM_EDGE_FF_UM = 0.04
+
+
+def cmim_ff(side_um, area=CMIM_AREA_FF_UM2["typical"]):
+    """Capacitance of a square kit cmim of this side, with its edge counted."""
+    return area * side_um**2 + CMIM_EDGE_FF_UM * 4 * side_um
+
+
+def cmim_side_um(capacitance_ff, area=CMIM_AREA_FF_UM2["typical"]):
+    """Side of a square kit cmim of this capacitance, the inverse of cmim_ff."""
+    edge = 4 * CMIM_EDGE_FF_UM
+    return (-edge + math.sqrt(edge ** 2 + 4 * area * capacitance_ff)) / (2 * area)
+
 
 @dataclass
 class Post:

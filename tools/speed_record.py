@@ -2,7 +2,6 @@
 """The period at code 0 against kit cmim added at the drains and at the timing nodes, on the extracted core."""
 
 import argparse
-import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -18,8 +17,6 @@ DOC = "doc/speed_sensitivity.md"
 # ss with wcs passives at 85 C, where the high range is slowest
 CORNER = "ss_cold"
 TEMP = "85"
-CMIM_AREA_FF_UM2 = {"typical": 1.5, "bcs": 1.35, "wcs": 1.65}
-CMIM_EDGE_FF_UM = 0.04
 
 # added capacitance in fF: each drain, across each core, each timing node
 ADDED_FF = {
@@ -35,12 +32,6 @@ SIMULTANEOUS = 4
 RANGE_NAMES = {"hi": "high range", "lo": "low range"}
 
 
-def side_um(capacitance_ff, area):
-    """Side of a square cmim of this capacitance, with its edge counted."""
-    edge = 4 * CMIM_EDGE_FF_UM
-    return (-edge + math.sqrt(edge ** 2 + 4 * area * capacitance_ff)) / (2 * area)
-
-
 def conditions(area):
     found = []
     for band, places in ADDED_FF.items():
@@ -48,7 +39,7 @@ def conditions(area):
         found.append((band, None, 0, records.Condition(f"{band}_none", CORNER, (("temp", TEMP),) + level, ("speed",))))
         for place, values in places.items():
             for value in values:
-                side = f"{side_um(value, area):.3f}u"
+                side = f"{records.cmim_side_um(value, area):.3f}u"
                 at = (("temp", TEMP),) + level + ((f"{place}_side", side),)
                 found.append((band, place, value, records.Condition(f"{band}_{place}_{value}", CORNER, at, ("speed",))))
     return found
@@ -71,8 +62,8 @@ def document(results, area, commit_name):
                             source="the whole circuit with qcore extracted")
     lines += [f"Each run is tran_hi's measurement at code 0 of the range at ss with {passive_corner()} passives, "
               f"1.08 V and {TEMP} C, with kit cmim added by benches/speed.sp. The capacitance is the cmim's at that "
-              f"corner ({area} fF/um2 and {CMIM_EDGE_FF_UM} fF/um of edge). The slope is a least-squares line through "
-              f"the run without added capacitance and the two with it.", ""]
+              f"corner ({area} fF/um2 and {records.CMIM_EDGE_FF_UM} fF/um of edge). The slope is a least-squares "
+              f"line through the run without added capacitance and the two with it.", ""]
     failures = []
     for band in ADDED_FF:
         lines += [f"## {RANGE_NAMES[band]}", "",
@@ -110,7 +101,7 @@ def main(argv=None):
     parser.add_argument("--doc", default=DOC)
     args = parser.parse_args(argv)
     try:
-        area = CMIM_AREA_FF_UM2[passive_corner()]
+        area = records.CMIM_AREA_FF_UM2[passive_corner()]
         cases = conditions(area)
         runs = [(band, place, value, records.Run(condition, "speed", BUILD)) for band, place, value, condition in cases]
         if not args.no_run:
