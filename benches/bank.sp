@@ -13,6 +13,10 @@ rc1 c1_in code1 1k
 rc2 c2_in code2 1k
 rc3 c3_in code3 1k
 
+* band 0
+rt0 0 ctrim0 1k
+rt1 0 ctrim1 1k
+
 * timing nodes at 0.45 V through 1 Mohm, AC through 1 uF
 vbias bias 0 0.45
 rba bias ta 1meg
@@ -22,7 +26,7 @@ vacb xb 0 dc 0 ac 0.5 180
 cca xa ta 1u
 ccb xb tb 1u
 
-xdut ta tb lo code0 code1 code2 code3 vdd 0 cap_bank
+xdut ta tb lo code0 code1 code2 code3 ctrim0 ctrim1 vdd 0 cap_bank
 
 .control
 echo "range,code,cf_ff,cg_ff,r" > bank_caps.csv

@@ -22,15 +22,17 @@ xbias vdd 0 iref en nbias vcg vfb bias_mirror
 xdut vdd_core 0 en nbias vcg dip din dqp dqn ta tb qa qb qcore
 xroutes 0 dip din dqp dqn ta tb qa qb nbias spurquad_routes
 
-* banks at code 0 of the range that lo_level selects
+* banks at band 0, code 0 of the range that lo_level selects
 vlo lo_src 0 {lo_level*vdd}
 rlo lo_src lo 1k
 rcode0 0 code0 1k
 rcode1 0 code1 1k
 rcode2 0 code2 1k
 rcode3 0 code3 1k
-xbank_i ta tb lo code0 code1 code2 code3 vdd 0 cap_bank
-xbank_q qa qb lo code0 code1 code2 code3 vdd 0 cap_bank
+rctrim0 0 ctrim0 1k
+rctrim1 0 ctrim1 1k
+xbank_i ta tb lo code0 code1 code2 code3 ctrim0 ctrim1 vdd 0 cap_bank
+xbank_q qa qb lo code0 code1 code2 code3 ctrim0 ctrim1 vdd 0 cap_bank
 xbuf_i vdd 0 en nbias vfb vg dip din lo_ip lo_in lo_buffer
 xbuf_q vdd 0 en nbias vfb vg dqp dqn lo_qp lo_qn lo_buffer
 xmix_ip lo_ip 0 mixer_gate

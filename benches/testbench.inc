@@ -16,7 +16,8 @@ vref_sup vdd_ref_pin 0 {vdd}
 rref_sup vdd_ref_pin vdd_ref 0.5
 xiref iref vdd_ref 0 iref_source
 
-* static pins through 1 kohm, 100 ps edges
+* static pins through 1 kohm, 100 ps edges; band 0 unless a deck sets the trim
+.param trim_level0=0 trim_level1=0
 ven en_src 0 pwl(0 {en_start*vdd} {en_at} {en_start*vdd} {en_at+100p} {vdd})
 ren en_src en 1k
 vlo lo_src 0 {lo_level*vdd}
@@ -25,10 +26,12 @@ rcode0 code0_src code0 1k
 rcode1 code1_src code1 1k
 rcode2 code2_src code2 1k
 rcode3 code3_src code3 1k
+rctrim0 ctrim0_src ctrim0 1k
+rctrim1 ctrim1_src ctrim1 1k
 vvg vg_src 0 dc 0.55 ac 1
 rvg vg_src vg 1k
 
-xdut vdd 0 iref en lo code0 code1 code2 code3 vg lo_ip lo_in lo_qp lo_qn spurquad
+xdut vdd 0 iref en lo code0 code1 code2 code3 ctrim0 ctrim1 vg lo_ip lo_in lo_qp lo_qn spurquad
 
 * mixer switch gates
 xmix_ip lo_ip 0 mixer_gate

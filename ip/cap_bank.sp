@@ -42,6 +42,40 @@ cwa na vss 0.2f
 cwb nb vss 0.2f
 .ends
 
+* Trim unit, high range: a code unit of weight times Cu with its switch
+* widened in proportion, so every unit of the bank has one RC corner
+.subckt cap_bank_trim ta tb na nb ctrim vss cu=13.1f weight=12 ng=4
+.param side={floor(sqrt(2*weight*cu/1.5e-15)*200+0.5)/200*1e-6}
+
+* capacitors, 2 weight Cu each
+xca na ta cap_cmim w={side} l={side}
+xcb nb tb cap_cmim w={side} l={side}
+
+* switch, junction areas from the kit's finger formula
+xsw na ctrim nb vss sg13_lv_nmos w={weight*0.55u} l=0.13u ng={ng}
+
+* inner route, estimated
+cwa na vss 0.5f
+cwb nb vss 0.5f
+.ends
+
+* Trim unit, low range, gated by ctrim and lo as the low-range code units are
+.subckt cap_bank_trim_low ta tb na nb ctrim lo vss cu=13.1f weight=12 ng=4
+.param side={floor(sqrt(2*weight*cu/1.5e-15)*200+0.5)/200*1e-6}
+
+* capacitors, 2 weight Cu each
+xca na ta cap_cmim w={side} l={side}
+xcb nb tb cap_cmim w={side} l={side}
+
+* series switch
+xsl na lo mid vss sg13_lv_nmos w={weight*1.7u} l=0.13u ng={ng}
+xsc mid ctrim nb vss sg13_lv_nmos w={weight*1.7u} l=0.13u ng={ng}
+
+* inner route, estimated
+cwa na vss 0.5f
+cwb nb vss 0.5f
+.ends
+
 * Range capacitor, on for lo = 1
 .subckt cap_bank_range ta tb na nb lo vss crange=406f
 .param side={floor(sqrt(2*crange/1.5e-15)*200+0.5)/200*1e-6}
@@ -98,7 +132,7 @@ xpdc pd code vss vss sg13_lv_nmos w=0.15u l={lpull}
 + as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends
 
-.subckt cap_bank ta tb lo code0 code1 code2 code3 vdd vss
+.subckt cap_bank ta tb lo code0 code1 code2 code3 ctrim0 ctrim1 vdd vss
 
 * Cu is the differential weight of one code step, and every cmim follows
 * from these values. The fixed timing capacitance sits in qcore. Retune the
@@ -107,6 +141,10 @@ xpdc pd code vss vss sg13_lv_nmos w=0.15u l={lpull}
 * weighs about 0.15 Cu less than binary at ss_cold, so klow is held to 1.7 to
 * keep the step from code 3 to 4 under 4% there.
 .param cu=22.6f crange=800f klow=1.7
+
+* Coarse trim. Each weight is a little under 16 code units, so adjacent
+* bands overlap by a few codes at every corner.
+.param wtrim=12.5
 
 * hold rails, above 200 kohm at every corner
 xrha hold_a vss vdd vdd sg13_lv_pmos w=0.15u l=5u
@@ -158,13 +196,23 @@ xsl1 l1a l1b code1 lo hold_a hold_b vdd vss cap_bank_hold_low lpull=3.75u
 xsl2 l2a l2b code2 lo hold_a hold_b vdd vss cap_bank_hold_low lpull=1.9u
 xsl3 l3a l3b code3 lo hold_a hold_b vdd vss cap_bank_hold_low lpull=0.95u
 
+* trim units, weights wtrim and 2 wtrim
+xt0 ta tb t0a t0b ctrim0 vss cap_bank_trim cu={cu} weight={wtrim} ng=4
+xt1 ta tb t1a t1b ctrim1 vss cap_bank_trim cu={cu} weight={2*wtrim} ng=8
+xst0 t0a t0b ctrim0 hold_a hold_b vdd vss cap_bank_hold lpull={15u/wtrim}
+xst1 t1a t1b ctrim1 hold_a hold_b vdd vss cap_bank_hold lpull={7.5u/wtrim}
+xtl0 ta tb tl0a tl0b ctrim0 lo vss cap_bank_trim_low cu={cu*klow} weight={wtrim} ng=4
+xtl1 tb ta tl1b tl1a ctrim1 lo vss cap_bank_trim_low cu={cu*klow} weight={2*wtrim} ng=8
+xstl0 tl0a tl0b ctrim0 lo hold_a hold_b vdd vss cap_bank_hold_low lpull={7.5u/wtrim}
+xstl1 tl1a tl1b ctrim1 lo hold_a hold_b vdd vss cap_bank_hold_low lpull={3.75u/wtrim}
+
 * range capacitor
 xrange ta tb ra rb lo vss cap_bank_range crange={crange}
 xsr ra rb lo hold_a hold_b vdd vss cap_bank_hold lpull=0.5u
 
 * Wiring and merged bottom plates, estimated: Metal5 to substrate is about
 * 0.5% of the cmim above it, plus 5 fF of fringe and route to the core.
-.param cplate={0.005*(30*cu*(1+klow)+2*crange)+5e-15}
+.param cplate={0.005*((30+6*wtrim)*cu*(1+klow)+2*crange)+5e-15}
 cwa ta vss {cplate}
 cwb tb vss {cplate}
 .ends

@@ -15,8 +15,8 @@ xcinp gatep inp cap_cmim w=20u l=20u $ 0.6 pF against about 25 fF at the gate ke
 xrgp gatep vfb vss rppd w=0.5u l=16u $ 8.3 kohm, 5.2 ns with the gate node
 xfolp vdd gatep srcp srcp sg13_lv_nmos w=30u l=0.2u ng=6
 xisop srcp vdd vss isolbox w=10u l=10u $ 7.9 um square of p-well around the follower and its bulk ring
-xswp srcp en sinkp vss sg13_lv_nmos w=30u l=0.13u ng=6 $ 30 mV drop at 0.63 mA
-xsinkp sinkp nbias vss vss sg13_lv_nmos w=80u l=0.5u ng=20 $ ten units
+xswp srcp en sinkp vss sg13_lv_nmos w=30u l=0.13u ng=6 $ 25 mV drop at 0.46 mA
+xsinkp sinkp nbias vss vss sg13_lv_nmos w=64u l=0.5u ng=16 $ eight units
 xccp outp srcp cap_cmim w=28u l=28u $ 1.18 pF against 0.1 pF of mixer gate
 xrvgp outp vg vss rppd w=0.5u l=8u $ 4.2 kohm, 5.5 ns with Cc and the mixer gate
 
@@ -25,8 +25,8 @@ xcinn gaten inn cap_cmim w=20u l=20u $ 0.6 pF against about 25 fF at the gate ke
 xrgn gaten vfb vss rppd w=0.5u l=16u $ 8.3 kohm, 5.2 ns with the gate node
 xfoln vdd gaten srcn srcn sg13_lv_nmos w=30u l=0.2u ng=6
 xison srcn vdd vss isolbox w=10u l=10u $ 7.9 um square of p-well around the follower and its bulk ring
-xswn srcn en sinkn vss sg13_lv_nmos w=30u l=0.13u ng=6 $ 30 mV drop at 0.63 mA
-xsinkn sinkn nbias vss vss sg13_lv_nmos w=80u l=0.5u ng=20 $ ten units
+xswn srcn en sinkn vss sg13_lv_nmos w=30u l=0.13u ng=6 $ 25 mV drop at 0.46 mA
+xsinkn sinkn nbias vss vss sg13_lv_nmos w=64u l=0.5u ng=16 $ eight units
 xccn outn srcn cap_cmim w=28u l=28u $ 1.18 pF against 0.1 pF of mixer gate
 xrvgn outn vg vss rppd w=0.5u l=8u $ 4.2 kohm, 5.5 ns with Cc and the mixer gate
 

@@ -1,5 +1,5 @@
 * spurquad: quadrature LO generator, top level
-.subckt spurquad vdd vss iref en lo code0 code1 code2 code3 vg lo_ip lo_in lo_qp lo_qn
+.subckt spurquad vdd vss iref en lo code0 code1 code2 code3 ctrim0 ctrim1 vg lo_ip lo_in lo_qp lo_qn
 
 xbias vdd vss iref en nbias vcg vfb bias_mirror
 
@@ -7,8 +7,8 @@ xbias vdd vss iref en nbias vcg vfb bias_mirror
 xqcore vdd vss en nbias vcg dip din dqp dqn ta tb qa qb qcore
 
 * switched timing capacitance
-xbank_i ta tb lo code0 code1 code2 code3 vdd vss cap_bank
-xbank_q qa qb lo code0 code1 code2 code3 vdd vss cap_bank
+xbank_i ta tb lo code0 code1 code2 code3 ctrim0 ctrim1 vdd vss cap_bank
+xbank_q qa qb lo code0 code1 code2 code3 ctrim0 ctrim1 vdd vss cap_bank
 
 * mixer drivers
 xbuf_i vdd vss en nbias vfb vg dip din lo_ip lo_in lo_buffer
