@@ -305,19 +305,28 @@ coupling_row = (
 )
 
 
-# sink units: mirrored pairs of positions, and the four odd units in the middle
+# sink units: mirrored pairs of positions, and the odd units in the middle
 def sink_order():
-    groups = [("kia", 7), ("kqa", 7), ("k_iq", 6), ("kib", 7), ("kqb", 7), ("k_qi", 6)]
-    pairs = []
-    left = dict(groups)
-    while any(n >= 2 for n in left.values()):
+    # An odd unit moves its group's centroid by its distance over the group's
+    # count, so the smallest groups take the places nearest the middle.
+    tail, coupling = int(P["tail_units"]), int(P["coupling_units"])
+    left = [("kia", tail), ("kqa", tail), ("k_iq", coupling)]
+    right = [("kib", tail), ("kqb", tail), ("k_qi", coupling)]
+    groups = left + right
+    count = dict(groups)
+    half = []
+    while any(n >= 2 for n in count.values()):
         for net, _ in groups:
-            if left[net] >= 2:
-                pairs.append((net, net))
-                left[net] -= 2
-    half = [a for a, _ in pairs]
-    order = half + ["kqa", "kia", "kib", "kqb"] + half[::-1]
-    assert len(order) == 40
+            if count[net] >= 2:
+                half.append(net)
+                count[net] -= 2
+
+    def leftovers(side):
+        return sorted((net for net, _ in side if count[net]), key=dict(groups).get)
+
+    middle = leftovers(left)[::-1] + leftovers(right)
+    order = half + middle + half[::-1]
+    assert len(order) == sum(n for _, n in groups)
     return order
 
 
@@ -332,6 +341,10 @@ sink_row_devices.append(dummy("unit"))
 
 def half_width(devices):
     return (sum(m.width for m in devices) + GAP * (len(devices) - 1)) / 2
+
+
+def height(devices):
+    return max(m.h for m in devices)
 
 
 side = P["timing_side"]
@@ -355,7 +368,7 @@ vss_d = Region(0.0, [("vss", 2.0, -outer_half, outer_half, ["M3"])])
 y_sink = snap(vss_d.y2 + 1.6)
 
 small = [("nbias", 0.8), ("vss", 1.0), ("kia", 0.8), ("kib", 0.8), ("kqa", 0.8), ("kqb", 0.8), ("k_iq", 0.8), ("k_qi", 0.8)]
-region_b = Region(snap(y_sink + P["unit_w"] / P["unit_ng"] + 2.4),
+region_b = Region(snap(y_sink + height(sink_row_devices) + 2.4),
                   [(net, h, -outer_half, outer_half, ["M3"]) for net, h in small])
 
 strip_half = snap(max(core_half, array_half) + 0.3)
@@ -368,15 +381,21 @@ y_core = snap(region_t.y2 + 1.2)
 # the risers of both cores are of one total length.
 rows_a = [("dip", 1.0), ("en", 0.8), ("dqp", 1.0), ("vss", 1.0), ("dqn", 1.0),
           ("k_iq", 0.8), ("din", 1.0), ("k_qi", 0.8), ("t_iq", 0.8), ("t_qi", 0.8)]
-region_a = Region(snap(y_core + P["pair_w"] / P["pair_ng"] + 2.4),
+region_a = Region(snap(y_core + height(core_row) + 2.4),
                   [(net, h, load_x - 14.0, core_half + 1.0, ["M3"]) if net[0] == "d" else (net, h, -outer_half, outer_half, ["M3"])
                    for net, h in rows_a], space=1.2)
 
 y_coupling = snap(region_a.y2 + 1.2)
-gate_half = outer_half + 20.0
+cap_side = P["gate_cap_side"]
+cap_pitch = snap(cap_side + 2.5)
+rppd_x = outer_half + 4.0
+
+# gate buses from the outer cmim's drop to the last rppd
+gate_left = snap(-1.5 * cap_pitch - cap_side / 2 + 0.5)
+gate_right = rppd_x + 3 * 2.5 + 2.0
 rows_g = [("en", 0.8, -outer_half, outer_half), ("vss", 1.0, -outer_half, outer_half)]
-rows_g += [(net, 1.0, -36.0, gate_half) for net in ("ga_iq", "gb_iq", "ga_qi", "gb_qi")]
-region_g = Region(snap(y_coupling + P["coupling_w"] / P["coupling_ng"] + 2.4),
+rows_g += [(net, 1.0, gate_left, gate_right) for net in ("ga_iq", "gb_iq", "ga_qi", "gb_qi")]
+region_g = Region(snap(y_coupling + height(coupling_row) + 2.4),
                   [(net, h, x1, x2, ["M3"]) for net, h, x1, x2 in rows_g])
 
 for region in (vss_d, region_b, region_t, region_a, region_g):
@@ -410,7 +429,7 @@ for mos in sink_row_devices[1:-1:4]:
     pcell("ptap1", {"w": "1u", "l": "1u"}, x - 0.5, yc - 0.5)
     cuts("V1", x - 0.2, yc - 0.2, x + 0.2, yc + 0.2)
 for row in (sink_row, core, coupling_devices):
-    y = row.y + max(m.h for m in row.devices) + TIE_ABOVE
+    y = row.y + height(row.devices) + TIE_ABOVE
     x = -row.half + 0.5
     while x < row.half - 1.0:
         pcell("ptap1", {"w": "1u", "l": "1u"}, x, y)
@@ -460,8 +479,6 @@ for net, (strip, y1, y2) in bars.items():
         box("TM1", bar_left, y1, x2, y2)
 
 cap_y = snap(region_g.y2 + 3.0)
-cap_side = P["gate_cap_side"]
-cap_pitch = snap(cap_side + 2.5)
 coupling_caps = [("qb", -1.5, "gb_qi"), ("tb", -0.5, "gb_iq"), ("ta", 0.5, "ga_iq"), ("qa", 1.5, "ga_qi")]
 cap_x = {net: slot * cap_pitch for net, slot, _ in coupling_caps}
 
@@ -504,7 +521,6 @@ for net, slot, gate in coupling_caps:
 # ---------------------------------------------------------------------------
 # gate bias resistors, right of the gate buses
 
-rppd_x = outer_half + 4.0
 rppd_y = snap(region_g.y1 - P["gate_bias_l"] - 1.2)
 vcg_y = rppd_y - 0.43
 for index, gate in enumerate(("ga_iq", "gb_iq", "ga_qi", "gb_qi")):
