@@ -1,4 +1,4 @@
-model_core: qcore with its bias, routes, buffers and banks at code 0, one added timing capacitance
+model_core: qcore with its bias, routes, buffers and banks at band 0, code 0, and the timing capacitance added for the fit
 .include $ROOT/benches/stimulus.sp
 .include $ROOT/ip/spurquad.sp
 .csparam core_stop=40e-9

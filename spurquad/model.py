@@ -3,12 +3,14 @@
 Each core's period is T = 4 C_d V_H / I_T + 2 t_d - 4 r tau_s, with
 C_d = C_f + C_g / 2, r = C_f / (C_f + C_g), tau_s = sum(R_k C_k^2) / C_d and
 V_H = (1 + r) I_T R_L - V_ov. The parameters come from the block runs of the
-model bench (benches/model_core.sp and benches/model_circuit.sp) at one corner.
+model bench (benches/model_core.sp and benches/model_circuit.sp) at one corner,
+and the timing networks from each range's serving band there.
 
 The floating network carries r I_T, not I_T, so the step of 2 r I_T sum(R_k C_k^2) / C_d^2
 at each reversal saves 2 r tau_s of ramp. Each range's V_H and its slope
-against r come from core runs with kit cmim added across the timing nodes and
-from them to ground, which move C_d and r apart.
+against r come from core runs at band 0, code 0 with kit cmim added across the
+timing nodes up to the serving band's C_f, and from them to ground, which
+moves C_d and r apart.
 """
 
 import argparse
@@ -34,21 +36,35 @@ AC_LOW_HZ = 250e6
 AC_HIGH_HZ = 500e6
 NOISE_HZ = 100e6
 
-# The tail and coupling sinks are seven and six units on one nbias.
-TAIL_UNITS = 7
-COUPLING_UNITS = 6
+# The tail and coupling sinks are 13 and 11 units on one nbias.
+TAIL_UNITS = 13
+COUPLING_UNITS = 11
 
-# added kit cmim across each core's timing nodes in the core runs, side in um,
-# so that the runs span the range's codes, and one run with about 150 fF from
-# each timing node to ground, which lowers r at nearly the same C_d
-ADDED_SIDES_UM = {"hi": (None, 10.65, 15.06), "lo": (None, 17.32, 24.49)}
+# coarse trim bands of each range, and the top of its target band that the
+# serving band's code 0 must reach
+BANDS = 4
+TOPS_HZ = {"hi": 1.1e9, "lo": 0.55e9}
+
+# The fitted core runs bring each core's C_f up to the serving band's at these
+# codes with a kit cmim across its timing nodes. The period is not linear in
+# C_d over several bands, so a fit over band 0 misses the slower bands. One
+# more run at the grounded code adds about 150 fF from each timing node to
+# ground, which lowers r at nearly the same C_d.
+FIT_CODES = (0, 8, 15)
+GROUNDED_CODE = 8
 GROUNDED_SIDE_UM = 9.95
+
+# Added cmim are sized at the typical area capacitance, and each run measures
+# the C_f it got. Below the smallest one the run adds none.
+CMIM_F_PER_UM2 = 1.5e-15
+SMALLEST_ADDED = 5e-15
 
 OP_FILE = "model_core_op.csv"
 CORE_AC_FILE = "model_core_ac.csv"
 M_FILE = "model_core_m.csv"
 NOISE_FILE = "model_core_noise.csv"
 CAPS_FILE = "model_caps.csv"
+SEARCH_FILE = "serving_band.txt"
 TABLE_FILE = "model_table.csv"
 TABLE_HEADER = "range,code,c_f_ff,c_g_ff,r,tau_s_ps,freq_ghz,phase_error_deg,l1m_dbc"
 PARAMETERS_FILE = "model_parameters.csv"
@@ -305,19 +321,87 @@ def read_core_ac(folder):
 
 
 def read_caps(folder):
-    """Timing networks by (range, code, core) from the whole circuit."""
+    """Timing networks by (code, core) from one range's circuit run, in its serving band."""
     def keys(line, fields):
-        level, code, core, mode, freq = fields
-        if level not in ("0", "1") or core not in ("i", "q") or mode not in ("differential", "common"):
-            raise ModelError(f"{CAPS_FILE} line {line}: unknown range, core or mode in {','.join(fields)[:40]!r}")
+        code, core, mode, freq = fields
+        if core not in ("i", "q") or mode not in ("differential", "common"):
+            raise ModelError(f"{CAPS_FILE} line {line}: unknown core or mode in {','.join(fields)[:40]!r}")
         if not code.isdigit() or int(code) >= CODES:
             raise ModelError(f"{CAPS_FILE} line {line}: code {code[:10]!r} is outside 0 to {CODES - 1}")
-        return RANGES[int(level)], int(code), core, mode, frequency_label(CAPS_FILE, line, freq)
+        return int(code), core, mode, frequency_label(CAPS_FILE, line, freq)
 
-    rows = read_table(folder, CAPS_FILE, "range,code,core,mode,freq,real,imag", 2 * CODES * 2 * 3)
+    rows = read_table(folder, CAPS_FILE, "code,core,mode,freq,real,imag", CODES * 2 * 3)
     found = admittances(rows, CAPS_FILE, keys)
-    return {(band, code, core): core_timing(found, CAPS_FILE, (band, code, core))
-            for band in RANGES for code in range(CODES) for core in "iq"}
+    return {(code, core): core_timing(found, CAPS_FILE, (code, core)) for code in range(CODES) for core in "iq"}
+
+
+# Serving band
+
+def serving_band(code0_hz, top):
+    """The slowest band whose code 0 reaches top, or band 0 when none does.
+
+    code0_hz holds the bands that the search ran. The band found must have its
+    next slower band run and short of top, and every faster band run must reach
+    it, or the runs do not settle the band.
+    """
+    reaching = [band for band, freq in code0_hz.items() if freq >= top]
+    if not reaching:
+        if 0 not in code0_hz:
+            raise ModelError(f"no band run reaches {top / 1e9:g} GHz at code 0, and band 0 was not run")
+        return 0
+    band = max(reaching)
+    if band + 1 < BANDS and band + 1 not in code0_hz:
+        raise ModelError(f"band {band} reaches {top / 1e9:g} GHz at code 0, but band {band + 1} was not run")
+    short = [faster for faster, freq in code0_hz.items() if faster < band and freq < top]
+    if short:
+        raise ModelError(f"band {short[0]} falls short of {top / 1e9:g} GHz at code 0 where the slower "
+                         f"band {band} reaches it")
+    return band
+
+
+def small_integer(text, count, where, label):
+    if not text.isdigit() or int(text) >= count:
+        raise ModelError(f"{where}: {label} {text[:10]!r} is outside 0 to {count - 1}")
+    return int(text)
+
+
+def read_search(folder, range_name):
+    """The band on the trim pins of a range's circuit run, and the code 0 frequency of each band it ran.
+
+    The band must be the one that the runs give, and every run must be at code 0.
+    """
+    top = None
+    band = None
+    code0_hz = {}
+    for line, text in enumerate(waves.read_text_lines(folder, SEARCH_FILE), 1):
+        words = text.split()
+        where = f"{SEARCH_FILE} line {line}"
+        if not words:
+            continue
+        if words[0] == "top_hz" and len(words) == 2 and top is None:
+            top = value(SEARCH_FILE, line, words[1], "top")
+            if abs(top / TOPS_HZ[range_name] - 1) > 1e-6:
+                raise ModelError(f"{where}: top {words[1]} Hz is not the {range_name} range's "
+                                 f"{TOPS_HZ[range_name]:g} Hz")
+        elif words[0] == "trial" and len(words) == 4:
+            trial = small_integer(words[1], BANDS, where, "band")
+            if small_integer(words[2], CODES, where, "code") != 0:
+                raise ModelError(f"{where}: a run at code {words[2]}, where the band search runs code 0 alone")
+            if trial in code0_hz:
+                raise ModelError(f"{where}: band {trial} runs twice")
+            code0_hz[trial] = value(SEARCH_FILE, line, words[3], "frequency")
+            if code0_hz[trial] <= 0:
+                raise ModelError(f"{where}: frequency {words[3]} is not positive")
+        elif words[0] == "band" and len(words) == 2 and band is None:
+            band = small_integer(words[1], BANDS, where, "band")
+        else:
+            raise ModelError(f"{where}: unexpected or repeated line {text[:40]!r}")
+    if top is None or band is None:
+        raise ModelError(f"{SEARCH_FILE}: no {'top_hz' if top is None else 'band'} line")
+    found = serving_band(code0_hz, top)
+    if band != found:
+        raise ModelError(f"{SEARCH_FILE}: band {band} on the trim pins, where the runs give band {found}")
+    return band, code0_hz
 
 
 # The model at one corner
@@ -334,30 +418,32 @@ class Parameters:
     timing_noise: tuple
     drain_noise: tuple
     c_drains: dict
+    bands: dict
+    searches: dict
 
     @property
     def c_drain(self):
         return sum(self.c_drains.values()) / len(self.c_drains)
 
-    def timing(self, band, code):
+    def timing(self, range_name, code):
         """Both cores' mean network, for the frequency of the locked pair."""
-        return mean_timing({core: self.caps[band, code, core] for core in "iq"})
+        return mean_timing({core: self.caps[range_name, code, core] for core in "iq"})
 
-    def frequency(self, band, code):
-        return self.cores[band].frequency(self.timing(band, code))
+    def frequency(self, range_name, code):
+        return self.cores[range_name].frequency(self.timing(range_name, code))
 
-    def core_of(self, band, core):
+    def core_of(self, range_name, core):
         """The range's core with this core's own delay, which follows its drain load."""
         share = self.c_drains[core] / self.c_drain
-        return replace(self.cores[band], t_d=self.cores[band].t_d * share)
+        return replace(self.cores[range_name], t_d=self.cores[range_name].t_d * share)
 
-    def phase_error_deg(self, band, code):
-        f_i = self.core_of(band, "i").frequency(self.caps[band, code, "i"])
-        f_q = self.core_of(band, "q").frequency(self.caps[band, code, "q"])
+    def phase_error_deg(self, range_name, code):
+        f_i = self.core_of(range_name, "i").frequency(self.caps[range_name, code, "i"])
+        f_q = self.core_of(range_name, "q").frequency(self.caps[range_name, code, "q"])
         return quadrature_error_deg(f_i, f_q, self.m_eff)
 
-    def l1m_dbc(self, band, code):
-        return phase_noise_dbc(self.frequency(band, code), self.cores[band], self.timing(band, code),
+    def l1m_dbc(self, range_name, code):
+        return phase_noise_dbc(self.frequency(range_name, code), self.cores[range_name], self.timing(range_name, code),
                                self.timing_noise, self.drain_noise, self.c_drain)
 
 
@@ -366,12 +452,13 @@ def mean_timing(networks):
     return Timing(c_f=(i.c_f + q.c_f) / 2, c_g=(i.c_g + q.c_g) / 2, tau_s=(i.tau_s + q.tau_s) / 2)
 
 
-def parameters(core_runs, circuit_folder):
-    """The model's parameters from the core runs and the circuit run.
+def parameters(core_runs, circuit_folders):
+    """The model's parameters from the core runs and each range's circuit run.
 
     core_runs maps each range to its (folder, period) runs, the first with no
-    added capacitance; the operating point, coupling and noise come from the
-    high range's first run.
+    added capacitance and the others fitted, and circuit_folders each range to
+    its circuit run. The operating point, coupling and noise come from the high
+    range's first run.
     """
     first = core_runs[RANGES[0]][0][0]
     op = read_named(first, OP_FILE, OP_NAMES)
@@ -380,45 +467,79 @@ def parameters(core_runs, circuit_folder):
 
     cores = {}
     residuals = {}
-    for band, runs in core_runs.items():
-        timings = [mean_timing(read_core_ac(folder)[0]) for folder, _ in runs]
-        cores[band], residuals[band] = fit_core(timings, [period for _, period in runs], r_load, i_tail)
+    for range_name, runs in core_runs.items():
+        timings = [mean_timing(read_core_ac(folder)[0]) for folder, _ in runs[1:]]
+        cores[range_name], residuals[range_name] = fit_core(timings, [period for _, period in runs[1:]],
+                                                            r_load, i_tail)
 
     m_values = read_named(first, M_FILE, M_NAMES)
     m_ratio, m_eff = coupling(m_values["core_gm"], m_values["coupling_gm"], m_values["divider"])
     noise = read_noise(first)
     _, c_drains = read_core_ac(first)
-    return Parameters(cores=cores, residuals=residuals, caps=read_caps(circuit_folder), m_ratio=m_ratio,
+
+    caps = {}
+    bands = {}
+    searches = {}
+    for range_name in RANGES:
+        folder = circuit_folders[range_name]
+        bands[range_name], searches[range_name] = read_search(folder, range_name)
+        caps.update({(range_name, *key): timing for key, timing in read_caps(folder).items()})
+    return Parameters(cores=cores, residuals=residuals, caps=caps, m_ratio=m_ratio,
                       m_eff=m_eff, core_gm=m_values["core_gm"], coupling_gm=m_values["coupling_gm"],
                       timing_noise=(noise["ia"], noise["ib"]),
-                      drain_noise=(noise["ip"], noise["in"]), c_drains=c_drains)
+                      drain_noise=(noise["ip"], noise["in"]), c_drains=c_drains, bands=bands, searches=searches)
 
 
-def added_lines(band, side_um, grounded=False):
-    """Netlist lines of the core run: its range, and the added kit cmim on each core's timing nodes."""
-    lines = [f".param lo_level={RANGES.index(band)}"]
-    if side_um is None:
-        return lines
-    if grounded:
-        return lines + [f"xadd_{node} {node} 0 cap_cmim w={side_um}u l={side_um}u" for node in ("ta", "tb", "qa", "qb")]
-    return lines + [f"xadd_i ta tb cap_cmim w={side_um}u l={side_um}u",
-                     f"xadd_q qa qb cap_cmim w={side_um}u l={side_um}u"]
+def added_lines(range_name, floating_um=None, grounded_um=None):
+    """Netlist lines of a core run: its range, and the kit cmim added on each core's timing nodes, side in um."""
+    lines = [f".param lo_level={RANGES.index(range_name)}"]
+    if floating_um is not None:
+        lines += [f"xadd_i ta tb cap_cmim w={floating_um:.3f}u l={floating_um:.3f}u",
+                  f"xadd_q qa qb cap_cmim w={floating_um:.3f}u l={floating_um:.3f}u"]
+    if grounded_um is not None:
+        lines += [f"xground_{node} {node} 0 cap_cmim w={grounded_um:.3f}u l={grounded_um:.3f}u"
+                  for node in ("ta", "tb", "qa", "qb")]
+    return lines
 
 
-def core_runs_lines(band):
-    """The added lines of each core run of a range: the floating ones, then the grounded one."""
-    return [added_lines(band, side) for side in ADDED_SIDES_UM[band]] + [added_lines(band, GROUNDED_SIDE_UM, True)]
+def added_side_um(capacitance):
+    """Side of the square cmim that adds this capacitance, or None below the smallest."""
+    if capacitance < SMALLEST_ADDED:
+        return None
+    return math.sqrt(capacitance / CMIM_F_PER_UM2)
+
+
+def fit_runs_lines(range_name, base_folder, circuit_folder):
+    """The added lines of each fitted core run of a range: the floating ones, then the grounded one.
+
+    base_folder holds the core run with nothing added, and circuit_folder the
+    range's circuit run in its serving band.
+    """
+    base = mean_timing(read_core_ac(base_folder)[0])
+    caps = read_caps(circuit_folder)
+
+    def floating_um(code):
+        serving = mean_timing({core: caps[code, core] for core in "iq"})
+        return added_side_um(serving.c_f - base.c_f)
+
+    lines = [added_lines(range_name, floating_um(code)) for code in FIT_CODES]
+    return lines + [added_lines(range_name, floating_um(GROUNDED_CODE), GROUNDED_SIDE_UM)]
+
+
+def range_lines(range_name):
+    """Netlist lines of a range's circuit run and of its core run with nothing added."""
+    return added_lines(range_name)
 
 
 def write_table(folder, params):
     """Every code's model figures, for the records."""
     lines = [TABLE_HEADER]
-    for band in RANGES:
+    for range_name in RANGES:
         for code in range(CODES):
-            timing = params.timing(band, code)
-            lines.append(f"{band},{code},{timing.c_f * 1e15:.4f},{timing.c_g * 1e15:.4f},{timing.r:.5f},"
-                         f"{timing.tau_s * 1e12:.4f},{params.frequency(band, code) / 1e9:.6f},"
-                         f"{params.phase_error_deg(band, code):.4f},{params.l1m_dbc(band, code):.3f}")
+            timing = params.timing(range_name, code)
+            lines.append(f"{range_name},{code},{timing.c_f * 1e15:.4f},{timing.c_g * 1e15:.4f},{timing.r:.5f},"
+                         f"{timing.tau_s * 1e12:.4f},{params.frequency(range_name, code) / 1e9:.6f},"
+                         f"{params.phase_error_deg(range_name, code):.4f},{params.l1m_dbc(range_name, code):.3f}")
     with open(os.path.join(folder, TABLE_FILE), "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -426,12 +547,13 @@ def write_table(folder, params):
 def write_parameters(folder, params):
     """The scalar parameters, for the records."""
     values = {"r_load_ohm": params.cores["hi"].r_load, "i_tail_ua": params.cores["hi"].i_tail * 1e6}
-    for band, core in params.cores.items():
-        values[f"v_h_{band}_mv"] = core.v_h * 1e3
-        values[f"v_h_slope_{band}_mv"] = core.v_h_slope * 1e3
-        values[f"v_ov_{band}_mv"] = core.v_ov * 1e3
-        values[f"t_d_{band}_ps"] = core.t_d * 1e12
-        values[f"fit_residual_{band}_ps"] = params.residuals[band] * 1e12
+    values.update({f"band_{range_name}": band for range_name, band in params.bands.items()})
+    for range_name, core in params.cores.items():
+        values[f"v_h_{range_name}_mv"] = core.v_h * 1e3
+        values[f"v_h_slope_{range_name}_mv"] = core.v_h_slope * 1e3
+        values[f"v_ov_{range_name}_mv"] = core.v_ov * 1e3
+        values[f"t_d_{range_name}_ps"] = core.t_d * 1e12
+        values[f"fit_residual_{range_name}_ps"] = params.residuals[range_name] * 1e12
     values.update({"m_ratio": params.m_ratio, "m_eff": params.m_eff, "core_gm_ms": params.core_gm * 1e3,
                    "coupling_gm_ms": params.coupling_gm * 1e3, "c_drain_ff": params.c_drain * 1e15,
                    "timing_noise_a2hz": sum(params.timing_noise) / 2, "drain_noise_a2hz": sum(params.drain_noise) / 2})
@@ -442,16 +564,21 @@ def write_parameters(folder, params):
 
 # make model: one range of a model run's table
 
-def print_range(out, band):
+def print_range(out, range_name):
     tables = sorted(glob.glob(os.path.join(out, "**", TABLE_FILE), recursive=True))
     if len(tables) != 1:
         raise ModelError(f"{out}: {len(tables)} model tables, expected the one of a single run")
     folder = os.path.dirname(tables[0])
     rows = read_table(folder, TABLE_FILE, TABLE_HEADER, len(RANGES) * CODES)
-    print(f"model, range {band}, from {folder}")
+    key = f"band_{range_name}"
+    bands = [value(PARAMETERS_FILE, line, text, name)
+             for line, (name, text) in read_table(folder, PARAMETERS_FILE, "name,value", None) if name == key]
+    if len(bands) != 1:
+        raise ModelError(f"{PARAMETERS_FILE}: {len(bands)} rows of {key}, expected one")
+    print(f"model, range {range_name}, serving band {bands[0]:.0f}, from {folder}")
     print("code  freq (GHz)  quadrature error (deg)  L(1 MHz) (dBc/Hz)")
     for line, fields in rows:
-        if fields[0] == band:
+        if fields[0] == range_name:
             freq, error, noise = (value(TABLE_FILE, line, text, label)
                                   for text, label in zip(fields[6:], ("freq", "error", "noise")))
             print(f"{int(fields[1]):4d}  {freq:10.4f}  {error:22.3f}  {noise:17.1f}")

@@ -418,23 +418,33 @@ def run_model(args, folder, report):
         report.fail(str(error))
         return
 
-    for band, core in params.cores.items():
-        report.line(f"range {band}: R_L {core.r_load:.2f} ohm, I_T {core.i_tail * 1e6:.1f} uA, "
+    for range_name, core in params.cores.items():
+        report.line(f"range {range_name}: R_L {core.r_load:.2f} ohm, I_T {core.i_tail * 1e6:.1f} uA, "
                     f"V_H {core.v_h * 1e3:.1f} mV, V_ov {core.v_ov * 1e3:.1f} mV at r {core.r:.3f}, "
                     f"dV_H/dr {core.v_h_slope * 1e3:.1f} mV against I_T R_L {core.i_tail * core.r_load * 1e3:.1f} mV, "
                     f"t_d {core.t_d * 1e12:.2f} ps, "
-                    f"fit residual {params.residuals[band] * 1e12:.2f} ps")
+                    f"fit residual {params.residuals[range_name] * 1e12:.2f} ps")
     report.line(f"m_ratio {params.m_ratio:.3f}, m_eff {params.m_eff:.3f}, drain capacitance "
                 f"{params.c_drains['i'] * 1e15:.1f} fF on I and {params.c_drains['q'] * 1e15:.1f} fF on Q")
-    for (band, code), pair in transistors.items():
-        timing = params.timing(band, code)
-        report.line(f"range {band} code {code}: C_f {timing.c_f * 1e15:.1f} fF, C_g {timing.c_g * 1e15:.1f} fF, "
-                    f"r {timing.r:.3f}, tau_s {timing.tau_s * 1e12:.2f} ps")
-        report.figure("model_freq_ghz", params.frequency(band, code) / 1e9, 5)
+    for range_name, band in params.bands.items():
+        runs = ", ".join(f"band {run} at {freq / 1e9:.4f} GHz"
+                         for run, freq in sorted(params.searches[range_name].items()))
+        top = model.TOPS_HZ[range_name] / 1e9
+        if params.searches[range_name][band] < model.TOPS_HZ[range_name]:
+            report.line(f"range {range_name}: no band reaches {top:g} GHz at code 0 ({runs}), so band 0 serves")
+        else:
+            report.line(f"range {range_name}: serving band {band}, the slowest whose code 0 reaches {top:g} GHz "
+                        f"({runs})")
+        report.figure(f"band_{range_name}", band, 0)
+    for (range_name, code), pair in transistors.items():
+        timing = params.timing(range_name, code)
+        report.line(f"range {range_name} code {code}: C_f {timing.c_f * 1e15:.1f} fF, "
+                    f"C_g {timing.c_g * 1e15:.1f} fF, r {timing.r:.3f}, tau_s {timing.tau_s * 1e12:.2f} ps")
+        report.figure("model_freq_ghz", params.frequency(range_name, code) / 1e9, 5)
         report.figure("transistor_freq_ghz", pair.freq / 1e9, 5)
-        report.figure("model_phase_error_deg", params.phase_error_deg(band, code), 3)
+        report.figure("model_phase_error_deg", params.phase_error_deg(range_name, code), 3)
         report.figure("transistor_phase_error_deg", pair.phase_error, 3)
-        report.figure("model_l1m_dbc", params.l1m_dbc(band, code), 2)
+        report.figure("model_l1m_dbc", params.l1m_dbc(range_name, code), 2)
 
     model.write_table(folder, params)
     model.write_parameters(folder, params)
@@ -445,30 +455,43 @@ def run_model(args, folder, report):
 
 
 def model_runs(args, folder, report):
-    """Each range's core runs with added capacitance, then the whole circuit; the parameters and the
-    transistors' pairs."""
-    core_runs = {}
-    for band in model.RANGES:
-        core_runs[band] = []
-        for index, lines in enumerate(model.core_runs_lines(band)):
-            core_folder = os.path.join(folder, f"core_{band}{index}")
-            os.makedirs(core_folder, exist_ok=True)
-            decks.run(core_folder, "model_core", decks.compose(MODEL_CORE_DECK, extra=lines))
-            pair = window_pair(core_folder, "model_core.raw", args)
-            if pair.reason:
-                raise waves.MeasureError(f"core run {band}{index}: {NOT_LOCKED} ({pair.reason})")
-            core_runs[band].append((core_folder, 1 / pair.freq))
-            report.line(f"core run {band}{index}: {pair.freq / 1e9:.5f} GHz")
-
-    decks.run(folder, "model_circuit", decks.compose(MODEL_CIRCUIT_DECK))
+    """Each range's whole circuit in its serving band, then its core runs, the first with nothing added and
+    the others with cmim sized from the serving band's timing networks; the parameters and the transistors'
+    pairs."""
+    circuit_folders = {}
     transistors = {}
-    for level, band in enumerate(model.RANGES):
+    for range_name in model.RANGES:
+        circuit_folder = os.path.join(folder, f"circuit_{range_name}")
+        os.makedirs(circuit_folder, exist_ok=True)
+        decks.run(circuit_folder, "model_circuit",
+                  decks.compose(MODEL_CIRCUIT_DECK, extra=model.range_lines(range_name)))
+        model.read_search(circuit_folder, range_name)
+        circuit_folders[range_name] = circuit_folder
         for code in model.CHECK_CODES:
-            pair = window_pair(folder, f"model_r{level}_c{code}.raw", args)
+            pair = window_pair(circuit_folder, f"model_c{code}.raw", args)
             if pair.reason:
-                raise waves.MeasureError(f"range {band} code {code}: {NOT_LOCKED} ({pair.reason})")
-            transistors[band, code] = pair
-    return model.parameters(core_runs, folder), transistors
+                raise waves.MeasureError(f"range {range_name} code {code}: {NOT_LOCKED} ({pair.reason})")
+            transistors[range_name, code] = pair
+
+    def core_run(name, lines):
+        core_folder = os.path.join(folder, f"core_{name}")
+        os.makedirs(core_folder, exist_ok=True)
+        decks.run(core_folder, "model_core", decks.compose(MODEL_CORE_DECK, extra=lines))
+        pair = window_pair(core_folder, "model_core.raw", args)
+        if pair.reason:
+            raise waves.MeasureError(f"core run {name}: {NOT_LOCKED} ({pair.reason})")
+        timing = model.mean_timing(model.read_core_ac(core_folder)[0])
+        report.line(f"core run {name}: {pair.freq / 1e9:.5f} GHz at C_f {timing.c_f * 1e15:.1f} fF, "
+                    f"C_g {timing.c_g * 1e15:.1f} fF")
+        return core_folder, 1 / pair.freq
+
+    core_runs = {}
+    for range_name in model.RANGES:
+        base = core_run(f"{range_name}0", model.range_lines(range_name))
+        fitted = model.fit_runs_lines(range_name, base[0], circuit_folders[range_name])
+        core_runs[range_name] = [base] + [core_run(f"{range_name}{index}", lines)
+                                          for index, lines in enumerate(fitted, 1)]
+    return model.parameters(core_runs, circuit_folders), transistors
 
 
 # Command line

@@ -107,10 +107,11 @@ def test_fit_needs_four_runs():
 
 
 def test_load_and_tail_split_by_unit_count():
-    # a load carries I_T + I_C / 2 = I_T (1 + 6 / 14)
-    r_load, i_tail = model.load_and_tail(1.2, [1.0] * 4, 4 * 400e-6 * (1 + 6 / 14))
-    assert r_load == pytest.approx(0.2 / (400e-6 * (1 + 6 / 14)))
-    assert i_tail == pytest.approx(400e-6)
+    # 13 tail and 11 coupling units: a load carries I_T + I_C / 2 = I_T (1 + 11 / 26),
+    # so 4 x 740 uA x 1.4231 = 4.2123 mA, and 0.2 V across a load is 189.92 ohm
+    r_load, i_tail = model.load_and_tail(1.2, [1.0] * 4, 4.2123e-3)
+    assert r_load == pytest.approx(189.92, abs=0.01)
+    assert i_tail == pytest.approx(740e-6, rel=1e-4)
 
 
 def test_phase_noise_of_tails_alone():
@@ -155,18 +156,149 @@ def test_broken_parameter_file_fails_clearly(folder, message):
         model.read_named(os.path.join(CASES, folder), model.OP_FILE, model.OP_NAMES)
 
 
-def test_caps_file_with_a_row_short_fails(tmp_path):
-    lines = ["range,code,core,mode,freq,real,imag"]
-    for level in "01":
-        for code in range(model.CODES):
-            for core in "iq":
-                lines += [f"{level},{code},{core},differential,250e6,1e-3,1e-3",
-                          f"{level},{code},{core},differential,500e6,1e-3,2e-3",
-                          f"{level},{code},{core},common,250e6,1e-3,1e-4"]
-    (tmp_path / model.CAPS_FILE).write_text("\n".join(lines[:-1]) + "\n")
-    with pytest.raises(model.waves.MeasureError, match="191 rows, expected 192"):
-        model.read_caps(str(tmp_path))
-    (tmp_path / model.CAPS_FILE).write_text("\n".join(lines) + "\n")
+def caps_lines():
+    lines = ["code,core,mode,freq,real,imag"]
+    for code in range(model.CODES):
+        for core in "iq":
+            lines += [f"{code},{core},differential,250e6,1e-3,1e-3",
+                      f"{code},{core},differential,500e6,1e-3,2e-3",
+                      f"{code},{core},common,250e6,1e-3,1e-4"]
+    return lines
+
+
+def test_caps_file_reads_every_code(tmp_path):
+    (tmp_path / model.CAPS_FILE).write_text("\n".join(caps_lines()) + "\n")
     caps = model.read_caps(str(tmp_path))
-    assert len(caps) == 2 * model.CODES * 2
-    assert np.isfinite(caps["lo", 15, "q"].tau_s)
+    assert len(caps) == model.CODES * 2
+    # C_d = 1e-3 / (2 pi 250 MHz) = 636.6 fF, C_g = 63.66 fF, C_f = C_d - C_g / 2
+    assert caps[15, "q"].c_d == pytest.approx(636.62e-15, rel=1e-4)
+    assert caps[15, "q"].c_f == pytest.approx(604.79e-15, rel=1e-4)
+
+
+def test_caps_file_with_a_row_short_fails(tmp_path):
+    (tmp_path / model.CAPS_FILE).write_text("\n".join(caps_lines()[:-1]) + "\n")
+    with pytest.raises(model.waves.MeasureError, match="95 rows, expected 96"):
+        model.read_caps(str(tmp_path))
+
+
+def test_caps_file_of_both_ranges_fails(tmp_path):
+    lines = ["range,code,core,mode,freq,real,imag"] + [f"0,{line}" for line in caps_lines()[1:]]
+    (tmp_path / model.CAPS_FILE).write_text("\n".join(lines) + "\n")
+    with pytest.raises(model.waves.MeasureError, match="header"):
+        model.read_caps(str(tmp_path))
+
+
+# Serving band
+
+@pytest.mark.parametrize("runs, band", [
+    ({1: 1.15e9, 2: 1.08e9}, 1),
+    ({1: 1.15e9, 2: 1.12e9, 3: 1.09e9}, 2),
+    ({1: 1.15e9, 2: 1.12e9, 3: 1.105e9}, 3),
+    ({1: 1.05e9, 0: 1.12e9}, 0),
+    ({1: 1.05e9, 0: 1.08e9}, 0),
+])
+def test_serving_band_is_the_slowest_reaching_the_top(runs, band):
+    assert model.serving_band(runs, 1.1e9) == band
+    assert model.serving_band(dict(reversed(list(runs.items()))), 1.1e9) == band
+
+
+def test_serving_band_on_the_low_range_top():
+    assert model.serving_band({1: 0.56e9, 2: 0.54e9}, 0.55e9) == 1
+    assert model.serving_band({2: 0.552e9, 3: 0.548e9}, 0.55e9) == 2
+
+
+@pytest.mark.parametrize("runs, message", [
+    ({1: 1.15e9}, "band 2 was not run"),
+    ({1: 1.05e9}, "band 0 was not run"),
+    ({0: 1.05e9, 1: 1.15e9, 2: 1.0e9}, "band 0 falls short"),
+])
+def test_serving_band_unsettled_fails(runs, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.serving_band(runs, 1.1e9)
+
+
+SEARCH = "top_hz 1.1e9\ntrial 1 0 1.12e+09\ntrial 2 0 1.07e+09\nband 1\n"
+
+
+def test_search_file_reads(tmp_path):
+    (tmp_path / model.SEARCH_FILE).write_text(SEARCH)
+    band, runs = model.read_search(str(tmp_path), "hi")
+    assert band == 1
+    assert runs == {1: pytest.approx(1.12e9), 2: pytest.approx(1.07e9)}
+
+
+@pytest.mark.parametrize("text, range_name, message", [
+    (SEARCH, "lo", "not the lo range's"),
+    (SEARCH.replace("band 1", "band 2"), "hi", "band 2 on the trim pins, where the runs give band 1"),
+    (SEARCH.replace("band 1\n", ""), "hi", "no band line"),
+    (SEARCH.replace("top_hz 1.1e9\n", ""), "hi", "no top_hz line"),
+    (SEARCH.replace("trial 2 0", "trial 2 7"), "hi", "code 7"),
+    (SEARCH.replace("1.07e+09", "1.07e+0x"), "hi", "not a number"),
+    (SEARCH.replace("trial 2 0", "trial 4 0"), "hi", "outside 0 to 3"),
+    (SEARCH + "band 1\n", "hi", "unexpected or repeated"),
+    (SEARCH + "trial 1 0 1.12e+09\n", "hi", "runs twice"),
+    (SEARCH.replace("trial 2 0 1.07e+09\n", ""), "hi", "band 2 was not run"),
+])
+def test_broken_search_file_fails(tmp_path, text, range_name, message):
+    (tmp_path / model.SEARCH_FILE).write_text(text)
+    with pytest.raises(model.waves.MeasureError, match=message):
+        model.read_search(str(tmp_path), range_name)
+
+
+def test_missing_search_file_fails(tmp_path):
+    with pytest.raises(model.waves.MeasureError, match="cannot read"):
+        model.read_search(str(tmp_path), "hi")
+
+
+# Core runs sized from the serving band
+
+def network_rows(prefix, timing):
+    """Rows of an admittance file for one timing network: differential at both frequencies, then common."""
+    rows = []
+    for freq in (model.AC_LOW_HZ, model.AC_HIGH_HZ):
+        value = admittance(timing, freq, 1e-3)
+        rows.append(f"{prefix},differential,{freq:g},{value.real:.9g},{value.imag:.9g}")
+    common = 2 * math.pi * model.AC_LOW_HZ * timing.c_g
+    return rows + [f"{prefix},common,{model.AC_LOW_HZ:g},1e-4,{common:.9g}"]
+
+
+def test_added_side_of_a_cmim():
+    # 150 fF at 1.5 fF/um2 is 10 um on a side
+    assert model.added_side_um(150e-15) == pytest.approx(10.0)
+    assert model.added_side_um(4e-15) is None
+    assert model.added_side_um(-20e-15) is None
+
+
+def test_fitted_runs_reach_the_serving_band(tmp_path):
+    base = tmp_path / "base"
+    circuit = tmp_path / "circuit"
+    base.mkdir()
+    circuit.mkdir()
+    lines = ["core,mode,freq,real,imag"]
+    lines += network_rows("i", model.Timing(c_f=160e-15, c_g=450e-15, tau_s=1e-12))
+    lines += network_rows("q", model.Timing(c_f=170e-15, c_g=450e-15, tau_s=1e-12))
+    lines += [f"{drain},drain,250e6,1e-4,3e-4" for drain in model.DRAINS]
+    (base / model.CORE_AC_FILE).write_text("\n".join(lines) + "\n")
+    # C_f of the serving band's code k is 315 + 40 k fF, mean of I at 310 + 40 k and Q at 320 + 40 k
+    lines = ["code,core,mode,freq,real,imag"]
+    for code in range(model.CODES):
+        for core, c_f in (("i", 310e-15), ("q", 320e-15)):
+            timing = model.Timing(c_f=c_f + 40e-15 * code, c_g=460e-15, tau_s=8e-12)
+            lines += [f"{code},{row}" for row in network_rows(core, timing)]
+    (circuit / model.CAPS_FILE).write_text("\n".join(lines) + "\n")
+
+    runs = model.fit_runs_lines("lo", str(base), str(circuit))
+    # added C_f 150, 470 and 750 fF against the base's mean of 165 fF
+    sides = [math.sqrt(added / 1.5) for added in (150, 470, 750)]
+    assert len(runs) == 4
+    for lines, side in zip(runs, sides + sides[1:2]):
+        assert lines[0] == ".param lo_level=1"
+        assert lines[1] == f"xadd_i ta tb cap_cmim w={side:.3f}u l={side:.3f}u"
+        assert lines[2] == f"xadd_q qa qb cap_cmim w={side:.3f}u l={side:.3f}u"
+    assert len(runs[0]) == 3
+    assert runs[3][3:] == [f"xground_{node} {node} 0 cap_cmim w=9.950u l=9.950u" for node in ("ta", "tb", "qa", "qb")]
+
+
+def test_fitted_runs_need_the_circuit_run(tmp_path):
+    with pytest.raises(model.waves.MeasureError, match="cannot read"):
+        model.fit_runs_lines("hi", str(tmp_path), str(tmp_path))

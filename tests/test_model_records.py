@@ -91,6 +91,13 @@ def test_transistors_at_the_check_codes():
     assert printed.errors == []
 
 
+def test_serving_bands():
+    printed = records.parse_command_log("band_hi = 2\nband_lo = 1\n" + case("command.log"))
+    assert printed.bands == {"hi": 2, "lo": 1}
+    with pytest.raises(RecordError, match="band_lo repeats"):
+        records.parse_command_log("band_lo = 2\nband_lo = 1\n")
+
+
 def test_failed_bench_keeps_its_error():
     printed = records.parse_command_log(case("command_failed.log"))
     assert printed.checks == {}
@@ -139,8 +146,8 @@ def test_misread_parameter_shows():
 
 def test_sweep_limit_and_ends():
     sweep = records.coupling_sweep(good_result())
-    # 0.385139 x 127.103 mV / (6/7 x 383.334 uA x 448.22 ohm)
-    assert sweep.m_limit == pytest.approx(0.385139 * 0.127103 / (6 / 7 * 383.334e-6 * 448.22), rel=1e-9)
+    # 0.385139 x 127.103 mV / (11/13 x 383.334 uA x 448.22 ohm)
+    assert sweep.m_limit == pytest.approx(0.385139 * 0.127103 / (11 / 13 * 383.334e-6 * 448.22), rel=1e-9)
     assert sweep.m[0] == 0.1 and sweep.m[-1] == sweep.m_limit
     expected = math.degrees(-sweep.slope * 0.01 / (1 + sweep.slope * 0.01 / 2) / (2 * 0.2))
     assert sweep.error_at(0.2) == pytest.approx(expected, rel=1e-9)

@@ -54,6 +54,7 @@ PARAMETER_NAMES = ("r_load_ohm", "i_tail_ua", "v_h_hi_mv", "v_h_slope_hi_mv", "v
                    "core_gm_ms", "coupling_gm_ms", "c_drain_ff", "timing_noise_a2hz", "drain_noise_a2hz")
 CHECK_FIGURES = ("model_freq_ghz", "transistor_freq_ghz", "model_phase_error_deg",
                  "transistor_phase_error_deg", "model_l1m_dbc")
+BAND_FIGURES = {f"band_{band}": band for band in model.RANGES}
 
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 CHECK_HEADER = re.compile(r"^range (hi|lo) code (\d+): ")
@@ -122,6 +123,7 @@ def parse_parameters(text, source="model_parameters.csv"):
 class Printed:
     checks: dict = field(default_factory=dict)
     freq_error_pct: float = None
+    bands: dict = field(default_factory=dict)
     errors: list = field(default_factory=list)
 
 
@@ -156,6 +158,11 @@ def parse_command_log(text, source="command.log"):
         value = number(text_value, f"{where}, {name}")
         if name == "freq_error_pct":
             printed.freq_error_pct = value
+            continue
+        if name in BAND_FIGURES:
+            if BAND_FIGURES[name] in printed.bands:
+                raise RecordError(f"{where}: {name} repeats")
+            printed.bands[BAND_FIGURES[name]] = value
             continue
         if name not in CHECK_FIGURES:
             raise RecordError(f"{where}: unknown figure {name!r}")
