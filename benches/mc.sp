@@ -1,4 +1,4 @@
-mc: whole spurquad with device mismatch at one code, high range code 8 unless --at sets lo_level and code
+mc: whole spurquad with device mismatch at one code of the serving band, which each sample finds, high range code 8 unless --at sets lo_level and code
 .param lo_level=0 code=8
 .csparam tran_stop={60e-9 + 30e-9*lo_level}
 .include $ROOT/benches/testbench.inc

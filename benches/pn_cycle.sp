@@ -2,12 +2,16 @@ pn_cycle: free-running cycle, period against a reference step, impulse sensitivi
 .param lo_level=0 en_start=1 en_at=1n
 .include $ROOT/benches/testbench.inc
 .include $ROOT/benches/static_code.inc
-* code 6, the one nearest 1 GHz at tt
-.param code_level0=0 code_level1={vdd} code_level2={vdd} code_level3=0
-.csparam settle_time=25e-9
-.csparam step_max=10e-12
+.param code_level0=0 code_level1=0 code_level2=0 code_level3=0
 
-ikick 0 xdut.ta pwl(0 0 0.5n 0 0.6n 50u 0.9n 50u 1n 0)
+* The serving band and its code nearest 1 GHz, where the row is, found ahead
+* of this deck's control section and set on the pins. The search file also
+* holds the kick on I, and leaves the code's period in band_period, so the
+* free runs below are counted in cycles and a slow corner still fits.
+.include $ROOT/benches/serving_band.inc
+.param band_nearest_hz=1e9
+.csparam settle_cycles=25
+.csparam step_max=10e-12
 
 * The pin current cannot be read without a device probe, so a known 1 uA
 * is added to the reference instead of scaling it.
@@ -30,6 +34,10 @@ if length(bias_point) = 0
   quit 1
 end
 destroy all
+
+* the free run before the first injection, 25 cycles after the kick
+setplot const
+let settle_time = 1e-9 + settle_cycles*band_period
 
 save v(xdut.dip) v(xdut.din)
 alter iprobe dc = 1u

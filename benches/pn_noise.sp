@@ -2,8 +2,10 @@ pn_noise: noise of the ISF-weighted sum of the core's node currents at frozen ph
 .param lo_level=0 en_start=1 en_at=1n
 .include $ROOT/benches/testbench.inc
 .include $ROOT/benches/static_code.inc
-* code 6, the one nearest 1 GHz at tt
-.param code_level0=0 code_level1={vdd} code_level2={vdd} code_level3=0
+* The band and code are the cycle deck's, which the pn bench sets from the
+* control section (pn.setting_control) on these defaults.
+.param code_level0=0 code_level1=0 code_level2=0 code_level3=0
+.csparam supply={vdd}
 
 * Every core node is held at its frozen voltage through a noiseless 1 ohm,
 * whose voltage is the node's short-circuit noise current. The coupling gates

@@ -1,4 +1,4 @@
-startup: enable with four seeded kicks (I alone, Q alone, in phase, Q a quarter period ahead)
+startup: enable with four seeded kicks (I alone, Q alone, in phase, Q a quarter period ahead), serving band, code 8
 .param lo_level=0 en_start=0 en_at=5n
 .csparam startup_stop=70e-9
 
@@ -14,6 +14,11 @@ rleak_qb xdut.qb 0 10g
 .include $ROOT/benches/static_code.inc
 * code 8
 .param code_level0=0 code_level1=0 code_level2=0 code_level3={vdd}
+
+* The serving band, found ahead of this deck's control section, with en high
+* and a kick of its own. The starts below use the seeded kicks alone.
+.include $ROOT/benches/serving_band.inc
+.param kick_amp=0
 
 * Seeded gaussian current, gated to the 1.5 ns after enable. Its size is set
 * from the .noise density of the timing nodes below. The delayed copy puts

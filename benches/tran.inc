@@ -1,29 +1,33 @@
 * Whole-circuit transient at codes 0, 8 and 15 (code -1), or at the one code
-* given. Each deck sets code ahead of this file. ngspice keeps the last .param
-* of a name and signoff puts the --at values after the deck, so --at code=N
-* wins over the deck's default.
+* given, in the serving band. Each deck sets code ahead of this file. ngspice
+* keeps the last .param of a name and signoff puts the --at values after the
+* deck, so --at code=N wins over the deck's default.
 .param en_start=1 en_at=1n
 .param code_level0=0 code_level1=0 code_level2=0 code_level3=0
 .csparam only_code={code} supply={vdd}
 
-* The circuit comes up balanced, so I is kicked on purpose.
-ikick 0 xdut.ta pwl(0 0 0.5n 0 0.6n 50u 0.9n 50u 1n 0)
+* The serving band, found ahead of this file's control section, which runs on
+* it. The search file also holds the kick on I, since the circuit comes up
+* balanced.
+.include $ROOT/benches/serving_band.inc
 
 * Port forcing for the coupling ratio. Each core port is tied through 1 F to
 * an AC source, so the balanced operating point is untouched and every port
-* is an AC short. The capacitors are opened before the transients.
+* is an AC short. The capacitors are opened before the transients, and are
+* open (band_search) in the serving band's search.
+.param force_c={band_search > 0.5 ? 1e-21 : 1}
 vforce_ta force_ta 0 dc 0 ac 0
 vforce_tb force_tb 0 dc 0 ac 0
 vforce_qa force_qa 0 dc 0 ac 0
 vforce_qb force_qb 0 dc 0 ac 0
 vforce_dip force_dip 0 dc 0 ac 0
 vforce_din force_din 0 dc 0 ac 0
-cforce_ta force_ta xdut.ta 1
-cforce_tb force_tb xdut.tb 1
-cforce_qa force_qa xdut.qa 1
-cforce_qb force_qb xdut.qb 1
-cforce_dip force_dip xdut.dip 1
-cforce_din force_din xdut.din 1
+cforce_ta force_ta xdut.ta {force_c}
+cforce_tb force_tb xdut.tb {force_c}
+cforce_qa force_qa xdut.qa {force_c}
+cforce_qb force_qb xdut.qb {force_c}
+cforce_dip force_dip xdut.dip {force_c}
+cforce_din force_din xdut.din {force_c}
 
 .control
 * no transient fallback, so a failed operating point stops the deck

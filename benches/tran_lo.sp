@@ -1,4 +1,4 @@
-tran_lo: whole spurquad on the low range, codes 0, 8 and 15
+tran_lo: whole spurquad on the low range, codes 0, 8 and 15 of the serving band
 .param lo_level=1 code=-1
 .csparam tran_stop=90e-9
 .include $ROOT/benches/testbench.inc

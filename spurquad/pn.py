@@ -48,17 +48,21 @@ SPOT_TOLERANCE = 0.1
 # centroid of the trapezoid current pulse, 10 ps rise, 10 ps flat, 10 ps fall
 CENTROID_S = 15e-12
 
-# Crossings are fitted from FIT_START on, leaving out SETTLE cycles after each
-# injection. The background is a cubic spline with a knot every KNOT_CYCLES.
-FIT_START_S = 8e-9
+# Crossings are fitted from the rising crossing numbered FIT_START_CYCLES on
+# (counted from 0), leaving out SETTLE cycles after each injection. The
+# background is a cubic spline with a knot every KNOT_CYCLES. The windows are
+# counted in cycles, since the cycle deck's free runs are, so that a slow
+# corner fits as well as a fast one.
+FIT_START_CYCLES = 8
 SETTLE = 1.5
 KNOT_CYCLES = 12
 MIN_SEGMENT = 2
 RESIDUAL_LIMIT = 2e-4
 
-# the reference step and the window its period is compared in
+# the reference step, and the rising crossings (first and last, counted from
+# 0) over which its period is compared; the deck's free runs last 25 cycles
 REFERENCE_STEP_A = 1e-6
-REFERENCE_WINDOW_S = (12e-9, 25e-9)
+REFERENCE_WINDOW_CYCLES = (12, 22)
 
 # the noise deck's gains are the ISF in rad/pC
 GAIN_SCALE = 1e-12
@@ -231,7 +235,8 @@ def sensitivities(crossings, injections, period):
     before = np.searchsorted(times, crossings)
     since = crossings - np.where(before > 0, times[np.maximum(before - 1, 0)], -np.inf)
     until = np.where(before < len(times), times[np.minimum(before, len(times) - 1)], np.inf) - crossings
-    use = (crossings > FIT_START_S) & (since > SETTLE * period) & (until > CENTROID_S)
+    counted = np.arange(len(crossings)) >= FIT_START_CYCLES
+    use = counted & (since > SETTLE * period) & (until > CENTROID_S)
 
     segments = np.bincount(before[use], minlength=len(times) + 1)
     short = np.flatnonzero(segments < MIN_SEGMENT)
@@ -305,7 +310,7 @@ def check_spots(spots):
 def frozen_voltages(data, crossings, first_injection):
     """Every held net's voltage at each noise phase of the last free cycle before the first injection."""
     last = np.searchsorted(crossings, first_injection - CENTROID_S) - 1
-    if last < 1 or crossings[last] < FIT_START_S:
+    if last < max(1, FIT_START_CYCLES):
         raise waves.MeasureError(f"{INJECT_FILE}: no settled free-running cycle before the first injection")
     start, stop = crossings[last - 1], crossings[last]
     times = start + NOISE_PHASES * (stop - start)
@@ -315,11 +320,11 @@ def frozen_voltages(data, crossings, first_injection):
 
 
 def window_period(crossings, label):
-    start, stop = REFERENCE_WINDOW_S
-    inside = crossings[(crossings >= start) & (crossings <= stop)]
-    if inside.size < 5:
-        raise waves.MeasureError(f"{label}: {inside.size} rising crossings between {start * 1e9:g} and "
-                                 f"{stop * 1e9:g} ns, at least 5 needed")
+    start, stop = REFERENCE_WINDOW_CYCLES
+    if crossings.size <= stop:
+        raise waves.MeasureError(f"{label}: {crossings.size} rising crossings, {stop + 1} needed for the "
+                                 f"window of crossings {start} to {stop}")
+    inside = crossings[start:stop + 1]
     slope, _ = np.polyfit(np.arange(inside.size), inside, 1)
     return slope
 
@@ -336,7 +341,7 @@ def read_cycle(folder):
     injections = read_schedule(folder)
     data = raw.read(os.path.join(folder, INJECT_FILE))
     _, crossings = drain_crossings(data)
-    free = crossings[(crossings > FIT_START_S) & (crossings < injections[0].time)]
+    free = crossings[FIT_START_CYCLES:][crossings[FIT_START_CYCLES:] < injections[0].time]
     if free.size < 5:
         raise waves.MeasureError(f"{INJECT_FILE}: {free.size} free-running cycles before the first injection")
     period = float(np.mean(np.diff(free[-5:])))
@@ -352,12 +357,32 @@ def read_cycle(folder):
 
 # Noise deck
 
-def noise_control(cycle):
-    """Control lines of the noise deck: the split nets' own noise, then one noise run and one ac run
-    a split net at each phase."""
+BANDS = 4
+CODES = 16
+
+
+def setting_control(band, code):
+    """Control lines that put the noise deck on the cycle deck's band and code: each trim and code
+    pin's level from the deck's supply, then a fresh circuit with them."""
+    if not (isinstance(band, int) and 0 <= band < BANDS):
+        raise waves.MeasureError(f"band {band!r} is outside 0 to {BANDS - 1}")
+    if not (isinstance(code, int) and 0 <= code < CODES):
+        raise waves.MeasureError(f"code {code!r} is outside 0 to {CODES - 1}")
+    bits = {"trim_level0": band & 1, "trim_level1": band >> 1 & 1,
+            **{f"code_level{bit}": code >> bit & 1 for bit in range(4)}}
+    lines = []
+    for name, bit in bits.items():
+        lines += [f"let setting_level = {bit}*supply", f"alterparam {name} = $&setting_level"]
+    return lines + ["reset"]
+
+
+def noise_control(cycle, band, code):
+    """Control lines of the noise deck: the cycle deck's band and code, the split nets' own noise,
+    then one noise run and one ac run a split net at each phase."""
     # ac lin 2 returns only its first frequency, so ac runs by decades, 1 GHz being the fourth point.
-    lines = ["optran 0 1 1 0 0 0", "alter vvg acmag = 0",
-             f'echo "{NOISE_HEADER}" > {NOISE_FILE}', f'echo "{TRANSFER_HEADER}" > {TRANSFER_FILE}']
+    lines = setting_control(band, code) + [
+        "optran 0 1 1 0 0 0", "alter vvg acmag = 0",
+        f'echo "{NOISE_HEADER}" > {NOISE_FILE}', f'echo "{TRANSFER_HEADER}" > {TRANSFER_FILE}']
     for index, phase in enumerate(NOISE_PHASES):
         lines.append(f"* phase {phase:.6f}")
         for name in NODES + GATES:

@@ -8,6 +8,7 @@ import sys
 from spurquad import decks, model, pn, raw, waves
 
 CODES = 16
+BANDS = 4
 CODES_FILE = "tran_codes.txt"
 CYCLE_DECK = "benches/pn_cycle.sp"
 NOISE_DECK = "benches/pn_noise.sp"
@@ -91,13 +92,13 @@ def load_lo(folder, name, stop_ns):
 # tran
 
 def run_tran(args, folder, report):
-    codes = args.codes
-    if codes is None:
-        try:
-            codes = codes_from_file(folder)
-        except waves.MeasureError as error:
-            report.fail(str(error))
-            return
+    try:
+        serving = serving_band(folder)
+        codes = args.codes if args.codes is not None else codes_from_file(folder)
+    except waves.MeasureError as error:
+        report.fail(str(error))
+        return
+    report.line(serving.summary())
     for code in codes:
         report.line(f"code {code}:")
         try:
@@ -124,6 +125,131 @@ def codes_from_file(folder):
     if len(set(codes)) != len(codes):
         raise waves.MeasureError(f"{CODES_FILE}: code list {lines[0][:60]!r} repeats a code")
     return codes
+
+
+# The serving band: the deck's search writes the top of the target band, each
+# short run (band, code, frequency), the band found and, where it also looks
+# for the code nearest a frequency, that frequency and the code.
+BAND_FILE = "serving_band.txt"
+
+
+class ServingBand:
+    def __init__(self, top, band, trials, nearest=None, code=None):
+        self.top = top
+        self.band = band
+        self.trials = trials
+        self.nearest = nearest
+        self.code = code
+
+    @property
+    def reaches(self):
+        return self.trials[self.band, 0] >= self.top
+
+    def summary(self):
+        runs = ", ".join(f"band {band} {freq / 1e9:.4f} GHz" for (band, code), freq in sorted(self.trials.items())
+                         if code == 0)
+        if self.reaches:
+            text = f"band {self.band} serves, the slowest whose code 0 reaches {self.top / 1e9:g} GHz"
+        else:
+            text = f"band {self.band} serves, the fastest, since no band's code 0 reaches {self.top / 1e9:g} GHz"
+        text += f" (code 0 runs: {runs})"
+        if self.code is not None:
+            runs = ", ".join(f"{code} {freq / 1e9:.4f} GHz" for (band, code), freq in sorted(self.trials.items())
+                             if band == self.band)
+            text += (f"; code {self.code} at {self.trials[self.band, self.code] / 1e9:.4f} GHz is the band's "
+                     f"nearest to {self.nearest / 1e9:g} GHz (codes run: {runs})")
+        return text
+
+
+def serving_band(folder):
+    """The band that the deck's search found, from its file, checked against the runs it lists."""
+    lines = waves.read_text_lines(folder, BAND_FILE)
+    while lines and not lines[-1]:
+        lines.pop()
+    found = {}
+    trials = {}
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        key = words[0] if words else ""
+        try:
+            if key in ("top_hz", "nearest_hz") and len(words) == 2:
+                value = frequency(words[1])
+            elif key == "band" and len(words) == 2:
+                value = band_number(words[1])
+            elif key == "code" and len(words) == 2:
+                value = code_number(words[1])
+            elif key == "trial" and len(words) == 4:
+                setting = band_number(words[1]), code_number(words[2])
+                if setting in trials:
+                    raise ValueError(f"band {setting[0]} code {setting[1]} runs twice")
+                if "band" in found and setting[1] == 0:
+                    raise ValueError("a code 0 run after the band")
+                trials[setting] = frequency(words[3])
+                continue
+            else:
+                raise ValueError("unknown line")
+            if key in found:
+                raise ValueError(f"a second {key} line")
+        except (ValueError, argparse.ArgumentTypeError) as error:
+            # an equals sign in the log would read as a figure
+            shown = line[:60].replace("=", "(equals)")
+            raise waves.MeasureError(f"{BAND_FILE}: garbled line {number} {shown!r} ({error})") from None
+        found[key] = value
+
+    missing = [key for key in ("top_hz", "band") if key not in found]
+    if missing:
+        raise waves.MeasureError(f"{BAND_FILE}: no {' and no '.join(missing)} line")
+    if ("nearest_hz" in found) != ("code" in found):
+        raise waves.MeasureError(f"{BAND_FILE}: a nearest_hz line needs a code line and a code line a "
+                                 f"nearest_hz line")
+    serving = ServingBand(found["top_hz"], found["band"], trials, found.get("nearest_hz"), found.get("code"))
+    check_band(serving)
+    if serving.code is not None:
+        check_code(serving)
+    return serving
+
+
+def check_band(serving):
+    """The band must be the slowest whose code 0 reaches the top, as the code 0 runs show it, and the
+    run after it in speed must not reach, unless it is band 3; with none reaching, band 0."""
+    runs = {band: freq for (band, code), freq in serving.trials.items() if code == 0}
+    order = sorted(runs)
+    if any(runs[slower] >= runs[faster] for faster, slower in zip(order, order[1:])):
+        raise waves.MeasureError(f"{BAND_FILE}: code 0 does not slow from band to band "
+                                 f"({', '.join(f'band {band} {runs[band]:.6g} Hz' for band in order)})")
+    reaching = [band for band in order if runs[band] >= serving.top]
+    if reaching:
+        expected = reaching[-1]
+        if expected + 1 < BANDS and expected + 1 not in runs:
+            raise waves.MeasureError(f"{BAND_FILE}: band {expected} reaches {serving.top:.6g} Hz, but band "
+                                     f"{expected + 1} has no code 0 run, so a slower band may serve")
+    else:
+        expected = 0
+        if 0 not in runs:
+            raise waves.MeasureError(f"{BAND_FILE}: no code 0 run reaches {serving.top:.6g} Hz, and band 0 "
+                                     f"has no code 0 run")
+    if serving.band != expected:
+        raise waves.MeasureError(f"{BAND_FILE}: the file names band {serving.band}, but its code 0 runs "
+                                 f"make band {expected} the serving band")
+
+
+def check_code(serving):
+    """The code must be the one of the band's runs nearest the target frequency."""
+    runs = {code: freq for (band, code), freq in serving.trials.items() if band == serving.band}
+    if serving.code not in runs:
+        raise waves.MeasureError(f"{BAND_FILE}: code {serving.code} has no run in band {serving.band}")
+    nearest = min(runs, key=lambda code: abs(runs[code] - serving.nearest))
+    if abs(runs[nearest] - serving.nearest) < abs(runs[serving.code] - serving.nearest):
+        raise waves.MeasureError(f"{BAND_FILE}: the file names code {serving.code} at {runs[serving.code]:.6g} "
+                                 f"Hz, but code {nearest} at {runs[nearest]:.6g} Hz is nearer "
+                                 f"{serving.nearest:.6g} Hz")
+
+
+def frequency(text):
+    value = float(text)
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{text} is not a positive frequency")
+    return value
 
 
 def measure_run(folder, name, label, args, report):
@@ -343,6 +469,12 @@ def settle_case(folder, name, args, report):
 # startup
 
 def run_startup(args, folder, report):
+    try:
+        serving = serving_band(folder)
+    except waves.MeasureError as error:
+        report.fail(str(error))
+        return
+    report.line(serving.summary())
     for start in STARTS:
         report.line(f"startup {start}:")
         try:
@@ -385,12 +517,19 @@ def startup_one(folder, start, stop_ns, report):
 def run_pn(args, folder, report):
     try:
         decks.run(folder, "pn_cycle", decks.compose(CYCLE_DECK))
+        serving = serving_band(folder)
+        if serving.code is None:
+            raise waves.MeasureError(f"{BAND_FILE}: no code nearest 1 GHz")
+        report.line(serving.summary())
+        report.figure("band", serving.band, 0)
+        report.figure("code", serving.code, 0)
         cycle = pn.read_cycle(folder)
         for spot in cycle.spots:
             report.line(f"spot injection into {spot.node} at phase {spot.phase:.4f}: h {spot.h:.4g} rad/C "
                         f"against {spot.predicted:.4g} from symmetry, {100 * spot.error:.1f} % of the peak")
         pn.check_spots(cycle.spots)
-        decks.run(folder, "pn_noise", decks.compose(NOISE_DECK, pn.noise_control(cycle)))
+        # the noise deck runs on the cycle deck's band and code
+        decks.run(folder, "pn_noise", decks.compose(NOISE_DECK, pn.noise_control(cycle, serving.band, serving.code)))
         result = pn.estimate(cycle, folder)
     except (raw.RawError, waves.MeasureError) as error:
         report.fail(str(error))
@@ -501,6 +640,13 @@ def code_number(text):
     if not 0 <= code < CODES:
         raise argparse.ArgumentTypeError(f"code {code} is outside 0 to {CODES - 1}")
     return code
+
+
+def band_number(text):
+    band = int(text)
+    if not 0 <= band < BANDS:
+        raise argparse.ArgumentTypeError(f"band {band} is outside 0 to {BANDS - 1}")
+    return band
 
 
 def whole_cycles(text):

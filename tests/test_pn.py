@@ -80,6 +80,30 @@ def test_frozen_phases_and_tuning(cycle_set):
     assert result.tuning == pytest.approx(expected, rel=0.05)
 
 
+def test_slow_corner_counts_cycles(tmp_path):
+    """At 0.71 GHz the deck's free runs are 25 cycles, 36 ns: the windows are counted in cycles."""
+    period = 1.41e-9
+    truth = synth.pn_cycle(tmp_path, ISF, period=period, first=1e-9 + 25 * period, drift=0.0)
+    reference = synth.time_grid(1e-9 + 25 * period, 10e-12)
+    wave = 0.3 * np.sin(2 * math.pi * reference / (period * 0.999))
+    synth.write(tmp_path, "pn_reference.raw", {"time": reference, "v(xdut.dip)": 0.5 + wave / 2,
+                                               "v(xdut.din)": 0.5 - wave / 2})
+    result = pn.read_cycle(str(tmp_path))
+    assert result.period == pytest.approx(period, rel=1e-3)
+    assert len(result.injections) == len(truth)
+    assert result.tuning == pytest.approx((1 / (period * 0.999) - 1 / period) / 1e-6, rel=0.01)
+
+
+def test_short_reference_run_fails(tmp_path):
+    synth.pn_cycle(tmp_path, ISF)
+    reference = synth.time_grid(20 * synth.PN_PERIOD, 10e-12)
+    wave = 0.3 * np.sin(2 * math.pi * reference / synth.PN_PERIOD)
+    synth.write(tmp_path, "pn_reference.raw", {"time": reference, "v(xdut.dip)": 0.5 + wave / 2,
+                                               "v(xdut.din)": 0.5 - wave / 2})
+    with pytest.raises(waves.MeasureError, match="pn_reference.raw: 20 rising crossings, 23 needed"):
+        pn.read_cycle(str(tmp_path))
+
+
 def test_advance_is_positive():
     period, charge = 1e-9, 2e-15
     crossings = np.arange(60) * period
@@ -146,11 +170,43 @@ def test_noise_control_covers_every_phase():
     size = len(pn.NOISE_PHASES)
     fake = pn.Cycle(1e-9, [], {node: np.ones(size) * 1e12 for node in pn.NODES}, [],
                     {name: np.full(size, 0.5) for name in pn.NODES + pn.GATES}, 0.0)
-    lines = pn.noise_control(fake)
+    lines = pn.noise_control(fake, 2, 6)
     assert sum(line.startswith("noise v(sum)") for line in lines) == size
     assert sum(line.startswith("ac dec 1 1e6 1e9") for line in lines) == size * len(pn.SPLIT_NETS)
     assert sum(line == "noise v(pair) vvg lin 2 1e6 1e9" for line in lines) == len(pn.PAIRS)
     assert "alter esum_dqn gain = 1.000000e+00" in lines
+
+
+@pytest.mark.parametrize("band, code, bits", [
+    (2, 6, [0, 1, 0, 1, 1, 0]),
+    (1, 9, [1, 0, 1, 0, 0, 1]),
+    (3, 15, [1, 1, 1, 1, 1, 1]),
+    (0, 0, [0, 0, 0, 0, 0, 0]),
+])
+def test_noise_deck_takes_the_cycle_decks_setting(band, code, bits):
+    """Trim bits, then code bits, each a level of the deck's supply, ahead of every analysis."""
+    lines = pn.setting_control(band, code)
+    names = ["trim_level0", "trim_level1", "code_level0", "code_level1", "code_level2", "code_level3"]
+    expected = []
+    for name, bit in zip(names, bits):
+        expected += [f"let setting_level = {bit}*supply", f"alterparam {name} = $&setting_level"]
+    assert lines == expected + ["reset"]
+    fake = pn.Cycle(1e-9, [], {node: np.ones(len(pn.NOISE_PHASES)) for node in pn.NODES}, [],
+                    {name: np.full(len(pn.NOISE_PHASES), 0.5) for name in pn.NODES + pn.GATES}, 0.0)
+    control = pn.noise_control(fake, band, code)
+    assert control[:len(lines)] == lines
+    assert control[len(lines)] == "optran 0 1 1 0 0 0"
+
+
+@pytest.mark.parametrize("band, code, message", [
+    (4, 6, "band 4 is outside 0 to 3"),
+    (-1, 6, "band -1 is outside"),
+    (1, 16, "code 16 is outside 0 to 15"),
+    (1, None, "code None is outside"),
+])
+def test_noise_deck_setting_out_of_range(band, code, message):
+    with pytest.raises(waves.MeasureError, match=message):
+        pn.setting_control(band, code)
 
 
 # Phase noise from the noise files

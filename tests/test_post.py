@@ -52,8 +52,21 @@ def post(folder, *args, vdd="1.2", env=None):
     return Run(result)
 
 
+# the serving band's file as the search in benches/serving_band.inc writes it
+BAND_TEXT = "top_hz 1100000000\ntrial 1 0 1.24839E+09\ntrial 2 0 9.9675E+08\nband 1\n"
+BAND_LINE = ("band 1 serves, the slowest whose code 0 reaches 1.1 GHz "
+             "(code 0 runs: band 1 1.2484 GHz, band 2 0.9968 GHz)")
+
+
+def write_band(folder, text=BAND_TEXT):
+    (folder / "serving_band.txt").write_bytes(text if isinstance(text, bytes) else text.encode())
+
+
 def write_tran(folder, code, vectors):
+    """A code's run, with the deck's band file unless the test wrote one."""
     synth.write(folder, f"tran_c{code}.raw", vectors)
+    if not (folder / "serving_band.txt").exists():
+        write_band(folder)
 
 
 def write_codes(folder, text):
@@ -70,7 +83,7 @@ def test_tran_three_codes(tmp_path):
     write_codes(tmp_path, '"0 8 15"\n')
     run = post(tmp_path, "tran")
     assert run.code == 0, run.stderr
-    assert [line for line in run.lines if " = " not in line] == ["code 0:", "code 8:", "code 15:"]
+    assert [line for line in run.lines if " = " not in line] == [BAND_LINE, "code 0:", "code 8:", "code 15:"]
     assert [name for name, _ in run.figures] == TRAN_FIGURES * 3
 
     for index, (freq, lag, i_amp, q_amp) in enumerate(settings.values()):
@@ -89,7 +102,7 @@ def test_tran_codes_from_file(tmp_path):
     write_codes(tmp_path, "3\n")
     run = post(tmp_path, "tran", "--stop-ns", "30")
     assert run.code == 0, run.stderr
-    assert [line for line in run.lines if " = " not in line] == ["code 3:"]
+    assert [line for line in run.lines if " = " not in line] == [BAND_LINE, "code 3:"]
     assert [name for name, _ in run.figures] == TRAN_FIGURES
     assert run.value("freq_ghz") == pytest.approx(1.05, abs=2e-5)
 
@@ -139,8 +152,171 @@ def test_tran_codes_option_over_file(tmp_path):
     write_codes(tmp_path, "0 8 15\n")
     run = post(tmp_path, "tran", "--codes", "8")
     assert run.code == 0, run.stderr
-    assert [line for line in run.lines if " = " not in line] == ["code 8:"]
+    assert [line for line in run.lines if " = " not in line] == [BAND_LINE, "code 8:"]
     assert [name for name, _ in run.figures] == TRAN_FIGURES
+
+
+@pytest.mark.parametrize("text, line", [
+    # the search goes up from band 1 while the band reaches the top
+    ("top_hz 1100000000\ntrial 1 0 1.3E+09\ntrial 2 0 1.15E+09\ntrial 3 0 1.02E+09\nband 2\n",
+     "band 2 serves, the slowest whose code 0 reaches 1.1 GHz "
+     "(code 0 runs: band 1 1.3000 GHz, band 2 1.1500 GHz, band 3 1.0200 GHz)"),
+    ("top_hz 1100000000\ntrial 1 0 1.5E+09\ntrial 2 0 1.3E+09\ntrial 3 0 1.1E+09\nband 3\n",
+     "band 3 serves, the slowest whose code 0 reaches 1.1 GHz "
+     "(code 0 runs: band 1 1.5000 GHz, band 2 1.3000 GHz, band 3 1.1000 GHz)"),
+    # or down to band 0 when band 1 does not
+    ("top_hz 1100000000\ntrial 1 0 1.05E+09\ntrial 0 0 1.2E+09\nband 0\n",
+     "band 0 serves, the slowest whose code 0 reaches 1.1 GHz "
+     "(code 0 runs: band 0 1.2000 GHz, band 1 1.0500 GHz)"),
+    ("top_hz 1100000000\ntrial 1 0 0.9E+09\ntrial 0 0 1.05E+09\nband 0\n",
+     "band 0 serves, the fastest, since no band's code 0 reaches 1.1 GHz "
+     "(code 0 runs: band 0 1.0500 GHz, band 1 0.9000 GHz)"),
+    ("top_hz 550000000\ntrial 1 0 5.6E+08\ntrial 2 0 5.1E+08\nband 1\n",
+     "band 1 serves, the slowest whose code 0 reaches 0.55 GHz "
+     "(code 0 runs: band 1 0.5600 GHz, band 2 0.5100 GHz)"),
+])
+def test_tran_serving_band(tmp_path, text, line):
+    write_band(tmp_path, text)
+    write_tran(tmp_path, 8, synth.tran(1e9))
+    run = post(tmp_path, "tran", "--codes", "8")
+    assert run.code == 0, run.stderr
+    assert run.lines[0] == line
+    assert [name for name, _ in run.figures] == TRAN_FIGURES
+
+
+def test_tran_without_band_file(tmp_path):
+    write_tran(tmp_path, 8, synth.tran(1e9))
+    os.remove(tmp_path / "serving_band.txt")
+    for args in (["--codes", "8"], []):
+        write_codes(tmp_path, "8\n")
+        run = post(tmp_path, "tran", *args)
+        assert run.code != 0
+        assert run.lines == []
+        assert "tran: serving_band.txt: cannot read (No such file or directory)" in run.stderr
+
+
+TOP = "top_hz 1100000000\n"
+BAND_FILES = [
+    ("", "no top_hz and no band line"),
+    (TOP + "trial 1 0 1.2E+09\ntrial 2 0 1.0E+09\n", "no band line"),
+    ("trial 1 0 1.2E+09\ntrial 2 0 1.0E+09\nband 1\n", "no top_hz line"),
+    (TOP + "trial 1 0 1.2E+09\ntrial 2 0 1.0E+09\nband 1\nband 1\n", "a second band line"),
+    (TOP + "trial 1 0 1.2E+09\ntrial 2 0 1.0E+09\nband = 1\n", "garbled line 4 'band (equals) 1'"),
+    (TOP + "trial 1 0 1.2E+09\ntrial 2 0 fast\nband 1\n", "garbled line 3 'trial 2 0 fast'"),
+    (TOP + "trial 1 0 1.2E+09\n\ntrial 2 0 1.0E+09\nband 1\n", "garbled line 3 '' (unknown line)"),
+    (b"top_hz 1100000000\ntrial 1 0 1.2E+09\ntrial 2 0 1.0\xff\nband 1\n", "cannot read (not text)"),
+    (TOP + "trial 1 0 1.2E+09\ntrial 2 0 -1.0E+09\nband 1\n", "is not a positive frequency"),
+    (TOP + "trial 1 0 1.2E+09\ntrial 2 0 nan\nband 1\n", "is not a positive frequency"),
+    (TOP + "trial 1 0 1.2E+09\ntrial 4 0 1.0E+09\nband 1\n", "band 4 is outside 0 to 3"),
+    (TOP + "trial 1 0 1.2E+09\ntrial 2 16 1.0E+09\nband 1\n", "code 16 is outside 0 to 15"),
+    (TOP + "trial 1 0 1.2E+09\ntrial 2 0 1.0E+09\nband 1.5\n", "garbled line 4 'band 1.5'"),
+    (TOP + "trial 1 0 1.2E+09\ntrial 1 0 1.2E+09\nband 1\n", "band 1 code 0 runs twice"),
+    (TOP + "trial 1 0 1.2E+09\ntrial 2 0 1.0E+09\nband 1\nserving\n", "unknown line"),
+    (TOP + "trial 1 0 1.2E+09\nband 1\ntrial 2 0 1.0E+09\n", "a code 0 run after the band"),
+    # the band named is not the one that the runs make
+    (TOP + "trial 1 0 1.2E+09\ntrial 2 0 1.0E+09\nband 2\n", "names band 2, but its code 0 runs make band 1"),
+    (TOP + "trial 1 0 1.0E+09\ntrial 0 0 1.05E+09\nband 1\n", "names band 1, but its code 0 runs make band 0"),
+    (TOP + "trial 1 0 1.2E+09\nband 1\n", "band 2 has no code 0 run"),
+    (TOP + "trial 1 0 1.0E+09\nband 0\n", "band 0 has no code 0 run"),
+    (TOP + "trial 1 0 1.0E+09\ntrial 2 0 1.2E+09\nband 2\n", "code 0 does not slow from band to band"),
+    (TOP + "trial 1 0 1.2E+09\ntrial 2 0 1.0E+09\nband 1\ncode 6\n", "a nearest_hz line needs a code line"),
+]
+
+
+@pytest.mark.parametrize("text, message", BAND_FILES)
+def test_tran_band_file_garbled(tmp_path, text, message):
+    write_band(tmp_path, text)
+    write_tran(tmp_path, 8, synth.tran(1e9))
+    run = post(tmp_path, "tran", "--codes", "8")
+    assert run.code != 0
+    assert run.lines == []
+    assert run.stderr.startswith("tran: serving_band.txt: ")
+    assert message in run.stderr
+
+
+# The search in benches/serving_band.inc on a mock circuit whose period is
+# linear in band and code: T = T0 (1 + kb band + kc code).
+MOCK_DECK = """mock: the serving band's search
+.param vdd=1.2 lo_level={lo_level} en_start=0 en_at=1n
+.param code_level0=0 code_level1=0 code_level2=0 code_level3=0
+.param t_zero={t_zero} kb={kb} kc={kc}
+.include {root}/benches/testbench_trim.inc
+.include {root}/benches/static_code.inc
+xdut code0_src code1_src code2_src code3_src ctrim0_src ctrim1_src mock
+.subckt mock c0 c1 c2 c3 t0 t1
+bdip dip 0 v=0.5+0.2*sin(2*pi*time/{period})
+bdin din 0 v=0.5-0.2*sin(2*pi*time/{period})
+rta ta 0 1k
+.ends
+.include {root}/benches/serving_band.inc
+.param band_nearest_hz={nearest}
+* the deck's own enable and the search's flag must be back: 1 ohm each way
+iprobe 0 probe 1
+rprobe probe 0 {{1 + band_search + 10*en_start}}
+.control
+op
+echo "after $&v(ctrim0_src) $&v(ctrim1_src) $&v(code0_src) $&v(code1_src) $&v(code2_src) $&v(code3_src) $&v(probe)"
+.endc
+.end
+"""
+MOCK_PERIOD = ("({t_zero}*(1 + {kb}*(v(t0)+2*v(t1))/{vdd} "
+               "+ {kc}*(v(c0)+2*v(c1)+4*v(c2)+8*v(c3))/{vdd}))")
+
+
+def mock_search(folder, f_zero, kb, kc, lo_level=0, nearest=0.0):
+    """Runs the search on the mock; the deck's log and the expected band and code."""
+    (folder / "benches").mkdir()
+    (folder / "benches" / "testbench_trim.inc").write_text(".param trim_level0=0 trim_level1=0\n")
+    for name in ("static_code.inc", "serving_band.inc"):
+        shutil.copy(os.path.join(ROOT, "benches", name), folder / "benches")
+    deck = MOCK_DECK.format(lo_level=lo_level, t_zero=1 / f_zero, kb=kb, kc=kc, root=folder, nearest=nearest,
+                            period=MOCK_PERIOD)
+    (folder / "mock.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "mock.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    top = 0.55e9 if lo_level else 1.1e9
+    freqs = [[f_zero / (1 + kb * band + kc * code) for code in range(16)] for band in range(4)]
+    reaching = [band for band in range(4) if freqs[band][0] >= top]
+    band = reaching[-1] if reaching else 0
+    code = min(range(16), key=lambda code: abs(freqs[band][code] - nearest)) if nearest else None
+    return result.stdout, band, code
+
+
+@pytest.mark.parametrize("f_zero, kb, kc, lo_level, nearest", [
+    (1.3e9, 0.1, 0.03, 0, 1e9),         # up from band 1 to band 2, which misses; code 7 below 1 GHz, 6 above
+    (1.3e9, 0.1, 0.03125, 0, 1e9),      # the code interpolated runs above 1 GHz, its neighbour below
+    (1.6e9, 0.1, 0.01, 0, 1e9),         # every band reaches, so band 3; code 15 is still above 1 GHz
+    (1.15e9, 0.1, 0.03, 0, 0.0),        # band 1 misses, band 0 reaches
+    (1.05e9, 0.1, 0.03, 0, 1e9),        # no band reaches
+    (0.98e9, 0.1, 0.03, 0, 1e9),        # no band reaches, and code 0 is below 1 GHz
+    (0.65e9, 0.1, 0.03, 1, 0.0),        # low range
+])
+def test_serving_band_search(tmp_path, f_zero, kb, kc, lo_level, nearest):
+    from spurquad import post as module
+    log, band, code = mock_search(tmp_path, f_zero, kb, kc, lo_level, nearest)
+    serving = module.serving_band(str(tmp_path))
+    assert (serving.band, serving.code) == (band, code)
+    assert serving.top == (0.55e9 if lo_level else 1.1e9)
+    for (trial_band, trial_code), freq in serving.trials.items():
+        assert freq == pytest.approx(f_zero / (1 + kb * trial_band + kc * trial_code), rel=1e-4)
+    assert len([key for key in serving.trials if key[1] == 0]) <= 3
+    assert len(serving.trials) <= 6
+
+    lines = log.splitlines()
+    assert f"band = {band}" in lines
+    assert (f"code = {code}" in lines) == (code is not None)
+    plain = [line for line in lines if line.startswith("no band reaches")]
+    assert plain == ([] if serving.reaches else
+                     [f"no band reaches {0.55 if lo_level else 1.1:g} GHz at code 0 here, so band 0, the fastest, serves"])
+
+    # the pins carry the band and the code, and the deck's enable and the flag are back
+    after = [line.split()[1:] for line in lines if line.startswith("after ")]
+    levels = [float(value) for value in after[0]]
+    setting = code or 0
+    assert levels[:6] == pytest.approx([1.2 * (band & 1), 1.2 * (band >> 1), *(1.2 * (setting >> bit & 1)
+                                                                                 for bit in range(4))])
+    assert levels[6] == pytest.approx(1.0)
 
 
 NGSPICE_CASES = {
@@ -156,6 +332,7 @@ TOLERANCES = dict(freq_ghz=1e-5, phase_error_deg=2e-3, amp_ratio_db=2e-4, swing_
 @pytest.mark.parametrize("code", sorted(NGSPICE_CASES))
 def test_tran_ngspice_case(tmp_path, ngspice_cases, code):
     shutil.copy(os.path.join(ngspice_cases, f"tran_c{code}.raw"), tmp_path)
+    write_band(tmp_path)
     run = post(tmp_path, "tran", "--codes", str(code))
     assert run.code == 0, run.stderr
     assert [name for name, _ in run.figures] == TRAN_FIGURES
@@ -626,6 +803,7 @@ STARTS = ["i_alone", "q_alone", "in_phase", "q_ahead"]
 def write_starts(folder, taus, lags=(90, 90, 90, 90), vdd=1.2):
     for start, (i_tau, q_tau), lag in zip(STARTS, taus, lags):
         synth.write(folder, f"startup_{start}.raw", synth.startup(i_tau, q_tau, lag=lag, vdd=vdd))
+    write_band(folder)
 
 
 def test_startup(tmp_path):
@@ -673,6 +851,25 @@ def test_startup_enable_threshold_follows_vdd(tmp_path):
     assert "en never rises through 1.250 V" in run.stderr
 
 
+def test_startup_serving_band(tmp_path):
+    write_starts(tmp_path, [(3e-9, 3e-9)] * 4)
+    run = post(tmp_path, "startup")
+    assert run.code == 0, run.stderr
+    assert run.lines[0] == BAND_LINE
+
+    os.remove(tmp_path / "serving_band.txt")
+    run = post(tmp_path, "startup")
+    assert run.code != 0
+    assert run.lines == [] and run.figures == []
+    assert "startup: serving_band.txt: cannot read (No such file or directory)" in run.stderr
+
+    write_band(tmp_path, TOP + "trial 1 0 1.2E+09\ntrial 2 0 1.0E+09\nband 2\n")
+    run = post(tmp_path, "startup")
+    assert run.code != 0
+    assert run.lines == [] and run.figures == []
+    assert "names band 2, but its code 0 runs make band 1" in run.stderr
+
+
 def test_startup_missing_and_stalled(tmp_path):
     write_starts(tmp_path, [(3e-9, 3e-9)] * 4)
     os.remove(tmp_path / "startup_q_alone.raw")
@@ -694,6 +891,49 @@ def test_pn_without_header(tmp_path):
     assert run.code != 0
     assert run.lines == []
     assert "pn: SIGNOFF_HEADER is not set" in run.stderr
+
+
+# The cycle deck's file: the serving band, then code 15, the code interpolated
+# in period and its neighbour towards 1 GHz
+PN_BAND = "top_hz 1100000000\nnearest_hz 1000000000\ntrial 1 0 1.25E+09\ntrial 2 0 1.0E+09\n"
+
+
+@pytest.mark.parametrize("runs, code", [
+    # the code interpolated runs above 1 GHz, so its slower neighbour is tried, and either is nearer
+    ("trial 1 15 9.8E+08\ntrial 1 13 1.004E+09\ntrial 1 14 9.9E+08\n", 13),
+    ("trial 1 15 9.8E+08\ntrial 1 13 1.012E+09\ntrial 1 14 9.95E+08\n", 14),
+    # it runs below 1 GHz, so its faster neighbour is tried
+    ("trial 1 15 9.8E+08\ntrial 1 13 9.97E+08\ntrial 1 12 1.01E+09\n", 13),
+    ("trial 1 15 9.8E+08\ntrial 1 13 9.9E+08\ntrial 1 12 1.004E+09\n", 12),
+    # code 15 is itself the nearest
+    ("trial 1 15 1.02E+09\ntrial 1 14 1.04E+09\n", 15),
+])
+def test_pn_code_nearest_1ghz(tmp_path, runs, code):
+    write_band(tmp_path, PN_BAND + "band 1\n" + runs + f"code {code}\n")
+    serving = post_module().serving_band(str(tmp_path))
+    assert (serving.band, serving.code, serving.nearest) == (1, code, 1e9)
+    assert f"; code {code} at " in serving.summary()
+    assert serving.summary().startswith("band 1 serves, the slowest whose code 0 reaches 1.1 GHz")
+
+
+@pytest.mark.parametrize("text, message", [
+    (PN_BAND + "band 1\ntrial 1 15 9.8E+08\ntrial 1 13 1.004E+09\ntrial 1 14 9.9E+08\ncode 14\n",
+     "names code 14 at 9.9e+08 Hz, but code 13 at 1.004e+09 Hz is nearer 1e+09 Hz"),
+    (PN_BAND + "band 1\ntrial 1 15 9.8E+08\ntrial 1 13 9.9E+08\ntrial 1 12 1.004E+09\ncode 13\n",
+     "names code 13 at 9.9e+08 Hz, but code 12 at 1.004e+09 Hz is nearer"),
+    (PN_BAND + "band 1\ntrial 1 15 9.8E+08\ncode 7\n", "code 7 has no run in band 1"),
+    (PN_BAND + "band 1\ntrial 1 15 9.8E+08\ntrial 1 13 9.9E+08\n", "a nearest_hz line needs a code line"),
+    (PN_BAND + "band 1\ntrial 1 15 9.8E+08\ncode 15\ncode 15\n", "a second code line"),
+])
+def test_pn_code_file_garbled(tmp_path, text, message):
+    write_band(tmp_path, text)
+    with pytest.raises(post_module().waves.MeasureError, match=re.escape(message)):
+        post_module().serving_band(str(tmp_path))
+
+
+def post_module():
+    from spurquad import post as module
+    return module
 
 
 def test_pn_takes_no_options(tmp_path):
