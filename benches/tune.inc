@@ -1,4 +1,4 @@
-* Every code from its own operating point. The code pins are static in use,
+* Every band and code from its own operating point. The code pins are static in use,
 * so the slow drain of a bank unit's inner bus after a code change is left to
 * the settle record.
 .param en_start=1 en_at=1n
@@ -54,31 +54,95 @@ alterparam seed_vcg = $vcg_op
 set estimate = "$&period"
 reset
 
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let level0 = supply*($code - 2*floor($code/2))
-  let level1 = supply*(floor($code/2) - 2*floor($code/4))
-  let level2 = supply*(floor($code/4) - 2*floor($code/8))
-  let level3 = supply*floor($code/8)
-  alter vcode0 dc = $&level0
-  alter vcode1 dc = $&level1
-  alter vcode2 dc = $&level2
-  alter vcode3 dc = $&level3
+* Codes 0 and 15 of every band first. A band whose span reaches into the
+* target band then runs its other 14 codes, and every band does where none
+* reaches into it, so each step figure has all its codes.
+setplot const
+let band_top = vector(4)
+let band_bottom = vector(4)
+let band_period = vector(4)
+foreach band 0 1 2 3
+  foreach code 0 15
+    let factor = 1
+    if $code = 15
+      let factor = 1.6
+    end
+    let planned = factor * $estimate
+    set planned = "$&planned"
+    let stop = settle + 1.2 * (cycles + 1) * $planned
+    set run_stop = "$&stop"
+    echo "$band $code $run_stop" >> tune_stops.txt
+    let level0 = supply*($band - 2*floor($band/2))
+    let level1 = supply*floor($band/2)
+    alter vctrim0 dc = $&level0
+    alter vctrim1 dc = $&level1
+    let level0 = supply*($code - 2*floor($code/2))
+    let level1 = supply*(floor($code/2) - 2*floor($code/4))
+    let level2 = supply*(floor($code/4) - 2*floor($code/8))
+    let level3 = supply*floor($code/8)
+    alter vcode0 dc = $&level0
+    alter vcode1 dc = $&level1
+    alter vcode2 dc = $&level2
+    alter vcode3 dc = $&level3
+    destroy all
+    tran 10p $run_stop
+    write tune_b{$band}_c{$code}.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
+    let i_diff = v(lo_ip)-v(lo_in)
+    let window_start = $run_stop - 3 * $planned
+    meas tran edge_first when i_diff=0 rise=1 td=$&window_start > /dev/null
+    meas tran edge_last when i_diff=0 rise=2 td=$&window_start > /dev/null
+    let period = edge_last-edge_first
+    set estimate = "$&period"
+    if $code = 0
+      let band_top[$band] = 1/period
+      let band_period[$band] = period
+    else
+      let band_bottom[$band] = 1/period
+    end
+  end
+end
 
-  * A fixed count of cycles after the settling time. A code is at most a
-  * few percent slower than the one before, so the last period measured
-  * sets the length with 20% to spare.
-  destroy all
-  let stop = settle + 1.2 * (cycles + 1) * $estimate
-  set run_stop = "$&stop"
-  echo "$code $run_stop" >> tune_stops.txt
-  tran 10p $run_stop
-  write tune_c{$code}.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
+let band_full = (band_top ge target_low) * (band_bottom le target_high)
+let reaching = vecmax(band_full)
+if reaching = 0
+  let band_full = band_full + 1
+end
 
-  let i_diff = v(lo_ip)-v(lo_in)
-  let window_start = $run_stop - 3 * $estimate
-  meas tran edge_first when i_diff=0 rise=1 td=$&window_start > /dev/null
-  meas tran edge_last when i_diff=0 rise=2 td=$&window_start > /dev/null
-  let period = edge_last-edge_first
-  set estimate = "$&period"
+foreach band 0 1 2 3
+  if band_full[$band] > 0
+    let level0 = supply*($band - 2*floor($band/2))
+    let level1 = supply*floor($band/2)
+    alter vctrim0 dc = $&level0
+    alter vctrim1 dc = $&level1
+    let start_period = band_period[$band]
+    set estimate = "$&start_period"
+    foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+      let level0 = supply*($code - 2*floor($code/2))
+      let level1 = supply*(floor($code/2) - 2*floor($code/4))
+      let level2 = supply*(floor($code/4) - 2*floor($code/8))
+      let level3 = supply*floor($code/8)
+      alter vcode0 dc = $&level0
+      alter vcode1 dc = $&level1
+      alter vcode2 dc = $&level2
+      alter vcode3 dc = $&level3
+
+      * A fixed count of cycles after the settling time. A code is at most a
+      * few percent slower than the one before, so the last period measured
+      * sets the length with 20% to spare.
+      destroy all
+      let stop = settle + 1.2 * (cycles + 1) * $estimate
+      set run_stop = "$&stop"
+      echo "$band $code $run_stop" >> tune_stops.txt
+      tran 10p $run_stop
+      write tune_b{$band}_c{$code}.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
+
+      let i_diff = v(lo_ip)-v(lo_in)
+      let window_start = $run_stop - 3 * $estimate
+      meas tran edge_first when i_diff=0 rise=1 td=$&window_start > /dev/null
+      meas tran edge_last when i_diff=0 rise=2 td=$&window_start > /dev/null
+      let period = edge_last-edge_first
+      set estimate = "$&period"
+    end
+  end
 end
 .endc

@@ -1,5 +1,6 @@
-tune_hi: the 16 codes of the high range, each from its own operating point
+tune_hi: the four bands of the high range, each code from its own operating point
 .param lo_level=0
+.csparam target_low=0.9e9 target_high=1.1e9
 .include $ROOT/benches/testbench.inc
 .include $ROOT/benches/static_code.inc
 .include $ROOT/benches/tune.inc

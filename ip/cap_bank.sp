@@ -11,7 +11,7 @@
 xca na ta cap_cmim w={side} l={side}
 xcb nb tb cap_cmim w={side} l={side}
 
-* switch, Ron Cu corner near 4 GHz at ss_cold, 5 GHz at tt
+* switch, Ron Cu corner near 2.5 GHz at ss_cold, 3 GHz at tt
 xsw na code nb vss sg13_lv_nmos w=0.55u l=0.13u
 + as=0.187p ad=0.187p ps=1.78u pd=1.78u
 
@@ -31,7 +31,7 @@ cwb nb vss 0.2f
 xca na ta cap_cmim w={side} l={side}
 xcb nb tb cap_cmim w={side} l={side}
 
-* series switch, Ron Cu corner near 3 GHz at ss_cold
+* series switch, Ron Cu corner near 2 GHz at ss_cold
 xsl na lo mid vss sg13_lv_nmos w=1.7u l=0.13u
 + as=0.578p ad=0.578p ps=4.08u pd=4.08u
 xsc mid code nb vss sg13_lv_nmos w=1.7u l=0.13u
@@ -42,9 +42,9 @@ cwa na vss 0.2f
 cwb nb vss 0.2f
 .ends
 
-* Trim unit, high range: a code unit of weight times Cu with its switch
-* widened in proportion, so every unit of the bank has one RC corner
-.subckt cap_bank_trim ta tb na nb ctrim vss cu=13.1f weight=12 ng=4
+* Trim unit, high range: weight times a code unit, with its switch widened in
+* proportion so it keeps the code unit's RC corner
+.subckt cap_bank_trim ta tb na nb ctrim vss cu=13.1f weight=12 wswitch=0.55u ng=4
 .param side={floor(sqrt(2*weight*cu/1.5e-15)*200+0.5)/200*1e-6}
 
 * capacitors, 2 weight Cu each
@@ -52,7 +52,7 @@ xca na ta cap_cmim w={side} l={side}
 xcb nb tb cap_cmim w={side} l={side}
 
 * switch, junction areas from the kit's finger formula
-xsw na ctrim nb vss sg13_lv_nmos w={weight*0.55u} l=0.13u ng={ng}
+xsw na ctrim nb vss sg13_lv_nmos w={weight*wswitch} l=0.13u ng={ng}
 
 * inner route, estimated
 cwa na vss 0.5f
@@ -60,7 +60,7 @@ cwb nb vss 0.5f
 .ends
 
 * Trim unit, low range, gated by ctrim and lo as the low-range code units are
-.subckt cap_bank_trim_low ta tb na nb ctrim lo vss cu=13.1f weight=12 ng=4
+.subckt cap_bank_trim_low ta tb na nb ctrim lo vss cu=13.1f weight=12 wswitch=1.7u ng=4
 .param side={floor(sqrt(2*weight*cu/1.5e-15)*200+0.5)/200*1e-6}
 
 * capacitors, 2 weight Cu each
@@ -68,8 +68,8 @@ xca na ta cap_cmim w={side} l={side}
 xcb nb tb cap_cmim w={side} l={side}
 
 * series switch
-xsl na lo mid vss sg13_lv_nmos w={weight*1.7u} l=0.13u ng={ng}
-xsc mid ctrim nb vss sg13_lv_nmos w={weight*1.7u} l=0.13u ng={ng}
+xsl na lo mid vss sg13_lv_nmos w={weight*wswitch} l=0.13u ng={ng}
+xsc mid ctrim nb vss sg13_lv_nmos w={weight*wswitch} l=0.13u ng={ng}
 
 * inner route, estimated
 cwa na vss 0.5f
@@ -84,8 +84,8 @@ cwb nb vss 0.5f
 xca na ta cap_cmim w={side} l={side}
 xcb nb tb cap_cmim w={side} l={side}
 
-* switch, Ron Crange corner near 5 GHz at ss_cold, nine times the top of the
-* low range; junction areas from the kit's finger formula
+* switch, Ron Crange corner near 4 GHz at ss_cold, seven times the top of
+* the low range, junction areas from the kit's finger formula
 xsw na lo nb vss sg13_lv_nmos w=24u l=0.13u ng=12
 
 * inner route, estimated
@@ -140,7 +140,7 @@ xpdc pd code vss vss sg13_lv_nmos w=0.15u l={lpull}
 * regeneration delay of the core does not scale with C. Each low-range bit
 * weighs about 0.15 Cu less than binary at ss_cold, so klow is held to 1.7 to
 * keep the step from code 3 to 4 under 4% there.
-.param cu=22.6f crange=800f klow=1.7
+.param cu=36f crange=1000f klow=1.7
 
 * Coarse trim. Each weight is a little under 16 code units, so adjacent
 * bands overlap by a few codes at every corner.
@@ -197,12 +197,12 @@ xsl2 l2a l2b code2 lo hold_a hold_b vdd vss cap_bank_hold_low lpull=1.9u
 xsl3 l3a l3b code3 lo hold_a hold_b vdd vss cap_bank_hold_low lpull=0.95u
 
 * trim units, weights wtrim and 2 wtrim
-xt0 ta tb t0a t0b ctrim0 vss cap_bank_trim cu={cu} weight={wtrim} ng=4
-xt1 ta tb t1a t1b ctrim1 vss cap_bank_trim cu={cu} weight={2*wtrim} ng=8
+xt0 ta tb t0a t0b ctrim0 vss cap_bank_trim cu={cu} weight={wtrim} ng=8
+xt1 ta tb t1a t1b ctrim1 vss cap_bank_trim cu={cu} weight={2*wtrim} ng=16
 xst0 t0a t0b ctrim0 hold_a hold_b vdd vss cap_bank_hold lpull={15u/wtrim}
 xst1 t1a t1b ctrim1 hold_a hold_b vdd vss cap_bank_hold lpull={7.5u/wtrim}
-xtl0 ta tb tl0a tl0b ctrim0 lo vss cap_bank_trim_low cu={cu*klow} weight={wtrim} ng=4
-xtl1 tb ta tl1b tl1a ctrim1 lo vss cap_bank_trim_low cu={cu*klow} weight={2*wtrim} ng=8
+xtl0 ta tb tl0a tl0b ctrim0 lo vss cap_bank_trim_low cu={cu*klow} weight={wtrim} ng=8
+xtl1 tb ta tl1b tl1a ctrim1 lo vss cap_bank_trim_low cu={cu*klow} weight={2*wtrim} ng=16
 xstl0 tl0a tl0b ctrim0 lo hold_a hold_b vdd vss cap_bank_hold_low lpull={7.5u/wtrim}
 xstl1 tl1a tl1b ctrim1 lo hold_a hold_b vdd vss cap_bank_hold_low lpull={3.75u/wtrim}
 

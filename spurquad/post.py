@@ -313,33 +313,38 @@ def run_tune(args, folder, report):
     except waves.MeasureError as error:
         report.fail(str(error))
         return
-    freqs = []
-    unlocked = []
-    missing = []
-    for code in range(CODES):
-        try:
-            pair = tune_code(folder, code, stops, args)
-        except (raw.RawError, waves.MeasureError) as error:
-            report.fail(f"code {code}: {error}")
-            missing.append(code)
-            continue
-        if pair.reason:
-            report.line(f"code {code}: {NOT_LOCKED} ({pair.reason})")
-            unlocked.append(code)
-        else:
-            report.line(f"code {code}: {pair.freq / 1e9:.4f} GHz, locked")
-            freqs.append(pair.freq)
-
-    if missing:
-        report.fail(f"{code_list(missing)} not measured, so no tuning figure is printed")
-    if unlocked:
-        report.fail(f"{code_list(unlocked)} {NOT_LOCKED}, so no tuning figure is printed")
-    if missing or unlocked:
+    low, high = (edge * 1e9 for edge in args.band_ghz)
+    bands = {}
+    failed = []
+    for band in range(BANDS):
+        freqs = {}
+        for code in sorted(code for (run_band, code) in stops if run_band == band):
+            label = f"band {band} code {code}"
+            try:
+                pair = tune_code(folder, band, code, stops, args)
+            except (raw.RawError, waves.MeasureError) as error:
+                report.fail(f"{label}: {error}")
+                failed.append(label)
+                continue
+            if pair.reason:
+                report.line(f"{label}: {NOT_LOCKED} ({pair.reason})")
+                failed.append(label)
+            else:
+                report.line(f"{label}: {pair.freq / 1e9:.4f} GHz, locked")
+                freqs[code] = pair.freq
+        bands[band] = freqs
+    if failed:
+        report.fail(f"{', '.join(failed)} not measured or {NOT_LOCKED}, so no tuning figure is printed")
         return
 
-    # one band of 16 codes
-    low, high = (edge * 1e9 for edge in args.band_ghz)
-    tuning = waves.band_figures([freqs], low, high)
+    try:
+        full = full_bands(bands, low, high)
+    except waves.MeasureError as error:
+        report.fail(str(error))
+        return
+    report.line(f"bands run at every code: {', '.join(map(str, full))}")
+
+    tuning = waves.band_figures([[freqs[code] for code in sorted(freqs)] for freqs in bands.values()], low, high)
     report.figure("f_top_ghz", tuning.top / 1e9, 5)
     report.figure("f_bottom_ghz", tuning.bottom / 1e9, 5)
     report.figure("step_max_pct", tuning.step_max, 3)
@@ -350,34 +355,56 @@ def run_tune(args, folder, report):
         report.figure("gap_max_pct", tuning.gap_max, 3)
 
 
+def full_bands(bands, low, high):
+    """The bands that reach into low to high from their codes 0 and 15, or every band where none does.
+
+    Each of them must hold all 16 codes, and every other band codes 0 and 15, as the deck runs them.
+    """
+    for band, freqs in bands.items():
+        if 0 not in freqs or CODES - 1 not in freqs:
+            raise waves.MeasureError(f"band {band}: codes 0 and {CODES - 1} are needed, "
+                                     f"found {code_list(sorted(freqs)) if freqs else 'no code'}")
+    reaching = [band for band, freqs in bands.items()
+                if max(freqs[0], freqs[CODES - 1]) >= low and min(freqs[0], freqs[CODES - 1]) <= high]
+    full = reaching or sorted(bands)
+    for band in full:
+        missing = [code for code in range(CODES) if code not in bands[band]]
+        if missing:
+            raise waves.MeasureError(f"band {band} reaches into {low / 1e9:g} to {high / 1e9:g} GHz "
+                                     f"but {code_list(missing)} not run" if reaching else
+                                     f"no band reaches into {low / 1e9:g} to {high / 1e9:g} GHz, "
+                                     f"and band {band} has {code_list(missing)} not run")
+    return full
+
+
 def stops_from_file(folder):
-    """Each code's planned stop time, as the deck wrote it: one line of code and seconds a code."""
+    """Each run's planned stop time, as the deck wrote it: band, code and seconds, one run a line."""
     stops = {}
     for line in waves.read_text_lines(folder, STOPS_FILE):
         if not line:
             continue
         words = line.split()
         try:
-            if len(words) != 2:
-                raise ValueError("two numbers expected")
-            code = code_number(words[0])
-            stop = float(words[1])
+            if len(words) != 3:
+                raise ValueError("three numbers expected")
+            band = band_number(words[0])
+            code = code_number(words[1])
+            stop = float(words[2])
         except (ValueError, argparse.ArgumentTypeError) as error:
             raise waves.MeasureError(f"{STOPS_FILE}: garbled line {line[:60]!r} ({error})") from None
         if not math.isfinite(stop) or stop <= 0:
-            raise waves.MeasureError(f"{STOPS_FILE}: code {code} stops at {words[1]!r}, not a positive time")
-        if code in stops:
-            raise waves.MeasureError(f"{STOPS_FILE}: code {code} appears twice")
-        stops[code] = stop
+            raise waves.MeasureError(f"{STOPS_FILE}: band {band} code {code} stops at {words[2]!r}, "
+                                     f"not a positive time")
+        if (band, code) in stops:
+            raise waves.MeasureError(f"{STOPS_FILE}: band {band} code {code} appears twice")
+        stops[band, code] = stop
     return stops
 
 
-def tune_code(folder, code, stops, args):
-    """The I/Q pair over the last args.cycles cycles of the code's run, all after args.settle_ns."""
-    if code not in stops:
-        raise waves.MeasureError(f"no stop time in {STOPS_FILE}")
-    name = f"tune_c{code}.raw"
-    time, i, q = load_lo(folder, name, stops[code] * 1e9)
+def tune_code(folder, band, code, stops, args):
+    """The I/Q pair over the last args.cycles cycles of the run, all after args.settle_ns."""
+    name = f"tune_b{band}_c{code}.raw"
+    time, i, q = load_lo(folder, name, stops[band, code] * 1e9)
     start = waves.last_cycles_start(time, i, args.settle_ns * 1e-9, args.cycles)
     return waves.measure_pair(time, i, q, start, time[-1])
 

@@ -509,12 +509,22 @@ def test_unknown_kind(tmp_path):
 
 # tune
 
-HIGH_RANGE = [1.12e9 / 1.036 ** code for code in range(16)]
-LOW_RANGE = [0.56e9 / 1.028 ** code for code in range(16)]
-HIGH_BAND = ("--band-ghz", "0.9", "1.1")
-LOW_BAND = ("--band-ghz", "0.45", "0.55")
 SETTLE = 6e-9
 CYCLES = 8
+HIGH_BAND = ("--band-ghz", "0.9", "1.1")
+LOW_BAND = ("--band-ghz", "0.45", "0.55")
+
+
+def band_codes(top, step, codes=range(16)):
+    return {code: top / step ** code for code in codes}
+
+
+# Band 0 lies wholly above 0.9 to 1.1 GHz and band 3 wholly below it, each with
+# larger steps than the two bands that reach into it, so only bands 1 and 2 run
+# every code and set the step.
+HIGH_BANDS = {0: band_codes(2.20e9, 1.045, (0, 15)), 1: band_codes(1.23e9, 1.025),
+              2: band_codes(0.947e9, 1.025), 3: band_codes(0.728e9, 1.045, (0, 15))}
+LOW_BANDS = {band: {code: freq / 2 for code, freq in codes.items()} for band, codes in HIGH_BANDS.items()}
 
 
 def tune_length(freq):
@@ -522,16 +532,22 @@ def tune_length(freq):
     return SETTLE + 1.2 * (CYCLES + 1) / freq
 
 
-def write_tune(folder, freqs, skip=(), stops=None, **settings):
-    """One raw file a code and the stop file; settings maps a name of synth.tune_code to one value a code."""
+def write_tune(folder, bands, skip=(), stops=None, **settings):
+    """One raw file a run and the stop file.
+
+    bands maps a band to its codes' frequencies; settings maps a name of synth.tune_code to a value for
+    some (band, code) runs; skip lists runs that have a stop line and no raw file.
+    """
     lines = []
-    for code, freq in enumerate(freqs):
-        length = tune_length(freq)
-        lines.append(f"{code} {length if stops is None else stops[code]:.6e}")
-        if code in skip:
-            continue
-        mine = {"duration": length, "settle": SETTLE, **{name: values[code] for name, values in settings.items()}}
-        synth.write(folder, f"tune_c{code}.raw", synth.tune_code(freq, **mine))
+    for band, codes in bands.items():
+        for code, freq in codes.items():
+            length = tune_length(freq)
+            lines.append(f"{band} {code} {(stops or {}).get((band, code), length):.6e}")
+            if (band, code) in skip:
+                continue
+            mine = {"duration": length, "settle": SETTLE,
+                    **{name: values[band, code] for name, values in settings.items() if (band, code) in values}}
+            synth.write(folder, f"tune_b{band}_c{code}.raw", synth.tune_code(freq, **mine))
     (folder / "tune_stops.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -539,140 +555,176 @@ def tune(folder, band=HIGH_BAND, *extra):
     return post(folder, "tune", *band, "--cycles", str(CYCLES), "--settle-ns", str(SETTLE * 1e9), *extra)
 
 
+def steps(codes):
+    ordered = [codes[code] for code in sorted(codes)]
+    return [100 * (max(a, b) / min(a, b) - 1) for a, b in zip(ordered[:-1], ordered[1:])]
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_tune(tmp_path, order):
-    freqs = list(HIGH_RANGE[::order])
-    freqs[6] *= 1.01
-    write_tune(tmp_path, freqs)
+    bands = {band: dict(zip(codes, list(codes.values())[::order])) for band, codes in HIGH_BANDS.items()}
+    bands[2][6] *= 1.01
+    write_tune(tmp_path, bands)
     run = tune(tmp_path)
     assert run.code == 0, run.stderr
     lines = [line for line in run.lines if " = " not in line]
-    assert len(lines) == 16
-    assert lines[3] == f"code 3: {freqs[3] / 1e9:.4f} GHz, locked"
+    assert len(lines) == 37
+    assert f"band 1 code 3: {bands[1][3] / 1e9:.4f} GHz, locked" in lines
+    assert "bands run at every code: 1, 2" in lines
 
-    steps = [100 * (max(a, b) / min(a, b) - 1) for a, b in zip(freqs[:-1], freqs[1:])]
+    every = [freq for codes in bands.values() for freq in codes.values()]
     assert [name for name, _ in run.figures] == ["f_top_ghz", "f_bottom_ghz", "step_max_pct", "gap_max_pct"]
-    assert run.value("f_top_ghz") == pytest.approx(max(freqs) / 1e9, abs=2e-5)
-    assert run.value("f_bottom_ghz") == pytest.approx(min(freqs) / 1e9, abs=2e-5)
-    assert run.value("step_max_pct") == pytest.approx(max(steps), abs=2e-3)
+    assert run.value("f_top_ghz") == pytest.approx(max(every) / 1e9, rel=2e-5)
+    assert run.value("f_bottom_ghz") == pytest.approx(min(every) / 1e9, rel=2e-5)
+    assert run.value("step_max_pct") == pytest.approx(max(steps(bands[1]) + steps(bands[2])), abs=2e-3)
+    assert run.value("step_max_pct") < 4.5
 
 
-# Code 6 raised by 1% gives the largest step (6 to 7, 4.6%) below 0.9 GHz, so
-# the gap over 0.9 to 1.1 GHz stops short of it.
+# Band 1 moved up by 15% leaves a gap between its code 15 and band 2's code 0,
+# the largest between successive frequencies over 0.9 to 1.1 GHz.
 def test_tune_gap(tmp_path):
-    freqs = list(HIGH_RANGE)
-    freqs[6] *= 1.01
-    write_tune(tmp_path, freqs)
-    run = tune(tmp_path)
-    inside = sorted(freq for freq in freqs)
-    gaps = [100 * (b / a - 1) for a, b in zip(inside[:-1], inside[1:]) if b >= 0.9e9 and a <= 1.1e9]
-    assert freqs[6] > 0.9e9 > freqs[7]
-    assert run.value("gap_max_pct") == pytest.approx(max(gaps), abs=2e-3)
-    assert run.value("gap_max_pct") == pytest.approx(100 * (freqs[6] / freqs[7] - 1), abs=2e-3)
-
-
-def test_tune_gap_outside_band(tmp_path):
-    freqs = [0.85e9 / 1.02 ** code for code in range(16)]
-    write_tune(tmp_path, freqs)
+    bands = dict(HIGH_BANDS)
+    bands[1] = {code: freq * 1.15 for code, freq in HIGH_BANDS[1].items()}
+    write_tune(tmp_path, bands)
     run = tune(tmp_path)
     assert run.code == 0, run.stderr
+    every = sorted(freq for codes in bands.values() for freq in codes.values())
+    gaps = [100 * (b / a - 1) for a, b in zip(every[:-1], every[1:]) if b >= 0.9e9 and a <= 1.1e9]
+    assert run.value("gap_max_pct") == pytest.approx(max(gaps), abs=2e-3)
+    assert run.value("gap_max_pct") == pytest.approx(100 * (bands[1][15] / bands[2][0] - 1), abs=2e-3)
+
+
+def test_tune_low_range(tmp_path):
+    write_tune(tmp_path, LOW_BANDS)
+    run = tune(tmp_path, LOW_BAND)
+    assert run.code == 0, run.stderr
+    assert run.value("f_top_ghz") == pytest.approx(1.1, abs=2e-5)
+    assert run.value("f_bottom_ghz") == pytest.approx(LOW_BANDS[3][15] / 1e9, abs=2e-5)
+    assert run.value("step_max_pct") == pytest.approx(2.5, abs=2e-3)
+
+
+# Where no band reaches into the target band, every band runs every code and
+# sets the step, and the gap is not measured.
+def test_tune_no_band_reaches(tmp_path):
+    bands = {band: band_codes(0.85e9 / 1.5 ** band, 1.02 + 0.01 * band) for band in range(4)}
+    write_tune(tmp_path, bands)
+    run = tune(tmp_path)
+    assert run.code == 0, run.stderr
+    assert "bands run at every code: 0, 1, 2, 3" in run.lines
+    assert run.value("step_max_pct") == pytest.approx(5.0, abs=2e-3)
     assert run.values("gap_max_pct") == []
     assert "gap_max_pct not measured: every frequency lies on one side of 0.9 to 1.1 GHz" in run.stdout
 
 
-def test_tune_low_range(tmp_path):
-    write_tune(tmp_path, LOW_RANGE)
-    run = tune(tmp_path, LOW_BAND)
-    assert run.code == 0, run.stderr
-    assert run.value("f_top_ghz") == pytest.approx(LOW_RANGE[0] / 1e9, abs=2e-5)
-    assert run.value("f_bottom_ghz") == pytest.approx(LOW_RANGE[-1] / 1e9, abs=2e-5)
-    assert run.value("gap_max_pct") == pytest.approx(2.8, abs=2e-3)
+@pytest.mark.parametrize("band, codes, message", [
+    (1, [7], "band 1 reaches into 0.9 to 1.1 GHz but code 7 not run"),
+    (2, [1, 14], "band 2 reaches into 0.9 to 1.1 GHz but codes 1, 14 not run"),
+    (0, [15], "band 0: codes 0 and 15 are needed, found code 0"),
+    (3, [0, 15], "band 3: codes 0 and 15 are needed, found no code"),
+])
+def test_tune_runs_missing(tmp_path, band, codes, message):
+    bands = {number: dict(codes_of) for number, codes_of in HIGH_BANDS.items()}
+    for code in codes:
+        del bands[band][code]
+    write_tune(tmp_path, bands)
+    run = tune(tmp_path)
+    assert run.code != 0
+    assert run.figures == []
+    assert message in run.stderr
+
+
+def test_tune_partial_band_where_none_reaches(tmp_path):
+    bands = {band: band_codes(0.85e9 / 1.5 ** band, 1.02) for band in range(4)}
+    bands[3] = band_codes(bands[3][0], 1.02, (0, 15))
+    write_tune(tmp_path, bands)
+    run = tune(tmp_path)
+    assert run.code != 0
+    assert "no band reaches into 0.9 to 1.1 GHz, and band 3 has codes 1, 2" in run.stderr
 
 
 # The detuned start must stay out of the measured cycles; cut the settling
 # time short and the cycles measured reach into it.
 def test_tune_start_is_skipped(tmp_path):
-    freqs = LOW_RANGE
-    write_tune(tmp_path, freqs, settle=[SETTLE + 1.2 / freq for freq in freqs])
+    settle = {(band, code): SETTLE + 1.2 / freq for band, codes in LOW_BANDS.items() for code, freq in codes.items()}
+    write_tune(tmp_path, LOW_BANDS, settle=settle)
     assert tune(tmp_path, LOW_BAND).code == 0
     run = post(tmp_path, "tune", *LOW_BAND, "--cycles", str(CYCLES + 2), "--settle-ns", "1")
     assert run.code != 0
     assert run.figures == []
-    assert run.stdout.count("not locked in quadrature (not locked: I at") == 16
+    assert run.stdout.count("not locked in quadrature (not locked: I at") == 36
 
 
 def test_tune_too_few_cycles(tmp_path):
-    write_tune(tmp_path, HIGH_RANGE)
+    write_tune(tmp_path, HIGH_BANDS)
     run = post(tmp_path, "tune", *HIGH_BAND, "--cycles", str(CYCLES + 3), "--settle-ns", str(SETTLE * 1e9))
     assert run.code != 0
     assert run.figures == []
-    assert "code 0: " in run.stderr and f"fewer than the {CYCLES + 3} measured" in run.stderr
+    assert "band 0 code 0: " in run.stderr and f"fewer than the {CYCLES + 3} measured" in run.stderr
 
 
-@pytest.mark.parametrize("code, q_shift", [(0, 1.01), (9, 0.5), (15, 1.003)])
-def test_tune_unlocked_code(tmp_path, code, q_shift):
-    q_shifts = [1.0] * 16
-    q_shifts[code] = q_shift
-    write_tune(tmp_path, HIGH_RANGE, q_shift=q_shifts)
+@pytest.mark.parametrize("band, code, q_shift", [(0, 0, 1.01), (1, 9, 0.5), (3, 15, 1.003)])
+def test_tune_unlocked_code(tmp_path, band, code, q_shift):
+    write_tune(tmp_path, HIGH_BANDS, q_shift={(band, code): q_shift})
     run = tune(tmp_path)
     assert run.code != 0
     assert run.figures == []
     assert sum("locked in quadrature" in line for line in run.lines) == 1
-    assert f"code {code}: not locked in quadrature (not locked" in run.stdout
-    assert f"code {code} not locked in quadrature, so no tuning figure is printed" in run.stderr
+    assert f"band {band} code {code}: not locked in quadrature (not locked" in run.stdout
+    assert f"band {band} code {code} not measured or not locked in quadrature" in run.stderr
 
 
 # Eight cycles must tell a locked pair from two cores 0.1% apart, at the
 # bottom of the low range as at the top of the high range.
-@pytest.mark.parametrize("freqs, band", [(LOW_RANGE, LOW_BAND), (HIGH_RANGE, HIGH_BAND)])
+@pytest.mark.parametrize("bands, limits, run_at", [(LOW_BANDS, LOW_BAND, (3, 15)), (HIGH_BANDS, HIGH_BAND, (0, 0))])
 @pytest.mark.parametrize("q_shift, locked", [(1.0015, False), (0.9985, False), (1.0005, True), (0.9995, True)])
-def test_tune_lock_resolution(tmp_path, freqs, band, q_shift, locked):
-    q_shifts = [1.0] * 16
-    q_shifts[15] = q_shift
-    write_tune(tmp_path, freqs, q_shift=q_shifts)
-    run = tune(tmp_path, band)
+def test_tune_lock_resolution(tmp_path, bands, limits, run_at, q_shift, locked):
+    write_tune(tmp_path, bands, q_shift={run_at: q_shift})
+    run = tune(tmp_path, limits)
     assert (run.code == 0) == locked
-    assert ("code 15: not locked in quadrature" in run.stdout) != locked
+    assert (f"band {run_at[0]} code {run_at[1]}: not locked in quadrature" in run.stdout) != locked
 
 
 def test_tune_q_leading(tmp_path):
-    write_tune(tmp_path, HIGH_RANGE, lag=[-90] * 16)
+    write_tune(tmp_path, HIGH_BANDS, lag={(1, code): -90 for code in range(16)})
     run = tune(tmp_path)
     assert run.code != 0
     assert run.figures == []
     assert run.stdout.count("Q leading") == 16
 
 
-@pytest.mark.parametrize("code", [0, 7, 15])
-def test_tune_missing_code(tmp_path, code):
-    write_tune(tmp_path, HIGH_RANGE, skip=[code])
+@pytest.mark.parametrize("band, code", [(0, 0), (1, 7), (3, 15)])
+def test_tune_missing_raw(tmp_path, band, code):
+    write_tune(tmp_path, HIGH_BANDS, skip=[(band, code)])
     run = tune(tmp_path)
     assert run.code != 0
     assert run.figures == []
-    assert len(run.lines) == 15
-    assert f"code {code}: " in run.stderr and f"tune_c{code}.raw" in run.stderr and "cannot read" in run.stderr
-    assert f"code {code} not measured, so no tuning figure is printed" in run.stderr
+    assert len(run.lines) == 35
+    assert f"band {band} code {code}: " in run.stderr and f"tune_b{band}_c{code}.raw" in run.stderr
+    assert "cannot read" in run.stderr
+    assert f"band {band} code {code} not measured or not locked in quadrature" in run.stderr
 
 
 def test_tune_short_run(tmp_path):
-    stops = [tune_length(freq) for freq in HIGH_RANGE]
-    stops[4] += 5e-9
-    write_tune(tmp_path, HIGH_RANGE, stops=stops)
+    stop = tune_length(HIGH_BANDS[1][4]) + 5e-9
+    write_tune(tmp_path, HIGH_BANDS, stops={(1, 4): stop})
     run = tune(tmp_path)
     assert run.code != 0
     assert run.figures == []
-    assert f"code 4: tune_c4.raw ends at {tune_length(HIGH_RANGE[4]) * 1e9:.3f} ns, before the run's stop" in run.stderr
+    assert (f"band 1 code 4: tune_b1_c4.raw ends at {tune_length(HIGH_BANDS[1][4]) * 1e9:.3f} ns, "
+            f"before the run's stop") in run.stderr
 
 
 @pytest.mark.parametrize("text, message", [
     (None, "cannot read"),
-    ("0 1.5e-8\n0 1.6e-8\n", "code 0 appears twice"),
-    ("0 1.5e-8 3\n", "garbled line"),
-    ("0 -1.5e-8\n", "not a positive time"),
-    ("16 1.5e-8\n", "garbled line"),
+    ("0 0 1.5e-8\n0 0 1.6e-8\n", "band 0 code 0 appears twice"),
+    ("0 1.5e-8\n", "garbled line"),
+    ("0 0 1.5e-8 3\n", "garbled line"),
+    ("0 0 -1.5e-8\n", "not a positive time"),
+    ("0 16 1.5e-8\n", "garbled line"),
+    ("4 0 1.5e-8\n", "band 4 is outside 0 to 3"),
 ])
 def test_tune_broken_stops(tmp_path, text, message):
-    write_tune(tmp_path, HIGH_RANGE)
+    write_tune(tmp_path, HIGH_BANDS)
     path = tmp_path / "tune_stops.txt"
     if text is None:
         path.unlink()
@@ -684,29 +736,20 @@ def test_tune_broken_stops(tmp_path, text, message):
     assert message in run.stderr
 
 
-def test_tune_stop_missing_for_code(tmp_path):
-    write_tune(tmp_path, HIGH_RANGE)
-    path = tmp_path / "tune_stops.txt"
-    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("9 ")) + "\n")
-    run = tune(tmp_path)
-    assert run.code != 0
-    assert "code 9: no stop time in tune_stops.txt" in run.stderr
-
-
 @pytest.mark.parametrize("spoil, message", [
     (lambda content: content[:-100], "truncated"),
     (lambda content: content.replace(b"No. Points:", b"No. Pts:", 1), "lacks no. points"),
     (lambda content: content[:300] + b"\x00garbage\x00" + content[300:], "bytes after"),
 ])
 def test_tune_broken_code(tmp_path, spoil, message):
-    write_tune(tmp_path, HIGH_RANGE)
-    path = tmp_path / "tune_c11.raw"
+    write_tune(tmp_path, HIGH_BANDS)
+    path = tmp_path / "tune_b2_c11.raw"
     path.write_bytes(spoil(path.read_bytes()))
     run = tune(tmp_path)
     assert run.code != 0
     assert run.figures == []
-    assert len(run.lines) == 15
-    assert "code 11: " in run.stderr and message in run.stderr
+    assert len(run.lines) == 35
+    assert "band 2 code 11: " in run.stderr and message in run.stderr
 
 
 # settle
