@@ -8,6 +8,10 @@
 .param tune_settle=6n tune_cycles=8 seed_stop=15n
 .csparam supply={vdd} settle={tune_settle} cycles={tune_cycles} seed_stop={seed_stop}
 
+* A deck that sets edges_only to 1 runs codes 0 and 15 of every band alone.
+.param edges_only=0
+.csparam only_edges={edges_only}
+
 * The circuit comes up balanced, so I is kicked on purpose.
 ikick 0 xdut.ta pwl(0 0 0.5n 0 0.6n 50u 0.9n 50u 1n 0)
 
@@ -102,10 +106,14 @@ foreach band 0 1 2 3
   end
 end
 
+setplot const
 let band_full = (band_top ge target_low) * (band_bottom le target_high)
 let reaching = vecmax(band_full)
 if reaching = 0
   let band_full = band_full + 1
+end
+if only_edges > 0
+  let band_full = band_full * 0
 end
 
 foreach band 0 1 2 3

@@ -338,6 +338,12 @@ def run_tune(args, folder, report):
         return
 
     try:
+        if args.edges_only:
+            edges = edge_frequencies(bands)
+            report.line("codes 0 and 15 of every band, so no step or gap figure")
+            report.figure("f_top_ghz", max(edges) / 1e9, 5)
+            report.figure("f_bottom_ghz", min(edges) / 1e9, 5)
+            return
         full = full_bands(bands, low, high)
     except waves.MeasureError as error:
         report.fail(str(error))
@@ -355,15 +361,21 @@ def run_tune(args, folder, report):
         report.figure("gap_max_pct", tuning.gap_max, 3)
 
 
+def edge_frequencies(bands):
+    """Codes 0 and 15 of every band, which each band must hold."""
+    for band, freqs in bands.items():
+        if 0 not in freqs or CODES - 1 not in freqs:
+            raise waves.MeasureError(f"band {band}: codes 0 and {CODES - 1} are needed, "
+                                     f"found {code_list(sorted(freqs)) if freqs else 'no code'}")
+    return [freqs[code] for freqs in bands.values() for code in (0, CODES - 1)]
+
+
 def full_bands(bands, low, high):
     """The bands that reach into low to high from their codes 0 and 15, or every band where none does.
 
     Each of them must hold all 16 codes, and every other band codes 0 and 15, as the deck runs them.
     """
-    for band, freqs in bands.items():
-        if 0 not in freqs or CODES - 1 not in freqs:
-            raise waves.MeasureError(f"band {band}: codes 0 and {CODES - 1} are needed, "
-                                     f"found {code_list(sorted(freqs)) if freqs else 'no code'}")
+    edge_frequencies(bands)
     reaching = [band for band, freqs in bands.items()
                 if max(freqs[0], freqs[CODES - 1]) >= low and min(freqs[0], freqs[CODES - 1]) <= high]
     full = reaching or sorted(bands)
@@ -708,6 +720,7 @@ def parser():
                       help="the target band of the range")
     tune.add_argument("--cycles", type=whole_cycles, default=8, help="cycles measured at the end of each code's run")
     tune.add_argument("--settle-ns", type=positive, default=6.0, help="the measured cycles all start after this time")
+    tune.add_argument("--edges-only", action="store_true", help="codes 0 and 15 of every band, top and bottom only")
 
     settle = kinds.add_parser("settle", help="settle bench")
     settle.add_argument("--change-ns", type=positive, default=30.0)

@@ -642,6 +642,29 @@ def test_tune_partial_band_where_none_reaches(tmp_path):
     assert "no band reaches into 0.9 to 1.1 GHz, and band 3 has codes 1, 2" in run.stderr
 
 
+# The typical die's span: codes 0 and 15 of every band, top and bottom only
+@pytest.mark.parametrize("order", [1, -1])
+def test_tune_edges_only(tmp_path, order):
+    bands = {band: dict(zip((0, 15), [codes[0], codes[15]][::order])) for band, codes in HIGH_BANDS.items()}
+    write_tune(tmp_path, bands)
+    run = tune(tmp_path, HIGH_BAND, "--edges-only")
+    assert run.code == 0, run.stderr
+    assert [name for name, _ in run.figures] == ["f_top_ghz", "f_bottom_ghz"]
+    assert run.value("f_top_ghz") == pytest.approx(2.2, rel=2e-5)
+    assert run.value("f_bottom_ghz") == pytest.approx(HIGH_BANDS[3][15] / 1e9, rel=2e-5)
+    assert "codes 0 and 15 of every band, so no step or gap figure" in run.lines
+
+
+def test_tune_edges_only_missing_edge(tmp_path):
+    bands = {band: {0: codes[0], 15: codes[15]} for band, codes in HIGH_BANDS.items()}
+    del bands[2][15]
+    write_tune(tmp_path, bands)
+    run = tune(tmp_path, HIGH_BAND, "--edges-only")
+    assert run.code != 0
+    assert run.figures == []
+    assert "band 2: codes 0 and 15 are needed, found code 0" in run.stderr
+
+
 # The detuned start must stay out of the measured cycles; cut the settling
 # time short and the cycles measured reach into it.
 def test_tune_start_is_skipped(tmp_path):

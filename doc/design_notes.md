@@ -103,11 +103,11 @@ One check was run on an uncommitted copy of the circuit, on schematics (signoff 
 
 ## Layout
 
-qcore is drawn by layout/qcore.py, which places the kit's PCells and draws the buses by hand (`make layout`, `make layout-plot`). The unit sizes come from the parameter file that the schematic includes, so the two cannot drift apart. The cell is 140 um by 117 um (16,352 um2 in the LVS figure).
+qcore is drawn by layout/qcore.py, which places the kit's PCells and draws the buses by hand (`make layout`, `make layout-plot`). The unit sizes come from the parameter file that the schematic includes, so the two cannot drift apart. The cell is 217 um by 124 um (26,897 um2 in the LVS figure of the faster core, signoff run of signoff/qcore.toml at commit 7923a63), against 140 um by 117 um before the speed-up. Nearly all of the growth is the sink row, which holds 74 units and two dummies in about 187 um.
 
 ![qcore layout](qcore_layout.png)
 
-From the bottom up it holds the substrate ties and the vss bus, the 40 tail sink units in one row, the sink and bias buses, the four timing strips with their cmim arrays on top, the core row, the drain buses, the coupling row and the coupling gate buses, with the four coupling cmim above them. The loads stand to the left of the drain buses and the gate bias rppd to the right of the gate buses. Every row keeps its gates on one orientation, with a poly bar and one contact a device on top. Drains and gates rise on Metal4 to the buses above a row and sources drop on Metal2 to the buses below it, so the two never meet. A device whose dropping strips share one net joins them in a plate as wide as the device, on Metal1 and Metal2.
+From the bottom up it holds the substrate ties and the vss bus, the 74 tail sink units in one row, the sink and bias buses, the four timing strips with their cmim arrays on top, the core row, the drain buses, the coupling row and the coupling gate buses, with the four coupling cmim above them. The loads stand to the left of the drain buses and the gate bias rppd to the right of the gate buses. Every row keeps its gates on one orientation, with a poly bar and one contact a device on top. Drains and gates rise on Metal4 to the buses above a row and sources drop on Metal2 to the buses below it, so the two never meet. A device whose dropping strips share one net joins them in a plate as wide as the device, on Metal1 and Metal2.
 
 The matching follows the plan:
 
@@ -115,10 +115,10 @@ The matching follows the plan:
 |---|---|
 | core | xsia xsqa dummy, xmia1 xmqa1 xmib1 xmqb1 xmqb2 xmib2 xmqa2 xmia2, dummy xsqb xsib |
 | coupling | xsiq dummy, xciqa1 xcqia1 xciqb1 xcqib1 xcqib2 xciqb2 xcqia2 xciqa2, dummy xsqi |
-| sinks | dummy, 18 mirrored pairs of units, kqa kia kib kqb in the middle, dummy |
+| sinks | dummy, 34 mirrored pairs of units, kqa kia k_iq k_qi kib kqb in the middle, dummy |
 | loads | dummy, xlia xlqa xlib xlqb, dummy |
 
-Each pair is ABBA and the I and Q pairs interleave, so all four pairs share one centroid. The seven-unit sinks cannot mirror exactly. Their odd units sit in the four middle places, which leaves each centroid within 0.2 of a unit pitch of the middle. MOS dummies have every terminal on vss and rsil dummies both ends on vdd. LVS drops them as shorted dummies, so the schematic carries none.
+Each pair is ABBA and the I and Q pairs interleave, so all four pairs share one centroid. The sink order is derived from tail_units and coupling_units in the parameter file. The 13-unit and 11-unit groups cannot mirror exactly, so their odd units take the six middle places, the smallest groups nearest the middle, which leaves every centroid within 0.2 of a unit pitch of the middle (coupling 0.05, kia and kib 0.12, kqa and kqb 0.19). MOS dummies have every terminal on vss and rsil dummies both ends on vdd. LVS drops them as shorted dummies, so the schematic carries none.
 
 Each timing capacitor is two strips of eight unit slots, of which the middle five hold a unit (timing_units in the parameter file), so every strip uses the same slots and the four nodes still match. A strip is its node's bus (Metal4 and Metal5, 4.4 um wide, 1.6 um apart) and the units' bottom plates sit on it. The top plates of a strip join in a TopMetal1 bar that leaves at one end and lands on the other node's strip. For I the bar on ta (net tb) leaves left and the bar on tb (net ta) leaves right, and Q is the mirror of it 8 um further out. The same TopMetal1 legs carry each timing node up to the top plate of its coupling cmim, so the routes to ta, tb, qa and qb are of one layer. The Q-to-I crossing is made where the xcqia and xcqib drains drop onto din and dip, and a text on the TEXT layer marks it.
 
@@ -130,12 +130,14 @@ The extraction is capacitance only, so the resistance between each pair's source
 
 The sheet and cut resistances are the kit's typical extraction data: Metal1 0.110, Metal2 to Metal5 0.088 and TopMetal1 0.018 ohm/sq, 9 ohm a Via1 to Via4 cut and 2.2 ohm a TopVia1 cut. The switch route is left out because it carries the fixed tail current and moves no node.
 
-| Node | Plate length (um) | One half (ohm) | Sources (ohm) | Bottom plates (ohm) | Top plates (ohm) | Equivalent (ohm) |
-|---|---|---|---|---|---|---|
-| ta | 0.6 | 0.88 | 0.44 | 0.10 | 0.49 | 0.59 |
-| tb | 6.6 | 0.91 | 0.45 | 0.10 | 0.49 | 0.60 |
-| qa | 12.6 | 1.04 | 0.52 | 0.10 | 0.67 | 0.71 |
-| qb | 18.6 | 1.07 | 0.53 | 0.10 | 0.67 | 0.73 |
+| Node | One half (ohm) | Sources (ohm) | Bottom plates (ohm) | Top plates (ohm) | Equivalent (ohm) |
+|---|---|---|---|---|---|
+| ta | 1.11 to 1.16 | 0.57 | 0.09 | 0.56 | 0.73 |
+| tb | 1.03 to 1.07 | 0.52 | 0.09 | 0.49 | 0.67 |
+| qa | 1.13 to 1.18 | 0.58 | 0.09 | 0.75 | 0.79 |
+| qb | 1.16 to 1.19 | 0.59 | 0.09 | 0.68 | 0.78 |
+
+These are the faster core's routes (commit 7923a63). The strips, bars and legs are as before, because the core row's height follows only ng and L, and the rise from 0.59 to 0.73 ohm comes from the longer 6.75 um source fingers of the 27 um pair halves. Every node stays under 1 ohm.
 
 The Via2 and Via3 cuts under the plates are a third of each half. With the routing values of the kit's technology LEF (Metal1 0.135, Metal2 to Metal5 0.103 and TopMetal1 0.021 ohm/sq, 20 ohm a cut, 4 ohm a TopVia1 cut) the same routes come to 0.94, 0.96, 1.09 and 1.11 ohm. The Q nodes, whose strips lie furthest from the core row and whose bars run out further, are the ones to strap first if a corner's metal runs high. Metal3 under the strips would remove the Via3 step (about 0.08 ohm typical) at the cost of about 15 fF a node.
 
@@ -175,6 +177,19 @@ The figures below are from the core bench on the extracted core as first drawn, 
 **Drain-to-drain coupling set the remaining phase error.** After the restacking the whole circuit still read 1.40, 1.34 and 1.64 deg at tt, ss_cold and ff_hot (tran_hi, high range). The drains' loads to ground were balanced (about 35 fF a drain on both cores once the coupling between a core's two drains is taken out), but dqp and dqn shared 10.55 fF against 6.15 fF for dip and din. Inside each pair device the drain and gate risers run side by side on Metal4 up to the lower of their two buses, which is dqp (third in the stack) for the Q pairs and dip (the lowest) for the I pairs. The two drains swing in opposite directions, so the coupling counts twice, about 8.8 fF more load on each Q drain, which at about 2 ps per fF is the whole error. The dip risers now run on past their bus to the top of the dqp bus as open Metal4 stubs with no cuts, so both pairs couple alike (dip to din 10.53 fF, dqp to dqn 10.55 fF). The error went to -0.53, -0.49 and -0.56 deg, the amplitude ratio at ff_hot from 0.277 to 0.102 dB, and the high range's top at tt from 1.148 to 1.140 GHz (signoff sim of tran_hi at the three corners and tune_hi at tt, commit e95fec7). This one attempt met the stretch goal of 1 deg, so no other was made. Shorter stubs, about 70% as long, would centre the error nearer zero.
 
 **Timing strips crossed by every drop.** With Metal3 in the strips, each Metal2 plate or stub that passed under a foreign strip added about 1 fF, and adjacent strips 0.6 um apart coupled by 17 to 21 fF. The strips are now Metal4 and Metal5 only, with a Metal3 patch where a node's own plate lands, and 1.6 um apart, which took 5 to 15 fF off each timing node.
+
+**The faster core, drawn.** The redrawn core (commit 7923a63) carries 1188 fF of wiring against 894 fF, and the core bench on its extraction gives the figures below (signoff run of signoff/qcore.toml). The coupling gate buses grew from about 32 to about 42 fF a gate, because they now run from the outer coupling cmim's drop to just past the last rppd. The first build failed LVS on qb's coupling cmim, whose drop at x = -46.75 um fell beyond the gate buses' fixed left end at -36 um. The buses now start at the outer cmim's drop. The bus region above each row is placed from the row's tallest device, because the 9 um switches stand taller than the 6.75 um pair fingers.
+
+| Net | dip | din | dqp | dqn | ta | tb | qa | qb | ga_iq | gb_iq | ga_qi | gb_qi |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| to vss (fF) | 10.1 | 8.2 | 10.0 | 9.8 | 23.4 | 14.7 | 21.2 | 21.5 | 22.0 | 10.9 | 11.6 | 16.4 |
+| total (fF) | 55.6 | 58.6 | 56.8 | 56.5 | 91.5 | 94.2 | 96.7 | 88.9 | 42.6 | 43.2 | 42.3 | 36.0 |
+
+| Corner | Frequency (GHz) | Phase error (deg) | Amplitude ratio (dB) | Swing (mVpp) | Power (mW) |
+|---|---|---|---|---|---|
+| tt | 1.725 | -0.49 | 0.06 | 640 | 8.24 |
+| ss_cold | 1.832 | -0.52 | 0.05 | 682 | 7.38 |
+| ff_hot | 1.735 | -0.39 | 0.08 | 458 | 9.54 |
 
 **Core row's spec item not signed off.** With bias_mirror and lo_buffer listed as cells of qcore's configuration, the sign-off tool marked core_quadrature as met on the schematic only, because those cells have no layout, even though the bench ran on the extracted qcore. They are the bench's bias and load, not the block under test, so the core bench now includes their schematics as part of its testbench (as it does the reference source), and qcore's configuration lists qcore alone. The row is then judged on the extracted core.
 
