@@ -1,7 +1,7 @@
 model_core: qcore with its bias, routes, buffers and banks at band 0, code 0, and the timing capacitance added for the fit
 .include $ROOT/benches/stimulus.sp
 .include $ROOT/ip/spurquad.sp
-.csparam core_stop=40e-9
+.csparam core_stop=40e-9 probe_side_um={probe_side}
 
 .options noinit
 
@@ -42,6 +42,12 @@ xmix_qn lo_qn 0 mixer_gate
 
 * The core comes up balanced, so I is kicked on purpose.
 ikick 0 ta pwl(0 0 0.5n 0 0.6n 50u 0.9n 50u 1n 0)
+
+* A kit cmim on its own, whose capacitance at the run's corner sizes the
+* cmim added in the fitted runs.
+.param probe_side=20
+vprobe probe 0 dc 0 ac 0
+xprobe probe 0 cap_cmim w={probe_side*1u} l={probe_side*1u}
 
 * Each port is tied through 1 F to a 0 V source, an AC short that leaves the
 * balanced operating point alone. The H sources turn each port's
@@ -129,6 +135,17 @@ foreach drain ip in qp qn
   destroy all
   alter vforce_$drain acmag = 0
 end
+
+* area capacitance of the lone cmim
+echo "name,value" > model_core_cmim.csv
+alter vprobe acmag = 1
+ac lin 1 250e6 250e6
+let c_probe = -imag(i(vprobe))/(2*pi*250e6)
+echo "side_um,$&probe_side_um" >> model_core_cmim.csv
+echo "capacitance,$&c_probe" >> model_core_cmim.csv
+setplot const
+destroy all
+alter vprobe acmag = 0
 
 * coupling ratio at 300 MHz, ten times the gate high-pass
 * core device: gate din driven, drain dip and source ta held

@@ -40,9 +40,7 @@ NOISE_HZ = 100e6
 TAIL_UNITS = 13
 COUPLING_UNITS = 11
 
-# coarse trim bands of each range, and the top of its target band that the
-# serving band's code 0 must reach
-BANDS = 4
+# top of each range's target band, which the serving band's code 0 reaches
 TOPS_HZ = {"hi": 1.1e9, "lo": 0.55e9}
 
 # The fitted core runs bring each core's C_f up to the serving band's at these
@@ -54,17 +52,18 @@ FIT_CODES = (0, 8, 15)
 GROUNDED_CODE = 8
 GROUNDED_SIDE_UM = 9.95
 
-# Added cmim are sized at the typical area capacitance, and each run measures
-# the C_f it got. Below the smallest one the run adds none.
-CMIM_F_PER_UM2 = 1.5e-15
+# Added cmim are sized at the area capacitance of a lone cmim in the core run
+# with nothing added, since the passives corner moves it by 10%. Below the
+# smallest one the run adds none.
 SMALLEST_ADDED = 5e-15
 
 OP_FILE = "model_core_op.csv"
 CORE_AC_FILE = "model_core_ac.csv"
 M_FILE = "model_core_m.csv"
 NOISE_FILE = "model_core_noise.csv"
+CMIM_FILE = "model_core_cmim.csv"
+CMIM_NAMES = ("side_um", "capacitance")
 CAPS_FILE = "model_caps.csv"
-SEARCH_FILE = "serving_band.txt"
 TABLE_FILE = "model_table.csv"
 TABLE_HEADER = "range,code,c_f_ff,c_g_ff,r,tau_s_ps,freq_ghz,phase_error_deg,l1m_dbc"
 PARAMETERS_FILE = "model_parameters.csv"
@@ -335,75 +334,6 @@ def read_caps(folder):
     return {(code, core): core_timing(found, CAPS_FILE, (code, core)) for code in range(CODES) for core in "iq"}
 
 
-# Serving band
-
-def serving_band(code0_hz, top):
-    """The slowest band whose code 0 reaches top, or band 0 when none does.
-
-    code0_hz holds the bands that the search ran. The band found must have its
-    next slower band run and short of top, and every faster band run must reach
-    it, or the runs do not settle the band.
-    """
-    reaching = [band for band, freq in code0_hz.items() if freq >= top]
-    if not reaching:
-        if 0 not in code0_hz:
-            raise ModelError(f"no band run reaches {top / 1e9:g} GHz at code 0, and band 0 was not run")
-        return 0
-    band = max(reaching)
-    if band + 1 < BANDS and band + 1 not in code0_hz:
-        raise ModelError(f"band {band} reaches {top / 1e9:g} GHz at code 0, but band {band + 1} was not run")
-    short = [faster for faster, freq in code0_hz.items() if faster < band and freq < top]
-    if short:
-        raise ModelError(f"band {short[0]} falls short of {top / 1e9:g} GHz at code 0 where the slower "
-                         f"band {band} reaches it")
-    return band
-
-
-def small_integer(text, count, where, label):
-    if not text.isdigit() or int(text) >= count:
-        raise ModelError(f"{where}: {label} {text[:10]!r} is outside 0 to {count - 1}")
-    return int(text)
-
-
-def read_search(folder, range_name):
-    """The band on the trim pins of a range's circuit run, and the code 0 frequency of each band it ran.
-
-    The band must be the one that the runs give, and every run must be at code 0.
-    """
-    top = None
-    band = None
-    code0_hz = {}
-    for line, text in enumerate(waves.read_text_lines(folder, SEARCH_FILE), 1):
-        words = text.split()
-        where = f"{SEARCH_FILE} line {line}"
-        if not words:
-            continue
-        if words[0] == "top_hz" and len(words) == 2 and top is None:
-            top = value(SEARCH_FILE, line, words[1], "top")
-            if abs(top / TOPS_HZ[range_name] - 1) > 1e-6:
-                raise ModelError(f"{where}: top {words[1]} Hz is not the {range_name} range's "
-                                 f"{TOPS_HZ[range_name]:g} Hz")
-        elif words[0] == "trial" and len(words) == 4:
-            trial = small_integer(words[1], BANDS, where, "band")
-            if small_integer(words[2], CODES, where, "code") != 0:
-                raise ModelError(f"{where}: a run at code {words[2]}, where the band search runs code 0 alone")
-            if trial in code0_hz:
-                raise ModelError(f"{where}: band {trial} runs twice")
-            code0_hz[trial] = value(SEARCH_FILE, line, words[3], "frequency")
-            if code0_hz[trial] <= 0:
-                raise ModelError(f"{where}: frequency {words[3]} is not positive")
-        elif words[0] == "band" and len(words) == 2 and band is None:
-            band = small_integer(words[1], BANDS, where, "band")
-        else:
-            raise ModelError(f"{where}: unexpected or repeated line {text[:40]!r}")
-    if top is None or band is None:
-        raise ModelError(f"{SEARCH_FILE}: no {'top_hz' if top is None else 'band'} line")
-    found = serving_band(code0_hz, top)
-    if band != found:
-        raise ModelError(f"{SEARCH_FILE}: band {band} on the trim pins, where the runs give band {found}")
-    return band, code0_hz
-
-
 # The model at one corner
 
 @dataclass
@@ -419,7 +349,6 @@ class Parameters:
     drain_noise: tuple
     c_drains: dict
     bands: dict
-    searches: dict
 
     @property
     def c_drain(self):
@@ -452,13 +381,13 @@ def mean_timing(networks):
     return Timing(c_f=(i.c_f + q.c_f) / 2, c_g=(i.c_g + q.c_g) / 2, tau_s=(i.tau_s + q.tau_s) / 2)
 
 
-def parameters(core_runs, circuit_folders):
+def parameters(core_runs, circuit_folders, bands):
     """The model's parameters from the core runs and each range's circuit run.
 
     core_runs maps each range to its (folder, period) runs, the first with no
-    added capacitance and the others fitted, and circuit_folders each range to
-    its circuit run. The operating point, coupling and noise come from the high
-    range's first run.
+    added capacitance and the others fitted, circuit_folders each range to its
+    circuit run, and bands each range to the serving band that run found. The
+    operating point, coupling and noise come from the high range's first run.
     """
     first = core_runs[RANGES[0]][0][0]
     op = read_named(first, OP_FILE, OP_NAMES)
@@ -478,16 +407,12 @@ def parameters(core_runs, circuit_folders):
     _, c_drains = read_core_ac(first)
 
     caps = {}
-    bands = {}
-    searches = {}
     for range_name in RANGES:
-        folder = circuit_folders[range_name]
-        bands[range_name], searches[range_name] = read_search(folder, range_name)
-        caps.update({(range_name, *key): timing for key, timing in read_caps(folder).items()})
+        caps.update({(range_name, *key): timing for key, timing in read_caps(circuit_folders[range_name]).items()})
     return Parameters(cores=cores, residuals=residuals, caps=caps, m_ratio=m_ratio,
                       m_eff=m_eff, core_gm=m_values["core_gm"], coupling_gm=m_values["coupling_gm"],
                       timing_noise=(noise["ia"], noise["ib"]),
-                      drain_noise=(noise["ip"], noise["in"]), c_drains=c_drains, bands=bands, searches=searches)
+                      drain_noise=(noise["ip"], noise["in"]), c_drains=c_drains, bands=dict(bands))
 
 
 def added_lines(range_name, floating_um=None, grounded_um=None):
@@ -502,11 +427,20 @@ def added_lines(range_name, floating_um=None, grounded_um=None):
     return lines
 
 
-def added_side_um(capacitance):
+def cmim_area_capacitance(folder):
+    """Capacitance per um2 of the core run's lone kit cmim."""
+    probe = read_named(folder, CMIM_FILE, CMIM_NAMES)
+    if probe["side_um"] <= 0 or probe["capacitance"] <= 0:
+        raise ModelError(f"{CMIM_FILE}: a cmim of {probe['side_um']:g} um a side reads "
+                         f"{probe['capacitance'] * 1e15:.4g} fF")
+    return probe["capacitance"] / probe["side_um"] ** 2
+
+
+def added_side_um(capacitance, area_capacitance):
     """Side of the square cmim that adds this capacitance, or None below the smallest."""
     if capacitance < SMALLEST_ADDED:
         return None
-    return math.sqrt(capacitance / CMIM_F_PER_UM2)
+    return math.sqrt(capacitance / area_capacitance)
 
 
 def fit_runs_lines(range_name, base_folder, circuit_folder):
@@ -516,11 +450,12 @@ def fit_runs_lines(range_name, base_folder, circuit_folder):
     range's circuit run in its serving band.
     """
     base = mean_timing(read_core_ac(base_folder)[0])
+    area_capacitance = cmim_area_capacitance(base_folder)
     caps = read_caps(circuit_folder)
 
     def floating_um(code):
         serving = mean_timing({core: caps[code, core] for core in "iq"})
-        return added_side_um(serving.c_f - base.c_f)
+        return added_side_um(serving.c_f - base.c_f, area_capacitance)
 
     lines = [added_lines(range_name, floating_um(code)) for code in FIT_CODES]
     return lines + [added_lines(range_name, floating_um(GROUNDED_CODE), GROUNDED_SIDE_UM)]

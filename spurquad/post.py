@@ -605,14 +605,6 @@ def run_model(args, folder, report):
     report.line(f"m_ratio {params.m_ratio:.3f}, m_eff {params.m_eff:.3f}, drain capacitance "
                 f"{params.c_drains['i'] * 1e15:.1f} fF on I and {params.c_drains['q'] * 1e15:.1f} fF on Q")
     for range_name, band in params.bands.items():
-        runs = ", ".join(f"band {run} at {freq / 1e9:.4f} GHz"
-                         for run, freq in sorted(params.searches[range_name].items()))
-        top = model.TOPS_HZ[range_name] / 1e9
-        if params.searches[range_name][band] < model.TOPS_HZ[range_name]:
-            report.line(f"range {range_name}: no band reaches {top:g} GHz at code 0 ({runs}), so band 0 serves")
-        else:
-            report.line(f"range {range_name}: serving band {band}, the slowest whose code 0 reaches {top:g} GHz "
-                        f"({runs})")
         report.figure(f"band_{range_name}", band, 0)
     for (range_name, code), pair in transistors.items():
         timing = params.timing(range_name, code)
@@ -637,14 +629,22 @@ def model_runs(args, folder, report):
     the others with cmim sized from the serving band's timing networks; the parameters and the transistors'
     pairs."""
     circuit_folders = {}
+    bands = {}
     transistors = {}
     for range_name in model.RANGES:
         circuit_folder = os.path.join(folder, f"circuit_{range_name}")
         os.makedirs(circuit_folder, exist_ok=True)
         decks.run(circuit_folder, "model_circuit",
                   decks.compose(MODEL_CIRCUIT_DECK, extra=model.range_lines(range_name)))
-        model.read_search(circuit_folder, range_name)
+        serving = serving_band(circuit_folder)
+        if abs(serving.top / model.TOPS_HZ[range_name] - 1) > 1e-6:
+            raise waves.MeasureError(f"range {range_name}: the band search ran to {serving.top / 1e9:g} GHz, "
+                                     f"not the range's {model.TOPS_HZ[range_name] / 1e9:g} GHz")
+        if serving.code is not None:
+            raise waves.MeasureError(f"range {range_name}: the band search also set code {serving.code}")
+        report.line(f"range {range_name}: {serving.summary()}")
         circuit_folders[range_name] = circuit_folder
+        bands[range_name] = serving.band
         for code in model.CHECK_CODES:
             pair = window_pair(circuit_folder, f"model_c{code}.raw", args)
             if pair.reason:
@@ -669,7 +669,7 @@ def model_runs(args, folder, report):
         fitted = model.fit_runs_lines(range_name, base[0], circuit_folders[range_name])
         core_runs[range_name] = [base] + [core_run(f"{range_name}{index}", lines)
                                           for index, lines in enumerate(fitted, 1)]
-    return model.parameters(core_runs, circuit_folders), transistors
+    return model.parameters(core_runs, circuit_folders, bands), transistors
 
 
 # Command line

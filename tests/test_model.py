@@ -188,68 +188,6 @@ def test_caps_file_of_both_ranges_fails(tmp_path):
         model.read_caps(str(tmp_path))
 
 
-# Serving band
-
-@pytest.mark.parametrize("runs, band", [
-    ({1: 1.15e9, 2: 1.08e9}, 1),
-    ({1: 1.15e9, 2: 1.12e9, 3: 1.09e9}, 2),
-    ({1: 1.15e9, 2: 1.12e9, 3: 1.105e9}, 3),
-    ({1: 1.05e9, 0: 1.12e9}, 0),
-    ({1: 1.05e9, 0: 1.08e9}, 0),
-])
-def test_serving_band_is_the_slowest_reaching_the_top(runs, band):
-    assert model.serving_band(runs, 1.1e9) == band
-    assert model.serving_band(dict(reversed(list(runs.items()))), 1.1e9) == band
-
-
-def test_serving_band_on_the_low_range_top():
-    assert model.serving_band({1: 0.56e9, 2: 0.54e9}, 0.55e9) == 1
-    assert model.serving_band({2: 0.552e9, 3: 0.548e9}, 0.55e9) == 2
-
-
-@pytest.mark.parametrize("runs, message", [
-    ({1: 1.15e9}, "band 2 was not run"),
-    ({1: 1.05e9}, "band 0 was not run"),
-    ({0: 1.05e9, 1: 1.15e9, 2: 1.0e9}, "band 0 falls short"),
-])
-def test_serving_band_unsettled_fails(runs, message):
-    with pytest.raises(model.ModelError, match=message):
-        model.serving_band(runs, 1.1e9)
-
-
-SEARCH = "top_hz 1.1e9\ntrial 1 0 1.12e+09\ntrial 2 0 1.07e+09\nband 1\n"
-
-
-def test_search_file_reads(tmp_path):
-    (tmp_path / model.SEARCH_FILE).write_text(SEARCH)
-    band, runs = model.read_search(str(tmp_path), "hi")
-    assert band == 1
-    assert runs == {1: pytest.approx(1.12e9), 2: pytest.approx(1.07e9)}
-
-
-@pytest.mark.parametrize("text, range_name, message", [
-    (SEARCH, "lo", "not the lo range's"),
-    (SEARCH.replace("band 1", "band 2"), "hi", "band 2 on the trim pins, where the runs give band 1"),
-    (SEARCH.replace("band 1\n", ""), "hi", "no band line"),
-    (SEARCH.replace("top_hz 1.1e9\n", ""), "hi", "no top_hz line"),
-    (SEARCH.replace("trial 2 0", "trial 2 7"), "hi", "code 7"),
-    (SEARCH.replace("1.07e+09", "1.07e+0x"), "hi", "not a number"),
-    (SEARCH.replace("trial 2 0", "trial 4 0"), "hi", "outside 0 to 3"),
-    (SEARCH + "band 1\n", "hi", "unexpected or repeated"),
-    (SEARCH + "trial 1 0 1.12e+09\n", "hi", "runs twice"),
-    (SEARCH.replace("trial 2 0 1.07e+09\n", ""), "hi", "band 2 was not run"),
-])
-def test_broken_search_file_fails(tmp_path, text, range_name, message):
-    (tmp_path / model.SEARCH_FILE).write_text(text)
-    with pytest.raises(model.waves.MeasureError, match=message):
-        model.read_search(str(tmp_path), range_name)
-
-
-def test_missing_search_file_fails(tmp_path):
-    with pytest.raises(model.waves.MeasureError, match="cannot read"):
-        model.read_search(str(tmp_path), "hi")
-
-
 # Core runs sized from the serving band
 
 def network_rows(prefix, timing):
@@ -263,10 +201,32 @@ def network_rows(prefix, timing):
 
 
 def test_added_side_of_a_cmim():
-    # 150 fF at 1.5 fF/um2 is 10 um on a side
-    assert model.added_side_um(150e-15) == pytest.approx(10.0)
-    assert model.added_side_um(4e-15) is None
-    assert model.added_side_um(-20e-15) is None
+    # 150 fF at 1.5 fF/um2 is 10 um on a side, and at 1.35 fF/um2 10.54 um
+    assert model.added_side_um(150e-15, 1.5e-15) == pytest.approx(10.0)
+    assert model.added_side_um(150e-15, 1.35e-15) == pytest.approx(10.541, abs=1e-3)
+    assert model.added_side_um(4e-15, 1.5e-15) is None
+    assert model.added_side_um(-20e-15, 1.5e-15) is None
+
+
+def write_probe(folder, side, capacitance):
+    (folder / model.CMIM_FILE).write_text(f"name,value\nside_um,{side}\ncapacitance,{capacitance}\n")
+
+
+def test_area_capacitance_of_the_lone_cmim(tmp_path):
+    # 663 fF on 20 um by 20 um
+    write_probe(tmp_path, "20", "6.63046E-13")
+    assert model.cmim_area_capacitance(str(tmp_path)) == pytest.approx(1.6576e-15, rel=1e-4)
+
+
+@pytest.mark.parametrize("side, capacitance, message", [
+    ("20", "-6.6e-13", "reads"),
+    ("0", "6.6e-13", "reads"),
+    ("20", "", "garbled"),
+])
+def test_broken_cmim_file_fails(tmp_path, side, capacitance, message):
+    write_probe(tmp_path, side, capacitance)
+    with pytest.raises(model.waves.MeasureError, match=message):
+        model.cmim_area_capacitance(str(tmp_path))
 
 
 def test_fitted_runs_reach_the_serving_band(tmp_path):
@@ -279,6 +239,7 @@ def test_fitted_runs_reach_the_serving_band(tmp_path):
     lines += network_rows("q", model.Timing(c_f=170e-15, c_g=450e-15, tau_s=1e-12))
     lines += [f"{drain},drain,250e6,1e-4,3e-4" for drain in model.DRAINS]
     (base / model.CORE_AC_FILE).write_text("\n".join(lines) + "\n")
+    write_probe(base, "20", "5.4e-13")
     # C_f of the serving band's code k is 315 + 40 k fF, mean of I at 310 + 40 k and Q at 320 + 40 k
     lines = ["code,core,mode,freq,real,imag"]
     for code in range(model.CODES):
@@ -288,8 +249,8 @@ def test_fitted_runs_reach_the_serving_band(tmp_path):
     (circuit / model.CAPS_FILE).write_text("\n".join(lines) + "\n")
 
     runs = model.fit_runs_lines("lo", str(base), str(circuit))
-    # added C_f 150, 470 and 750 fF against the base's mean of 165 fF
-    sides = [math.sqrt(added / 1.5) for added in (150, 470, 750)]
+    # added C_f 150, 470 and 750 fF against the base's mean of 165 fF, at 540 fF / 400 um2
+    sides = [math.sqrt(added / 1.35) for added in (150, 470, 750)]
     assert len(runs) == 4
     for lines, side in zip(runs, sides + sides[1:2]):
         assert lines[0] == ".param lo_level=1"
