@@ -5,11 +5,6 @@ model_circuit: whole spurquad in one range's serving band, timing-node admittanc
 .include $ROOT/benches/testbench.inc
 .include $ROOT/benches/static_code.inc
 
-* At ss_cold the operating point of the high range's band 1, code 0 fails
-* gmin and source stepping when the reference loop finds its own way. A
-* nodeset on the loop's sense node at its target voltage leads it in.
-.nodeset v(xiref.sense)={0.1*iref_scale}
-
 * The range comes from the post script as lo_level. The serving band is
 * found ahead of this deck's control section and left on the trim pins, and
 * the search file holds the kick on I.

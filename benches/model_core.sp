@@ -11,6 +11,7 @@ rsup vdd_pin vdd 0.5
 vref_sup vdd_ref_pin 0 {vdd}
 rref_sup vdd_ref_pin vdd_ref 0.5
 xiref iref vdd_ref 0 iref_source
+.nodeset v(xiref.sense)={0.1*iref_scale}
 ven en_src 0 {vdd}
 ren en_src en 1k
 vvg vg_src 0 dc 0.55 ac 1

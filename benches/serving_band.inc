@@ -102,6 +102,11 @@ while $sb_more > 0
   end
   let sb_f = band_edges/(sb_last_edge - sb_edge)
   set sb_freq = "$&sb_f"
+  strcmp sb_missing "$sb_freq" ""
+  if $sb_missing = 0
+    echo "Error: the short run of band $sb_trial at code $sb_code gave no frequency"
+    quit 1
+  end
   echo "trial $sb_trial $sb_code $sb_freq" >> $sb_file
   setplot const
   destroy all

@@ -16,6 +16,11 @@ vref_sup vdd_ref_pin 0 {vdd}
 rref_sup vdd_ref_pin vdd_ref 0.5
 xiref iref vdd_ref 0 iref_source
 
+* At ss_cold the operating point of the high range's band 1, code 0 fails
+* gmin and source stepping when the reference loop finds its own way, so its
+* sense node is led in at the loop's target voltage.
+.nodeset v(xiref.sense)={0.1*iref_scale}
+
 * static pins through 1 kohm, 100 ps edges; band 0 unless a deck sets the trim
 .param trim_level0=0 trim_level1=0
 ven en_src 0 pwl(0 {en_start*vdd} {en_at} {en_start*vdd} {en_at+100p} {vdd})

@@ -10,9 +10,8 @@ model. Rows 29 to 35 came up while the first circuit was built. Rows 36 to 45
 came from runs of the drawn core where CI does not look (its internal nodes at
 the failing point) and from one review of the revised plan for the faster core
 and the coarse trim, worked by hand from the plan's tables and the kit's model
-cards. A row whose fix belongs to the coarse trim, the model across the bands or
-the records on the circuit as it ships stands in signoff/pending until it is
-built.
+cards. A row whose fix belongs to the model across the bands or the records on
+the circuit as it ships stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -121,8 +120,9 @@ built.
        hides it.
      - fatal for those rows, out of reach by analysis
      - Rows tune_*_hot and tune_*_cold held in the locked limits. Three bank
-       attempts recorded in the design notes (Tuning over temperature); the
-       rows stay pending with the band of the kept attempt.
+       attempts recorded in the design notes (Tuning over temperature) showed
+       that no 4-bit bank reaches them. The faster core with a two-bit coarse
+       trim (rows 37 and 41 to 43) meets them on the extracted core.
      - rows tune_*_hot and tune_*_cold, the design notes
    * - 15
      - The tune benches stepped the code in one transient. At ss, wcs, 85 C on
@@ -318,7 +318,9 @@ built.
      - fatal for tune_hi_top_hot
      - A faster core sized from measured sensitivities (the speed record,
        Period against added capacitance, and Sizing of a faster core in the
-       design notes), then the two-bit coarse trim. Pending until built.
+       design notes), then the two-bit coarse trim. Built: band 0, code 0
+       runs at 1.123 GHz there on the extracted core (design notes, Faster
+       core and coarse trim, as built).
      - tune_hi_top_hot, tune_lo_top_hot
    * - 38
      - Only the model shows phase noise against coupling, and it barely moves
@@ -352,7 +354,8 @@ built.
      - serious
      - k sized from the period against cmim added at the drains and at the
        timing nodes (the speed record) with widths scaled, and the headroom
-       crossing run again on the faster core. Pending until built.
+       crossing run again on the faster core (tran_hi, tran_lo and startup at
+       ss with bcs passives and -40 C, in the design notes).
      - the speed record; tune_hi_top_hot; the crossings record
    * - 42
      - Off trim units hang their switch junctions on the timing nodes through
@@ -360,7 +363,8 @@ built.
        which lowers r and the fastest top by 1 to 3%.
      - moderate
      - Counted in the band 0 budget from the grounded-capacitance slope of the
-       speed record. Measured with the full bank when the trim is built.
+       speed record, and measured: every tune run carries the full bank, and
+       band 0 at ss, wcs, 85 C runs at 1.123 GHz with the off trim units.
      - tune_hi_top_hot
    * - 43
      - A faster core moves band 0, code 0 at ff, 85 C, 1.08 V to about 1.55 GHz,
@@ -368,8 +372,8 @@ built.
      - serious
      - The band-judging benches run the serving band, the slowest whose code 0
        reaches the top of the target band. The follower's gain no longer
-       carries the body effect (row 36). The serving band is pending with the
-       coarse trim.
+       carries the body effect (row 36). tran, startup, mc and pn find the
+       serving band themselves from short runs at code 0 and print it.
      - swing_hi, swing_hi_low_supply
    * - 44
      - With two bands reaching the target band at most corners, the tune
@@ -390,5 +394,6 @@ built.
        added cmim, the model compared in the fastest and the slowest band, the
        code unit set from band 0's measured first step. The model now fits V_H's
        slope against r from a fourth core run with grounded cmim (Model in the
-       design notes); the bands wait for the coarse trim and stay pending.
+       design notes). The model bench now compares in each range's serving
+       band; the fastest and the slowest band stay pending.
      - model_frequency; tune_hi_step_hot

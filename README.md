@@ -3,21 +3,21 @@
 spurquad is the quadrature LO generator of a low-IF receiver on IHP SG13G2. Two relaxation oscillators, I and Q, are locked 90 degrees apart by strong cross-coupling (m = Gmc/Gm near 0.46), which lowers phase noise and the sensitivity of quadrature to core mismatch without an inductor. It covers 0.9 to 1.1 GHz on the high range and 0.45 to 0.55 GHz on the low range, from a 1.08 to 1.32 V supply over -40 to 85 C, and drives the switch gates of a passive mixer through source followers and coupling capacitors. The circuit is hand-written SPICE on the kit's sg13_lv transistors, rsil and rppd resistors and cap_cmim capacitors. There is no logic.
 
 ```
- iref  en                                   lo  code[3:0]
-   |    |                                    |      |
- +-v----v------+  nbias, vcg        +--------v------v--------+  +------------------------+
- | bias_mirror |------------+------>| cap_bank (I)           |  | cap_bank (Q)           |
- +-------------+            |       +-----+-------------+----+  +----+-------------+-----+
-        | vfb               |            ta            tb           qa            qb
-        |          +--------v--------------+-------------+------------+-------------+----+
-        |          | qcore: core I and core Q, each with rsil loads and its fixed         |
-        |          | timing cmim; coupling I->Q (straight) and Q->I (crossed) with their  |
-        |          | gate cmim and rppd. Drawn common-centroid, simulated extracted.      |
-        |          +-----+---------+----------------------------+---------+-------------+
-        |             dip|         |din                      dqp|         |dqn
-        |          +-----v---------v-----+                +-----v---------v-----+
-        +--------->| lo_buffer I         |--> lo_ip,lo_in | lo_buffer Q         |--> lo_qp,lo_qn
-                   +---------------------+  (Cc, rppd     +---------------------+
+ iref  en                             lo  ctrim[1:0]  code[3:0]
+   |    |                              |      |         |
+ +-v----v------+  nbias, vcg        +--v------v---------v---+  +-----------------------+
+ | bias_mirror |------------+------>| cap_bank (I)          |  | cap_bank (Q)          |
+ +-------------+            |       +-----+------------+----+  +----+------------+-----+
+        | vfb               |            ta           tb           qa           qb
+        |          +--------v--------------+------------+------------+------------+----+
+        |          | qcore: core I and core Q, each with rsil loads and its fixed       |
+        |          | timing cmim; coupling I->Q (straight) and Q->I (crossed) with      |
+        |          | their gate cmim and rppd. Drawn common-centroid.                   |
+        |          +-----+---------+---------------------------+---------+------------+
+        |             dip|         |din                     dqp|         |dqn
+        |          +-----v---------v-----+               +-----v---------v-----+
+        +--------->| lo_buffer I         |--> lo_ip,lo_in| lo_buffer Q         |--> lo_qp,lo_qn
+                   +---------------------+  (Cc, rppd    +---------------------+
                                              to vg)
 ```
 
@@ -89,7 +89,7 @@ The records outside CI are in doc/. The crossings record (Crossings of the sign-
 | iref | 100 uA at 27 C, a bandgap voltage across rsil, so it follows 1/R of rsil |
 | vg | 0.55 V in the testbenches, set by the receiver |
 | mixer load | one passive mixer's switch gates, two 32 um by 0.13 um sg13_lv_nmos a pin (about 100 fF) |
-| pin drive | en, lo and code pins through 1 kohm from the supply rails, static in use |
+| pin drive | en, lo, code and ctrim pins through 1 kohm from the supply rails, static in use |
 
 ## Pins
 
@@ -100,6 +100,7 @@ The records outside CI are in doc/. The crossings record (Crossings of the sign-
 | en | in | enable, static, 1 = running |
 | lo | in | static, 0 = high range (1 GHz), 1 = low range (500 MHz) |
 | code0 to code3 | in | static bank code, binary, code 0 is the highest frequency |
+| ctrim0, ctrim1 | in | static coarse trim, binary, band 0 (both low) is the fastest; the receiver picks the band and the code for the die and the temperature it finds |
 | vg | in | mixer gate bias, set by the receiver |
 | lo_ip, lo_in, lo_qp, lo_qn | out | mixer switch gates, AC-coupled onto vg |
 

@@ -1,23 +1,23 @@
 # spurquad datasheet
 
-spurquad is the quadrature LO generator of a low-IF receiver on IHP SG13G2. Two relaxation oscillators, I and Q, are locked 90 degrees apart by strong cross-coupling, and source followers drive the switch gates of a passive mixer from them through coupling capacitors. A range pin and a 4-bit code set the frequency, 0.9 to 1.1 GHz on the high range and 0.45 to 0.55 GHz on the low range.
+spurquad is the quadrature LO generator of a low-IF receiver on IHP SG13G2. Two relaxation oscillators, I and Q, are locked 90 degrees apart by strong cross-coupling, and source followers drive the switch gates of a passive mixer from them through coupling capacitors. A range pin, a 2-bit coarse trim and a 4-bit code set the frequency, 0.9 to 1.1 GHz on the high range and 0.45 to 0.55 GHz on the low range, at every process, supply and temperature.
 
 ```
- iref  en                                   lo  code[3:0]
-   |    |                                    |      |
- +-v----v------+  nbias, vcg        +--------v------v--------+  +------------------------+
- | bias_mirror |------------+------>| cap_bank (I)           |  | cap_bank (Q)           |
- +-------------+            |       +-----+-------------+----+  +----+-------------+-----+
-        | vfb               |            ta            tb           qa            qb
-        |          +--------v--------------+-------------+------------+-------------+----+
-        |          | qcore: core I and core Q, each with rsil loads and its fixed         |
-        |          | timing cmim; coupling I->Q (straight) and Q->I (crossed) with their  |
-        |          | gate cmim and rppd. Drawn common-centroid, simulated extracted.      |
-        |          +-----+---------+----------------------------+---------+-------------+
-        |             dip|         |din                      dqp|         |dqn
-        |          +-----v---------v-----+                +-----v---------v-----+
-        +--------->| lo_buffer I         |--> lo_ip,lo_in | lo_buffer Q         |--> lo_qp,lo_qn
-                   +---------------------+  (Cc, rppd     +---------------------+
+ iref  en                             lo  ctrim[1:0]  code[3:0]
+   |    |                              |      |         |
+ +-v----v------+  nbias, vcg        +--v------v---------v---+  +-----------------------+
+ | bias_mirror |------------+------>| cap_bank (I)          |  | cap_bank (Q)          |
+ +-------------+            |       +-----+------------+----+  +----+------------+-----+
+        | vfb               |            ta           tb           qa           qb
+        |          +--------v--------------+------------+------------+------------+----+
+        |          | qcore: core I and core Q, each with rsil loads and its fixed       |
+        |          | timing cmim; coupling I->Q (straight) and Q->I (crossed) with      |
+        |          | their gate cmim and rppd. Drawn common-centroid.                   |
+        |          +-----+---------+---------------------------+---------+------------+
+        |             dip|         |din                     dqp|         |dqn
+        |          +-----v---------v-----+               +-----v---------v-----+
+        +--------->| lo_buffer I         |--> lo_ip,lo_in| lo_buffer Q         |--> lo_qp,lo_qn
+                   +---------------------+  (Cc, rppd    +---------------------+
                                              to vg)
 ```
 
@@ -33,6 +33,7 @@ The coupling from Q to I is crossed and the one from I to Q straight, so Q lags 
 | en | in | 0 or vdd, static | enable, 1 = running |
 | lo | in | 0 or vdd, static | range select, 0 = high range (1 GHz), 1 = low range (500 MHz) |
 | code0 to code3 | in | 0 or vdd, static | bank code, binary with code0 the least significant bit. Code 0 gives the highest frequency. |
+| ctrim0, ctrim1 | in | 0 or vdd, static | coarse trim, binary with ctrim0 the least significant bit, four bands of 16 codes a range. Band 0 (both low) is the fastest. The receiver picks the band and the code at power-up for the die and the temperature it finds. |
 | vg | in | 0.55 V | mixer gate bias, set by the receiver |
 | lo_ip, lo_in | out | centred on vg | I to the mixer switch gates, AC-coupled onto vg |
 | lo_qp, lo_qn | out | centred on vg | Q to the mixer switch gates, AC-coupled onto vg, lagging I by 90 degrees |
@@ -46,7 +47,7 @@ The coupling from Q to I is crossed and the one from I to Q straight, so Q lags 
 | iref | 100 uA at 27 C, made as a bandgap voltage across rsil, so it follows 1/R of rsil |
 | vg | 0.55 V in the testbenches, set by the receiver |
 | mixer load | the switch gates of one passive mixer, two 32 um by 0.13 um sg13_lv_nmos on each output pin (about 100 fF) |
-| pin drive | en, lo and code pins driven through 1 kohm from the supply rails, static in use |
+| pin drive | en, lo, code and ctrim pins driven through 1 kohm from the supply rails, static in use |
 
 The benches run at three corners: tt (1.20 V, 27 C), ss_cold (ss with wcs passives, 1.08 V, -40 C) and ff_hot (ff with bcs passives, 1.32 V, 85 C).
 

@@ -101,6 +101,49 @@ The power adds 24 tail units and 10 coupling units at 57 uA and takes 8 buffer u
 
 One check was run on an uncommitted copy of the circuit, on schematics (signoff sim --schematic of tran_hi and tran_lo at code 0), with qcore's extracted wiring stood in by 45 fF at each drain and 80 fF at each timing node and no trim units. At ss with wcs passives and 85 C the copy as it is ran at 0.935 GHz on the high range and 0.436 GHz on the low range, and the copy scaled to the table above at 1.322 and 0.672 GHz. The high range's period fell to 0.707 of its value, where the linear split predicts 0.708 without trim load, and the low range's to 0.648 against 0.677. The scaled copy drew 8.24 mW at tt at code 0 of the high range, its m_eff at ss, wcs, 85 C was 0.477 against 0.423 unscaled, and its swing at ss, wcs, 85 C was 594.8 mVpp at 1.32 GHz. Applied to the extracted core's 1149 ps, the same factor with 110 fF of trim load gives about 871 ps (1.148 GHz). The faster core is built and measured with the trim, and its sizing is then set from its own band 0 runs at ss with wcs passives and 85 C.
 
+### Faster core and coarse trim, as built
+
+The core follows the recorded sizing (R_L 246 ohm from a 1 um by 35 um rsil, 13 tail units and 11 coupling units of 57 uA, pair halves of 27 um, coupling halves of 18 um, 18 um tail switches, 0.73 pF coupling gate cmim with 11 kohm of rppd, eight sink units a buffer side). The bank holds two trim units a range beside the code units. ctrim0 switches 12.5 code units and ctrim1 25, each as one floating unit with its switch widened in proportion, so that it keeps the code unit's RC corner. On the low range each trim unit has a twin of klow times its capacitance behind the series pair gated by lo, as the low-range code units do. The code unit is 36 fF, the range capacitor 1 pF and klow stays at 1.7. The receiver picks the band and the code, so no trim logic sits in the IP.
+
+The sizing was done on the whole circuit with qcore extracted, from short transients at codes 0, 1 and 15 of every band at ss with wcs passives at 85 C (the top) and at ff with bcs passives at -40 C (the bottom).
+
+| Run | Bank | Band 0, code 0 at ss, 85 C (GHz) | First step there | Band 3, code 15 at ff, -40 C (GHz) | Overlap of adjacent bands |
+|---|---|---|---|---|---|
+| A, schematic with 45 fF a drain and 80 fF a timing node | Cu 28.3 fF, weights 12.5 and 25, trim switches twice as wide | 1.215 | 3.23% | 0.983 | 1.3 to 2.6% |
+| A, extracted | the same | 1.104 | 2.97% | 0.957 | 1.4 to 2.7% |
+| B, extracted | Cu 34 fF, weights 12 and 24, switches in proportion | 1.129 | 3.46% | 0.916 | 3.4 to 6.2% |
+| C, extracted, 30 fF less fixed capacitance | Cu 36 fF, weights 12 and 24 | 1.172 | 3.81% | 0.903 | 3.5 to 6.6% |
+| D, extracted | Cu 35 fF, weights 13 and 26 | 1.124 | 3.48% | 0.878 | 2.1 to 4.0% |
+| kept, extracted (tune benches) | Cu 36 fF, weights 12.5 and 25, crange 1 pF | 1.123 | 3.52% | 0.880 | about three codes |
+
+Run C took the fixed capacitance from 150 to 120 fF in a scratch copy with a negative 30 fF capacitor across each core, which stands for a four-unit strip without redrawing the core. It bought 4% at the top, but its first step came within 0.2% of the limit and its bottom still missed, so the five-unit strip stays.
+
+**Stand-in wiring read the core 9% fast.** With qcore's extraction stood in by 45 fF at each drain and 80 fF at each timing node, band 0 ran at 1.215 GHz at ss with wcs passives and 85 C, and the redrawn extraction gave 1.104 GHz. The redrawn core's coupling gate buses carry about 42 fF a gate, and the timing nodes about 92 fF. Every sizing run after that was made on the extracted core.
+
+**The slowest band did not reach 0.9 GHz at ff with bcs passives and -40 C.** With Cu 28.3 fF the four bands spanned 2.22 in frequency at one corner, where 1.1 GHz at ss, 85 C and 0.9 GHz at ff, -40 C need about 2.4 with margin. The period grows less for each unit as the bank fills (at ff, -40 C about 12.5 ps a unit in band 0 and 9.0 ps in band 3), so a larger trim weight alone opens gaps between the bands. Cu went to 36 fF, the largest that keeps band 0's first step at ss, 85 C under 4% with some margin (3.52%), and the trim weights to 12.5 and 25 units, which leaves about three codes of overlap between adjacent bands at both points.
+
+**Wider trim switches cost more than they gave.** Trim switches twice as wide as proportion (run A) hung twice the junction load on the timing nodes while band 0 runs, and made the trim units weigh more against the codes, so the overlap shrank to one or two codes. The trim switches now keep the code unit's RC corner.
+
+**Low range's first step near 4% at ss, 85 C.** With the 800 fF range capacitor the low range's band 0 stepped 3.73% from code 0 to 1 there, with its top 15% above 0.55 GHz. The range capacitor went to 1 pF, which brings the first step to 3.43% and the top to 0.586 GHz.
+
+**The tune deck ran every band.** The first four-band deck marked a band as reaching the target band with nested if blocks that set one element of a vector at a time, and ngspice ran every band at every code. The deck now compares the vectors of code 0 and code 15 frequencies as a whole, on the constant plot, so that the transients' `destroy all` leaves them alone.
+
+**Headroom at ss with bcs passives and -40 C.** This crossing carries 1.33 times the reference current, because iref follows 1/R of rsil, and is the tail sinks' worst case. On the faster core it serves from band 3 (code 0 at 1.106 GHz), and tran_hi and tran_lo lock in quadrature at codes 0, 8 and 15 with -0.43 to -0.37 deg of phase error, at least 694 mVpp of swing and 9.46 mW from the supply, while all four start-ups settle within 3.8 ns with I leading (signoff sim of benches/records.toml at that corner, circuit of commit 2030533).
+
+**Operating point lost at ss_cold.** The model's whole-circuit deck and tran_hi failed their operating point at ss_cold on the high range's band 1, code 0, where gmin and source stepping both gave up while the testbench's reference loop looked for its own way in. A nodeset on the loop's sense node at its target voltage (0.1 V) leads it in, and the shared testbench carries it for every whole-circuit deck. The band search also checks each of its short runs for a frequency and stops the deck where one gave none.
+
+The tune benches on the extracted core give the figures below (signoff sim of tune_hi and tune_lo, and of span_hi and span_lo at tt, at commit 2030533). Only the bands that reach into the target band run all 16 codes.
+
+| Point | High range top / bottom (GHz) | Step, gap (%) | High range bands run in full | Low range top / bottom (GHz) | Step, gap (%) |
+|---|---|---|---|---|---|
+| tt | 1.504 / 0.603 | 3.67, 2.34 | 0, 1 | 0.785 / 0.286 | 3.51, 2.27 |
+| ss_cold | 1.598 / 0.655 | 2.02, 1.91 | 1, 2 | 0.849 / 0.277 | 2.61, 2.61 |
+| ff_hot | 1.526 / 0.634 | 3.57, 2.24 | 0, 1 | 0.821 / 0.327 | 2.11, 2.03 |
+| ss, wcs, 85 C | 1.123 / 0.455 | 3.52, 3.52 | 0 | 0.586 / 0.221 | 3.43, 3.33 |
+| ff, bcs, -40 C | 2.157 / 0.880 | 1.48, 1.37 | 2, 3 | 1.144 / 0.415 | 1.89, 1.87 |
+| tt, -40 C | 1.841 / 0.748 | | | 0.974 / 0.333 | |
+| tt, 85 C | 1.300 / 0.525 | | | 0.681 / 0.264 | |
+
 ## Layout
 
 qcore is drawn by layout/qcore.py, which places the kit's PCells and draws the buses by hand (`make layout`, `make layout-plot`). The unit sizes come from the parameter file that the schematic includes, so the two cannot drift apart. The cell is 217 um by 124 um (26,897 um2 in the LVS figure of the faster core, signoff run of signoff/qcore.toml at commit 7923a63), against 140 um by 117 um before the speed-up. Nearly all of the growth is the sink row, which holds 74 units and two dummies in about 187 um.
