@@ -273,6 +273,10 @@ Three attempts followed, each on the same runs at tt, ss_cold and ff_hot (signof
 
 A drain-settling term (the threshold relaxing with R_L times the drain capacitance, 98 ps at tt) fitted the high range's curvature when fitted freely but made the worst case no better once its time constant came from the measured drain load, so it is not in the model. The model keeps attempt 3. Its worst point is the low range's code 15 at ss_cold, where the transistors run 2.7% faster than the model.
 
+**The model in the serving band.** The model bench now finds each range's serving band with the same search as tran, reads the timing networks of that band's 16 codes and runs the transistors at its codes 0, 8 and 15. The core runs stay at band 0, code 0. A fit whose added cmim spanned only band 0's capacitance (389 to 732 fF of C_d) put band 1 at tt 6.6% slow on the high range's code 15 (0.914 against 0.978 GHz), because band 1 sits at 741 to 1166 fF and the period is not linear in C_d. The fitted runs now add floating cmim up to the serving band's C_f at codes 0, 8 and 15, and a fourth run adds code 8's C_f with about 150 fF to ground. At ff_hot those runs still fell about 8% short of the band's C_f, because the cmim was sized at the typical 1.5 fF/um2. A lone 20 um cmim in the base core run now measures the corner's area capacitance, and the fitted runs' C_f then match the band's within 0.3%.
+
+With the new bank tau_s is 22 to 50 ps, three to five times its former value, and the series loss that the model takes as 4 r tau_s measures about 4.0 r tau_s at tt, 4.3 to 5.3 at ss_cold and 2.7 to 3.8 at ff_hot. The fit reproduces the core runs within 2 to 4 ps, so that loss sets the model's error: 0.87% at tt, 2.43% at ss_cold (the low range's code 15, model slow) and 2.55% at ff_hot (the high range's code 8, model fast) on the schematics (signoff sim of the model bench, circuit of commit 95a4e09). Core runs with the trim on in the serving band would take the loss into the calibration, and are left for the model across the bands.
+
 ## Benches
 
 **No charge reached the core in the first phase-noise run.** `alter @$source[pulse]` does not expand the variable, so the injection sources kept zero amplitude and the measured sensitivity was numerical noise, about 1e9 rad/C. The deck now writes `alter @{$source}[pulse]`, and the sensitivity came out near 1e13 rad/C, as the core's charge swing predicts.
