@@ -19,7 +19,7 @@ endif
 at_options = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 sim = signoff sim $(CONFIG)
 
-.PHONY: setup tran tune settle startup mc mc-corners mc-split crossings speed model-map model-supply model-coupling pn model test signoff layout pex layout-plot plots clean
+.PHONY: setup tran tune span settle startup mc mc-corners mc-split crossings speed model-map model-supply model-coupling pn model test signoff layout pex layout-plot plots clean
 
 setup:
 	bash tools/setup.sh
@@ -30,6 +30,10 @@ tran: setup layout
 # the hot and cold tuning rows: make tune CORNER=ss T=85, make tune CORNER=ff T=-40
 tune: setup layout
 	$(sim) tune_$(RANGE) --corner $(corner_name) $(at_options)
+
+# codes 0 and 15 of every band, as the typical die's rows: make span T=-40
+span: setup layout
+	$(sim) span_$(RANGE) --corner $(corner_name) $(at_options)
 
 settle: setup layout
 	$(PYTHON) tools/settle_record.py

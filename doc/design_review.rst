@@ -382,7 +382,10 @@ the circuit as it ships stands in signoff/pending until it is built.
      - serious
      - Each code now starts with the coupling gates and vcg seeded where they
        settle and runs a fixed count of cycles after 6 ns, in place of 35 ns
-       (Benches in the design notes).
+       (Benches in the design notes). Codes 0 and 15 of a band that does not
+       reach the target band are run alone. With the faster core's heavier
+       netlist the CI run still took 57 minutes, which stands in the pending
+       list.
      - the CI run's time, in the README
    * - 45
      - V_H taken as the slope of the period against a floating cmim includes

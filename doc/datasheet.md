@@ -21,7 +21,7 @@ spurquad is the quadrature LO generator of a low-IF receiver on IHP SG13G2. Two 
                                              to vg)
 ```
 
-The coupling from Q to I is crossed and the one from I to Q straight, so Q lags I. Each cap_bank switches its binary-weighted units onto one core's timing nodes. Every whole-circuit bench simulates qcore from its extracted layout and the other blocks from their schematics.
+The coupling from Q to I is crossed and the one from I to Q straight, so Q lags I. Each cap_bank switches its binary-weighted code units and its two trim units onto one core's timing nodes. Every whole-circuit bench simulates qcore from its extracted layout and the other blocks from their schematics.
 
 ## Pins
 
@@ -53,52 +53,55 @@ The benches run at three corners: tt (1.20 V, 27 C), ss_cold (ss with wcs passiv
 
 ## Results
 
-Every row is judged at tt (1.20 V, 27 C), ss_cold (ss with wcs passives, 1.08 V, -40 C) and ff_hot (ff with bcs passives, 1.32 V, 85 C), and each figure is the worst over the corners it is judged at, with the corner in parentheses. The hot and cold tuning rows are judged at ss with wcs passives at 85 C and ff with bcs passives at -40 C.
+Every row is judged at tt (1.20 V, 27 C), ss_cold (ss with wcs passives, 1.08 V, -40 C) and ff_hot (ff with bcs passives, 1.32 V, 85 C), and each figure is the worst over the points it is judged at, with the corner in parentheses. The hot and cold tuning rows are judged at ss with wcs passives at 85 C and ff with bcs passives at -40 C, the low-supply swing rows at ff with bcs passives, 85 C and 1.08 V, and a typical die at tt at -40 C and 85 C.
 
-These results predate the swing fix at ff, 85 C and 1.08 V (isolated followers, larger input capacitors and units at 8/7 of their current) and the model's grounded calibration, which moved most figures and added four rows. The README's results table gives the CI run after them, and this sheet is redrawn from one final run once the coarse trim has landed.
+The figures are from the CI run of commit e777546 (57 min 19 s on 8 cores), in which every bench simulates qcore from its extracted layout and the other blocks from their schematics, with the faster core and the two-bit coarse trim. The band column gives the band that each bench served at tt, ss_cold and ff_hot, found by the bench itself. The schematic and model columns of the earlier sheet were of the slower core with one band a range and are left out until they are made again on this circuit.
 
-The extracted-core column is the CI run of commit 45d6831, in which every bench simulates qcore from its extracted layout and the other blocks from their schematics. The schematic column is the circuit before it was re-centred on the extracted core, from the signoff run of commit 0af6be3 (tune_lo and start-up at ss_cold from commit c450aa3, pn from commit 10caac2). The model column comes from the model bench in the same CI run of commit 45d6831, except the hot and cold tuning rows, which come from the model's tuning map (commit 35b3c42, before the drain stubs). The model has no figure for the rows left blank.
-
-| row | figure | limit | schematic | extracted core | model | status |
+| row | figure | limit | extracted core | margin | status | band |
 |---|---|---|---|---|---|---|
-| quadrature | I and Q locked, Q lagging by 80 to 100 deg (1 = yes) | at least 1 | 1 | 1 | | met |
-| tune_hi_top | high range, top of the 16 codes | at least 1.1 GHz | 1.178 (tt) | 1.140 (tt) | 1.132 (tt) | met |
-| tune_hi_bottom | high range, bottom of the 16 codes | at most 0.9 GHz | 0.846 (ss_cold) | 0.813 (ss_cold) | 0.816 (ss_cold) | met |
-| tune_hi_step | high range, largest step between codes | at most 4 % | 3.61 (ff_hot) | 3.83 (tt) | 3.07 (tt) | met |
-| tune_lo_top | low range, top | at least 0.55 GHz | 0.566 (tt) | 0.562 (tt) | 0.562 (tt) | met |
-| tune_lo_bottom | low range, bottom | at most 0.45 GHz | 0.420 (ff_hot) | 0.415 (ff_hot) | 0.413 (ff_hot) | met |
-| tune_lo_step | low range, largest step | at most 4 % | 3.77 (ss_cold) | 3.27 (ss_cold) | 3.47 (ss_cold) | met |
-| tune_hi_top_hot | high range top, ss with wcs passives at 85 C | at least 1.1 GHz | 0.875 | 0.845 | 0.845 | out of reach for a 4-bit bank with 4% steps |
-| tune_hi_bottom_cold | high range bottom, ff with bcs passives at -40 C | at most 0.9 GHz | 1.158 | 1.118 | 1.130 | out of reach, as above |
-| tune_hi_step_hot, _cold | high range step at those two points | at most 4 % | 3.41, 3.46 | 3.87, 3.67 | | met |
-| tune_lo_top_hot | low range top, ss with wcs passives at 85 C | at least 0.55 GHz | 0.425 | 0.416 | 0.419 | out of reach, as above |
-| tune_lo_bottom_cold | low range bottom, ff with bcs passives at -40 C | at most 0.45 GHz | 0.559 | 0.573 | 0.567 | out of reach, as above |
-| tune_lo_step_hot, _cold | low range step at those two points | at most 4 % | 3.20, 3.40 | 2.98, 3.03 | | met |
-| phase_error_hi | phase error, high range, codes 0, 8, 15 | within 2 deg | 0.002 | -0.56 (ff_hot) | -0.15 (tt) | met |
-| phase_error_lo | phase error, low range | within 2 deg | 0.002 | -0.59 (ff_hot) | -0.09 (tt) | met |
-| phase_error_mismatch | phase error, mean and 3 sigma of 30 seeds, tt, code 8 | within 3 deg | -0.69 to 0.58 | -1.03 to 0.05 | | met |
-| phase_error_stretch | phase error, stretch goal | within 1 deg | 0.002 | -0.56 (ff_hot) | -0.15 (tt) | met |
-| amplitude_hi | I/Q amplitude ratio, high range | within 0.3 dB | 0.000 | 0.102 (ff_hot) | | met |
-| amplitude_lo | I/Q amplitude ratio, low range | within 0.3 dB | 0.000 | 0.031 (ff_hot) | | met |
-| amplitude_mismatch | amplitude ratio, mean and 3 sigma of 30 seeds, tt | within 0.3 dB | -0.13 to 0.14 | -0.07 to 0.14 | | met |
-| swing_hi | smaller differential swing at the mixer gates, high range | at least 400 mVpp | 529 (ff_hot) | 434 (ff_hot) | | met |
-| swing_lo | the same, low range | at least 400 mVpp | 573 (ss_cold) | 570 (ff_hot) | | met |
-| startup_time | enable to 90% amplitude, four kicks | at most 50 ns | 4.74 (ss_cold) | 3.71 (ss_cold) | | met |
-| startup_order | I leads Q after every start (1 = yes) | at least 1 | 1 | 1 | | met |
-| phase_noise | at 1 MHz from 1 GHz, code 6, an estimate | at most -85 dBc/Hz | -90.6 (ss_cold) | -92.3 (ff_hot) | -93.3 (ss_cold) | met |
-| phase_noise_stretch | the same, stretch goal at tt | at most -92 dBc/Hz | -91.3 | -93.1 | -93.6 | met |
-| power | supply power at tt, high range | at most 9 mW | 5.47 | 5.47 | | met |
-| model_frequency | the model against the transistors, codes 0, 8 and 15 of both ranges | at most 3 % | | 2.69 (ss_cold) | | met |
+| quadrature | I and Q locked, Q lagging by 80 to 100 deg (1 = yes) | at least 1 | 1 | | met | tran_hi 0, 1, 0 |
+| tune_hi_top | high range, top over every band and code | at least 1.1 GHz | 1.504 (tt) | 0.404 GHz | met | all |
+| tune_hi_bottom | high range, bottom | at most 0.9 GHz | 0.655 (ss_cold) | 0.245 GHz | met | all |
+| tune_hi_step | high range, largest step between codes of the bands that reach 0.9 to 1.1 GHz | at most 4 % | 3.67 (tt) | 0.33 % | met | 0 and 1, 1 and 2, 0 and 1 |
+| tune_hi_gap | high range, largest gap between successive frequencies over 0.9 to 1.1 GHz (a row of the project) | at most 4 % | 2.34 (tt) | 1.66 % | met | all |
+| tune_lo_top | low range, top | at least 0.55 GHz | 0.785 (tt) | 0.235 GHz | met | all |
+| tune_lo_bottom | low range, bottom | at most 0.45 GHz | 0.327 (ff_hot) | 0.123 GHz | met | all |
+| tune_lo_step | low range, largest step | at most 4 % | 3.51 (tt) | 0.49 % | met | 0 and 1, 1, 1 and 2 |
+| tune_lo_gap | low range, largest gap over 0.45 to 0.55 GHz (a row of the project) | at most 4 % | 2.61 (ss_cold) | 1.39 % | met | all |
+| tune_hi_top_hot | high range top, ss with wcs passives at 85 C | at least 1.1 GHz | 1.123 | 0.023 GHz | met | 0 |
+| tune_hi_bottom_cold | high range bottom, ff with bcs passives at -40 C | at most 0.9 GHz | 0.880 | 0.020 GHz | met | 3 |
+| tune_hi_step_hot, _cold | high range step at those two points | at most 4 % | 3.52, 1.48 | 0.48 % | met | 0; 2 and 3 |
+| tune_lo_top_hot | low range top, ss with wcs passives at 85 C | at least 0.55 GHz | 0.586 | 0.036 GHz | met | 0 |
+| tune_lo_bottom_cold | low range bottom, ff with bcs passives at -40 C | at most 0.45 GHz | 0.415 | 0.035 GHz | met | 3 |
+| tune_lo_step_hot, _cold | low range step at those two points | at most 4 % | 3.43, 1.89 | 0.57 % | met | 0; 2 and 3 |
+| tune_hi_top_tt_hot, _bottom_tt_cold | typical die, high range top at 85 C and bottom at -40 C (rows of the project) | at least 1.1, at most 0.9 GHz | 1.300, 0.748 | 0.200, 0.152 GHz | met | 0; 3 |
+| tune_lo_top_tt_hot, _bottom_tt_cold | typical die, low range top at 85 C and bottom at -40 C (rows of the project) | at least 0.55, at most 0.45 GHz | 0.681, 0.333 | 0.131, 0.117 GHz | met | 0; 3 |
+| phase_error_hi | phase error, high range, codes 0, 8, 15 | within 2 deg | -0.46 (ff_hot) | 1.54 deg | met | 0, 1, 0 |
+| phase_error_lo | phase error, low range | within 2 deg | -0.45 (ff_hot) | 1.55 deg | met | 1, 1, 1 |
+| phase_error_mismatch | phase error, mean and 3 sigma of 30 seeds, tt, code 8 | within 3 deg | -1.15 to 0.34 | 1.85 deg | met | 0 in every seed |
+| phase_error_stretch | phase error, stretch goal | within 1 deg | -0.46 (ff_hot) | 0.54 deg | met (stretch) | 0, 1, 0 |
+| amplitude_hi | I/Q amplitude ratio, high range | within 0.3 dB | 0.057 (ff_hot) | 0.243 dB | met | 0, 1, 0 |
+| amplitude_lo | I/Q amplitude ratio, low range | within 0.3 dB | 0.019 (ff_hot) | 0.281 dB | met | 1, 1, 1 |
+| amplitude_mismatch | amplitude ratio, mean and 3 sigma of 30 seeds, tt | within 0.3 dB | -0.04 to 0.10 | 0.20 dB | met | 0 in every seed |
+| swing_hi | smaller differential swing at the mixer gates, high range | at least 400 mVpp | 561 (ff_hot) | 161 mVpp | met | 0, 1, 0 |
+| swing_lo | the same, low range | at least 400 mVpp | 737 (ff_hot) | 337 mVpp | met | 1, 1, 1 |
+| swing_hi_low_supply | the same, high range, ff with bcs passives, 85 C, 1.08 V | at least 400 mVpp | 459 | 59 mVpp | met | 0 |
+| swing_lo_low_supply | the same, low range, at that point | at least 400 mVpp | 654 | 254 mVpp | met | 1 |
+| startup_time | enable to 90% amplitude, four kicks, code 8 | at most 50 ns | 4.02 (ss_cold) | 46 ns | met | 0, 1, 0 |
+| startup_order | I leads Q after every start (1 = yes) | at least 1 | 1 | | met | 0, 1, 0 |
+| phase_noise | phase noise at 1 MHz from 1 GHz, an estimate, at the serving band's code nearest 1 GHz | at most -85 dBc/Hz | -93.40 at ff_hot, none at tt and ss_cold | | open | 0 code 15, 1 code 8, 0 code 15 |
+| phase_noise_stretch | the same, stretch goal at tt | at most -92 dBc/Hz | none | | open (stretch) | 0 code 15 |
+| power | supply power at tt, high range | at most 9 mW | 8.26 | 0.74 mW | met | 0 |
+| model_frequency | the model's frequency against the transistors, codes 0, 8, 15 of each range's serving band | at most 3 % | 2.40 (ss_cold) | 0.60 % | met | high 0, 1, 0; low 1, 1, 1 |
+| bank_hi_capacitance | one bank's differential capacitance at code 15 of the high range, band 0, at 1 GHz (a row of the project) | at least 450 fF | 88 fF | met | 0 |
 
-The four hot and cold tuning rows are out of reach for any 4-bit binary bank with 4% steps. A given code moves by about 2.0 between the two points, which would need a bank span of 2.4, while 15 steps of at most 4% span 1.6. The design notes (Tuning over temperature) work this out and record three attempts. A static coarse trim of the bank would close them.
+phase_noise is open. On the faster core the pn bench's own symmetry check fails at tt and ss_cold (a spot injection into tb just after the switching instant differs from the impulse sensitivity mirrored from ta by 11.4 and 14.3% of the peak, against the bench's 10%), so no estimate is printed there. At ff_hot the estimate is -93.40 dBc/Hz. It is an estimate from .noise densities and a simulated impulse sensitivity, because ngspice has no periodic noise analysis.
 
-Both phase-noise figures are estimates from .noise densities and a simulated impulse sensitivity, because ngspice has no periodic noise analysis. The model's quadrature error finds the sign of the drawn core's error and a fifth to a quarter of its size, since it counts the coupling between a core's two drains once where it acts twice.
-
-The coupling that the other core sees is m_eff = 0.385 at tt on the extracted core (0.379 to 0.390 over the corners, m_ratio 0.465), from AC runs at qcore's ports in tran_hi of the same CI run.
+The coupling that the other core sees is m_eff = 0.445 at tt on the extracted core (0.437 to 0.453 over the corners, m_ratio 0.527), from AC runs at qcore's ports in tran_hi of the same CI run.
 
 ## Plots
 
-Each waveform plot comes from one run of its bench through `signoff sim` at the commit named in the caption, on the extracted core. `make plots` runs the three benches again and redraws them.
+Each waveform plot comes from one run of its bench through `signoff sim` at the commit named in the caption, on the extracted core. The waveform and model plots below are of the slower core with one band a range, and `make plots` runs the three benches again and redraws them.
 
 ![I and Q at the mixer gates, tran_hi at tt, code 8](tran_hi_tt_code8.png)
 
@@ -114,7 +117,7 @@ Phase error over 30 fixed seeds of device mismatch, with the mean and the bounds
 
 ![qcore layout](qcore_layout.png)
 
-qcore as drawn, 140 by 117 um (16,352 um2, the LVS figure of the CI run of commit 45d6831), showing the main drawn layers. The plot was drawn by `make layout-plot` at commit 45d6831, with the open Metal4 stubs on the dip risers.
+qcore as drawn for the faster core, 217 by 124 um (26,897 um2, the LVS figure of the CI run of commit e777546), showing the main drawn layers. The plot was drawn by `make layout-plot` at commit 7923a63.
 
 ![Model tuning map](model_tuning_map.png)
 

@@ -335,3 +335,10 @@ Both benches were run at tt and 27 C on the same circuit and testbench, the extr
 **A planted fault stopped applying.** Moving the top level's route estimates into spurquad_routes changed the lines after the Q buffer, and the Q buffer fault's patch no longer applied with `git apply` (its context named the old comment line). The patch's context was taken again from the new file; the change it plants is the same.
 
 **ngspice quirks met in the noise deck.** `ac lin 2 1e6 1e9` returns only its first frequency, so the transfers run as `ac dec 1 1e6 1e9` with 1 GHz the fourth point. A .noise run whose input source has no AC value aborts, so iprobe carries `ac 0`.
+
+**Tune benches over four bands.** Each tune deck runs codes 0 and 15 of every band from its own operating point, then the other 14 codes of each band whose span reaches into the target band (every band where none does), so every step figure has all its codes. The post script checks that the deck's choice matches the frequencies it measures, and fails where a reaching band misses a code. The rows for a typical die at -40 C and 85 C need only the top and the bottom, so the span benches run codes 0 and 15 of every band alone.
+
+**CI past 30 minutes.** The CI run of commit e777546 took 57 min 19 s (385 core-minutes), against 20 to 28 minutes for the slower core. The new circuit costs about 1.6 times as much a simulated nanosecond (74 sink units in the extraction, the trim units), the tune benches run 22 to 36 codes at five points a range (about 25 core-seconds a code on the high range and 40 on the low range), and each start-up corner takes about 15 minutes for its four 70 ns kicks and the band search. A 20 ps maximum step moved the frequency by 0.7% against 10 ps, so the step stays. The miss is in the pending list.
+
+**pn's symmetry check fails on the faster core.** At tt (band 0, code 15) and ss_cold (band 1, code 8) the spot injection into tb just after the switching instant read 1.024e12 against 7.28e11 rad/C mirrored from ta (11.4% of the peak) and 8.6e10 against 4.87e11 rad/C (14.3%), against the bench's 10%, so the bench prints no estimate there. The ISF jumps at the switching instant, and the mirrored prediction interpolates linearly between ta's points across the jump, while the extracted core's ta and tb differ by about 9 fF to vss. The other spot checks agree within 2 to 5%. At ff_hot the estimate is -93.40 dBc/Hz. Measuring tb's ISF directly, as ta's is, is the fix, and phase_noise stays in the pending list until it is made.
+
