@@ -11,7 +11,7 @@
 xrcas iref nbias vss rsil w=0.5u l=180u $ 2.5 kohm, 0.24 V at iref
 xmcas nbias iref nref vss sg13_lv_nmos w=32u l=0.5u ng=8 $ four units wide, so it drops little with only 0.09 V across it at ff_hot
 xmref nref nbias vss vss sg13_lv_nmos w=14u l=0.5u ng=4 $ 1.75 units carry iref, so a unit sinks 57 uA
-xdnb nbias vss cap_cmim w=36u l=36u $ 2 pF decoupling beside the 3 pF of sink gates
+xdnb nbias vss cap_cmim w=36u l=36u $ 2 pF decoupling beside the 4 pF of sink gates
 
 * vcg leg
 xrcg vdd vcg vss rsil w=0.5u l=256u $ 3.5 kohm, one unit current drops 0.2 V
