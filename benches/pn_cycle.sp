@@ -24,6 +24,7 @@ iinject_dip 0 xdut.dip pulse(0 0 1 1p 1p 1p 1)
 iinject_tb 0 xdut.tb pulse(0 0 1 1p 1p 1p 1)
 iinject_qa 0 xdut.qa pulse(0 0 1 1p 1p 1p 1)
 iinject_dqp 0 xdut.dqp pulse(0 0 1 1p 1p 1p 1)
+iinject_din 0 xdut.din pulse(0 0 1 1p 1p 1p 1)
 
 .control
 optran 0 1 1 0 0 0
@@ -55,13 +56,15 @@ meas tran rise_early when drain=0 rise=10 > /dev/null
 meas tran rise_late when drain=0 rise=20 > /dev/null
 let period = (rise_late - rise_early)/10
 
-* Plan: 16 phases a cycle and 4 around each switching instant on ta and on
-* dip, then spot checks of the symmetry on tb and qa. Phase 0 is the rising
-* zero crossing of dip - din.
+* Plan: 16 phases a cycle and 4 around each switching instant on ta, tb and
+* dip, then spot checks of the symmetry on qa, dqp and din. Phase 0 is the
+* rising zero crossing of dip - din. tb is measured rather than mirrored from
+* ta, because the two halves of the drawn core differ enough to move the
+* steep part of the ISF at the switching instant.
 compose node_phases values 0 0.0625 0.125 0.1875 0.25 0.3125 0.375 0.4375 0.5 0.5625 0.625 0.6875 0.75 0.8125 0.875 0.9375 0.96875 0.984375 0.015625 0.03125 0.46875 0.484375 0.515625 0.53125
-compose spot_phases values 0.015625 0.265625 0.5 0.265625
+compose spot_phases values 0.265625 0.5 0.265625 0.015625
 let count = length(node_phases)
-let total = 2*count + length(spot_phases)
+let total = 3*count + length(spot_phases)
 let charge = 100e-6*20e-12
 echo "source,time_s,charge_c" > pn_schedule.csv
 
@@ -77,18 +80,22 @@ while step < total
     let phase = node_phases[step]
   end
   if block = 1
-    set source = iinject_dip
+    set source = iinject_tb
     let phase = node_phases[step - count]
   end
   if block = 2
-    let spot = step - 2*count
+    set source = iinject_dip
+    let phase = node_phases[step - 2*count]
+  end
+  if block = 3
+    let spot = step - 3*count
     let phase = spot_phases[spot]
     set source = iinject_qa
-    if spot = 0
-      set source = iinject_tb
+    if spot = 2
+      set source = iinject_dqp
     end
     if spot = 3
-      set source = iinject_dqp
+      set source = iinject_din
     end
   end
 

@@ -1,12 +1,12 @@
 """Phase noise of the locked pair from its impulse sensitivity and the noise of the ISF-weighted node currents.
 
-The cycle deck measures the ISF of the I core's timing node and drain by charge
-injection. The noise deck holds every core node at its voltage at one frozen
-phase and takes the noise of the ISF-weighted sum of their short-circuit
-currents, so each source's contributions to the nodes it reaches add with their
-signs before squaring. nbias, vcg and the coupling gates are followed on their own
-with signed transfers, and the bias path is checked a second way, as df/d(iref)
-times the noise referred to the iref pin.
+The cycle deck measures the ISF of the I core's two timing nodes and a drain
+by charge injection. The noise deck holds every core node at its voltage at
+one frozen phase and takes the noise of the ISF-weighted sum of their
+short-circuit currents, so each source's contributions to the nodes it reaches
+add with their signs before squaring. nbias, vcg and the coupling gates are
+followed on their own with signed transfers, and the bias path is checked a
+second way, as df/d(iref) times the noise referred to the iref pin.
 """
 
 import math
@@ -19,13 +19,15 @@ from spurquad import raw, waves
 
 OFFSET_HZ = 1e6
 
-# Each node's ISF is a measured one shifted by a fraction of a cycle: b half a
-# cycle from a, and Q a quarter cycle behind I.
+# Each node's ISF is a measured one shifted by a fraction of a cycle: Q a
+# quarter cycle behind I, and din half a cycle from dip. ta and tb are both
+# measured, since the drawn halves differ enough to move the steep edge of the
+# ISF at the switching instant, and each carries its own ISF into Q.
 SYMMETRY = {
-    "ta": ("ta", 0.0), "tb": ("ta", 0.5), "qa": ("ta", -0.25), "qb": ("ta", 0.25),
+    "ta": ("ta", 0.0), "tb": ("tb", 0.0), "qa": ("ta", -0.25), "qb": ("tb", -0.25),
     "dip": ("dip", 0.0), "din": ("dip", 0.5), "dqp": ("dip", -0.25), "dqn": ("dip", 0.25),
 }
-MEASURED = ("ta", "dip")
+MEASURED = ("ta", "tb", "dip")
 NODES = tuple(SYMMETRY)
 GATES = ("ga_iq", "gb_iq", "ga_qi", "gb_qi")
 NODE_VECTORS = {name: f"v(xdut.{name})" for name in NODES}
@@ -298,10 +300,12 @@ def spot_checks(measured, injections):
 
 
 def check_spots(spots):
-    misses = [spot for spot in spots if spot.error > SPOT_TOLERANCE]
-    if misses:
-        raise waves.MeasureError(f"the spot injection into {misses[0].node} at phase {misses[0].phase:.4f} differs "
-                                 f"from the symmetric ISF by {100 * misses[0].error:.1f} % of the peak, more than "
+    if not spots:
+        raise waves.MeasureError("no spot injection checks the symmetry")
+    worst = max(spots, key=lambda spot: spot.error)
+    if worst.error > SPOT_TOLERANCE:
+        raise waves.MeasureError(f"the spot injection into {worst.node} at phase {worst.phase:.4f} differs "
+                                 f"from the symmetric ISF by {100 * worst.error:.1f} % of the peak, more than "
                                  f"{100 * SPOT_TOLERANCE:.0f} %")
 
 

@@ -8,23 +8,76 @@ import pytest
 import synth
 from spurquad import decks, pn, waves
 
-# h = A cos(2 pi phase) + B, the timing node's and the drain's
-TIMING = (5e12, 0.5e12)
-DRAIN = (-8e12, 1e12)
-
 
 def cosine(a, b):
     return lambda phase: a * np.cos(2 * np.pi * np.asarray(phase)) + b
 
 
-ISF = {"ta": cosine(*TIMING), "dip": cosine(*DRAIN)}
+def shifted(isf, shift):
+    return lambda phase: isf(np.asarray(phase) + shift)
+
+
+# True ISF of every core node. tb's is not ta's mirrored: the two differ by up
+# to 1.3e12 rad/C, a quarter of ta's peak, so a tb taken from ta is caught.
+TA = cosine(5e12, 0.5e12)
+TB = cosine(-4e12, 0.8e12)
+DIP = cosine(-8e12, 1e12)
+ISF = {"ta": TA, "tb": TB, "qa": shifted(TA, -0.25), "qb": shifted(TB, -0.25),
+       "dip": DIP, "din": shifted(DIP, 0.5), "dqp": shifted(DIP, -0.25), "dqn": shifted(DIP, 0.25)}
+
+# the cycle deck's plan
+PHASES = [step / 16 for step in range(16)] + [0.96875, 0.984375, 0.015625, 0.03125,
+                                              0.46875, 0.484375, 0.515625, 0.53125]
+SPOTS = [("qa", 0.265625), ("qa", 0.5), ("dqp", 0.265625), ("din", 0.015625)]
+PLAN = [(node, phase) for node in ("ta", "tb", "dip") for phase in PHASES] + SPOTS
+
+
+def cycle_files(folder, isf=ISF, plan=PLAN, period=synth.PN_PERIOD, first=25e-9, drift=2e-4):
+    """The cycle deck's files for a drain whose phase steps by h times the charge at each injection,
+    h being the injected node's own ISF. The period lengthens by drift of itself over 100 ns.
+    Returns the true (phase, h) of every injection."""
+    spacing = 5.4
+    charge = synth.PN_CHARGE
+    time = synth.time_grid(first + len(plan) * (spacing + 2) * period + 10 * period)
+
+    def cycles(moment):
+        return moment / period - drift * moment**2 / (2 * 100e-9 * period)
+
+    added = np.zeros_like(time)
+    truth = []
+    rows = ["source,time_s,charge_c"]
+    when = first
+    for node, phase in plan:
+        # a whole cycle plus phase after the last rising crossing, as the deck places it
+        offset = synth.added_at(added, time, when)
+        moment = synth.solve_time(cycles, math.floor(cycles(when) + offset) + 1 + phase - offset, when)
+        h = float(isf[node](phase))
+        added = added + np.where(time >= moment, h * charge / (2 * math.pi), 0.0)
+        truth.append((phase, h))
+        rows.append(f"iinject_{node},{synth.spice_number(moment - pn.CENTROID_S)},{synth.spice_number(charge)}")
+        when = moment + spacing * period
+
+    theta = 2 * math.pi * (cycles(time) + added)
+    drain = 0.3 * np.sin(theta)
+    vectors = {"time": time, "v(xdut.dip)": 0.5 + drain / 2, "v(xdut.din)": 0.5 - drain / 2}
+    for index, node in enumerate(synth.PN_NODES + synth.PN_GATES):
+        name = f"v(xdut.{node})" if node in synth.PN_NODES else f"v(xdut.xqcore.{node})"
+        vectors.setdefault(name, 0.4 + 0.1 * np.cos(theta - index))
+    synth.write(folder, "pn_inject.raw", vectors)
+    (folder / "pn_schedule.csv").write_text("\n".join(rows) + "\n")
+
+    reference = synth.time_grid(30e-9)
+    wave = 0.3 * np.sin(2 * math.pi * reference / (period * 0.999))
+    synth.write(folder, "pn_reference.raw", {"time": reference, "v(xdut.dip)": 0.5 + wave / 2,
+                                             "v(xdut.din)": 0.5 - wave / 2})
+    return truth
 
 
 @pytest.fixture(scope="module")
 def cycle_set(tmp_path_factory):
     folder = tmp_path_factory.mktemp("pn_cycle")
-    truth = synth.pn_cycle(folder, ISF)
-    return folder, truth
+    truth = cycle_files(folder)
+    return pn.read_cycle(str(folder)), truth
 
 
 def density(value):
@@ -49,27 +102,35 @@ def dbc(power):
 # Impulse sensitivity
 
 def test_sensitivity_recovered(cycle_set):
-    folder, truth = cycle_set
-    result = pn.read_cycle(str(folder))
-    assert len(result.injections) == len(truth) == 52
+    result, truth = cycle_set
+    assert len(result.injections) == len(truth) == 76
+    assert [injection.node for injection in result.injections] == [node for node, _ in PLAN]
     for injection, (phase, h) in zip(result.injections, truth):
         assert (injection.phase - phase + 0.5) % 1 - 0.5 == pytest.approx(0, abs=2e-3), injection.source
         assert injection.h == pytest.approx(h, abs=0.01 * 8e12), injection.source
 
 
-def test_symmetry_and_spots(cycle_set):
-    folder, _ = cycle_set
-    result = pn.read_cycle(str(folder))
-    assert [spot.node for spot in result.spots] == ["tb", "qa", "qa", "dqp"]
-    assert max(spot.error for spot in result.spots) < 0.02
+def test_every_node_takes_its_own_isf(cycle_set):
+    result, _ = cycle_set
     phases = pn.NOISE_PHASES
-    for node, (base, shift) in pn.SYMMETRY.items():
-        assert result.isf[node] == pytest.approx(ISF[base](phases + shift), abs=0.3e12), node
+    for node, isf in ISF.items():
+        assert result.isf[node] == pytest.approx(isf(phases), abs=0.3e12), node
+
+    # the case tells a measured tb from ta mirrored, and qb from tb from qb from ta
+    assert np.abs(result.isf["tb"] - TA(phases + 0.5)).max() > 1e12
+    assert np.abs(result.isf["qb"] - TA(phases + 0.25)).max() > 1e12
+
+
+def test_spots_check_the_remaining_symmetry(cycle_set):
+    result, _ = cycle_set
+    assert [spot.node for spot in result.spots] == [node for node, _ in SPOTS]
+    assert [spot.phase for spot in result.spots] == pytest.approx([phase for _, phase in SPOTS], abs=2e-3)
+    assert max(spot.error for spot in result.spots) < 0.02
+    pn.check_spots(result.spots)
 
 
 def test_frozen_phases_and_tuning(cycle_set):
-    folder, _ = cycle_set
-    result = pn.read_cycle(str(folder))
+    result, _ = cycle_set
     assert set(result.frozen) == set(pn.NODES + pn.GATES)
     assert all(len(values) == len(pn.NOISE_PHASES) for values in result.frozen.values())
     assert np.all(np.abs(result.frozen["ta"] - 0.4) <= 0.1 + 1e-9)
@@ -83,7 +144,7 @@ def test_frozen_phases_and_tuning(cycle_set):
 def test_slow_corner_counts_cycles(tmp_path):
     """At 0.71 GHz the deck's free runs are 25 cycles, 36 ns: the windows are counted in cycles."""
     period = 1.41e-9
-    truth = synth.pn_cycle(tmp_path, ISF, period=period, first=1e-9 + 25 * period, drift=0.0)
+    truth = cycle_files(tmp_path, period=period, first=1e-9 + 25 * period, drift=0.0)
     reference = synth.time_grid(1e-9 + 25 * period, 10e-12)
     wave = 0.3 * np.sin(2 * math.pi * reference / (period * 0.999))
     synth.write(tmp_path, "pn_reference.raw", {"time": reference, "v(xdut.dip)": 0.5 + wave / 2,
@@ -95,7 +156,7 @@ def test_slow_corner_counts_cycles(tmp_path):
 
 
 def test_short_reference_run_fails(tmp_path):
-    synth.pn_cycle(tmp_path, ISF)
+    cycle_files(tmp_path)
     reference = synth.time_grid(20 * synth.PN_PERIOD, 10e-12)
     wave = 0.3 * np.sin(2 * math.pi * reference / synth.PN_PERIOD)
     synth.write(tmp_path, "pn_reference.raw", {"time": reference, "v(xdut.dip)": 0.5 + wave / 2,
@@ -151,17 +212,49 @@ def test_schedule_needs_a_known_node(tmp_path):
 
 
 def test_spot_injection_required(tmp_path):
-    plan = synth.pn_plan()
-    synth.pn_cycle(tmp_path, ISF, plan=plan[:-4] + [("ta", 0.26), ("ta", 0.5), ("ta", 0.75), ("ta", 0.9)])
+    cycle_files(tmp_path, plan=PLAN[:-4] + [("ta", 0.26), ("ta", 0.5), ("ta", 0.75), ("ta", 0.9)])
     with pytest.raises(waves.MeasureError, match="no spot injection"):
         pn.read_cycle(str(tmp_path))
 
 
+@pytest.mark.parametrize("tb_phases, count", [([], 0), (PHASES[::3], 8)])
+def test_schedule_without_tb_fails(tmp_path, tb_phases, count):
+    plan = [(node, phase) for node, phase in PLAN if node != "tb"]
+    cycle_files(tmp_path, plan=plan[:len(PHASES)] + [("tb", phase) for phase in tb_phases] + plan[len(PHASES):])
+    with pytest.raises(waves.MeasureError, match=f"pn_schedule.csv: {count} injections into tb, at least 16 needed"):
+        pn.read_cycle(str(tmp_path))
+
+
+def test_din_asymmetry_is_seen(tmp_path):
+    """din 2e12 rad/C above dip mirrored, 22 % of dip's 9e12 peak, fails its spot."""
+    isf = {**ISF, "din": lambda phase: ISF["din"](phase) + 2e12}
+    cycle_files(tmp_path, isf=isf)
+    result = pn.read_cycle(str(tmp_path))
+    errors = {spot.node: spot.error for spot in result.spots}
+    assert errors["din"] == pytest.approx(2 / 9, abs=0.01)
+    assert errors["qa"] < 0.02 and errors["dqp"] < 0.02
+    with pytest.raises(waves.MeasureError, match=r"into din at phase 0\.01\d\d differs from the symmetric ISF by 22\.\d %"):
+        pn.check_spots(result.spots)
+
+
 def test_broken_symmetry_is_seen():
-    spots = [pn.Spot("tb", 0.0156, 1.4e12, 1.5e12, 0.02), pn.Spot("qa", 0.2656, -4e12, -6e12, 0.25)]
+    spots = [pn.Spot("dqp", 0.2656, 1.4e12, 1.5e12, 0.02), pn.Spot("qa", 0.2656, -4e12, -6e12, 0.25)]
     with pytest.raises(waves.MeasureError, match="into qa at phase 0.2656 differs"):
         pn.check_spots(spots)
     pn.check_spots(spots[:1])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_spot_is_named(reverse):
+    spots = [pn.Spot("qa", 0.5, -4e12, -5e12, 0.12), pn.Spot("din", 0.0156, 2e12, 0.5e12, 0.17),
+             pn.Spot("dqp", 0.2656, 1e12, 1.1e12, 0.01)]
+    with pytest.raises(waves.MeasureError, match="into din at phase 0.0156 differs .* by 17.0 %"):
+        pn.check_spots(spots[::-1] if reverse else spots)
+
+
+def test_spot_check_without_spots_fails():
+    with pytest.raises(waves.MeasureError, match="no spot injection"):
+        pn.check_spots([])
 
 
 # Noise deck
