@@ -139,60 +139,44 @@ def spice_number(value):
     return f"{value:.6G}"
 
 
-def pn_plan(phases=None, spots=(("tb", 0.015625), ("qa", 0.265625), ("qa", 0.5), ("dqp", 0.265625))):
-    """(node, phase) of every injection in the order the cycle deck makes them."""
-    phases = phases or [step / 16 for step in range(16)] + [0.96875, 0.984375, 0.015625, 0.03125,
-                                                           0.46875, 0.484375, 0.515625, 0.53125]
-    return [("ta", phase) for phase in phases] + [("dip", phase) for phase in phases] + list(spots)
-
-
-def pn_cycle(folder, isf, plan=None, period=PN_PERIOD, charge=PN_CHARGE, drift=2e-4, spacing=5.4,
-             first=25e-9, reference_period=None):
-    """The cycle deck's files for a drain whose phase steps by h charge at each injection.
-
-    isf maps ta and dip to h(phase) in rad/C; the other nodes follow by symmetry.
-    The period lengthens by drift of itself over 100 ns. Returns the true (phase, h)
-    of every injection.
-    """
+def pn_cycle(folder, isf, plan, period=PN_PERIOD, first=25e-9, drift=2e-4):
+    """The cycle deck's files for a drain whose phase steps by h times the charge at each injection,
+    h being the injected node's own ISF. plan lists (node, phase) in the deck's order, and the
+    period lengthens by drift of itself over 100 ns. Returns the true (phase, h) of every injection."""
     from spurquad import pn
 
-    plan = plan or pn_plan()
-    step = 10e-12
-    stop = first + len(plan) * (spacing + 2) * period + 10 * period
-    time = time_grid(stop, step)
+    spacing = 5.4
+    charge = PN_CHARGE
+    time = time_grid(first + len(plan) * (spacing + 2) * period + 10 * period)
 
-    # unperturbed phase in cycles, with a slowly lengthening period
-    def cycles(t):
-        return t / period - drift * t**2 / (2 * 100e-9 * period)
+    def cycles(moment):
+        return moment / period - drift * moment**2 / (2 * 100e-9 * period)
 
-    base = cycles(time)
     added = np.zeros_like(time)
     truth = []
-    rows = []
+    rows = ["source,time_s,charge_c"]
     when = first
     for node, phase in plan:
-        # the deck places each injection a whole cycle plus phase after the last rising crossing
-        now = cycles(when) + added_at(added, time, when)
-        target = math.floor(now) + 1 + phase
-        moment = solve_time(cycles, target - added_at(added, time, when), when)
-        measured = float(pn.node_isf({name: isf[name] for name in ("ta", "dip")}, node, phase))
-        added = added + np.where(time >= moment, measured * charge / (2 * math.pi), 0.0)
-        truth.append((phase, measured))
-        rows.append(f"iinject_{node},{spice_number(moment - 15e-12)},{spice_number(charge)}")
+        # a whole cycle plus phase after the last rising crossing, as the deck places it
+        offset = added_at(added, time, when)
+        moment = solve_time(cycles, math.floor(cycles(when) + offset) + 1 + phase - offset, when)
+        h = float(isf[node](phase))
+        added = added + np.where(time >= moment, h * charge / (2 * math.pi), 0.0)
+        truth.append((phase, h))
+        rows.append(f"iinject_{node},{spice_number(moment - pn.CENTROID_S)},{spice_number(charge)}")
         when = moment + spacing * period
 
-    theta = 2 * math.pi * (base + added)
+    theta = 2 * math.pi * (cycles(time) + added)
     drain = 0.3 * np.sin(theta)
     vectors = {"time": time, "v(xdut.dip)": 0.5 + drain / 2, "v(xdut.din)": 0.5 - drain / 2}
     for index, node in enumerate(PN_NODES + PN_GATES):
         name = f"v(xdut.{node})" if node in PN_NODES else f"v(xdut.xqcore.{node})"
         vectors.setdefault(name, 0.4 + 0.1 * np.cos(theta - index))
     write(folder, "pn_inject.raw", vectors)
-    (folder / "pn_schedule.csv").write_text("\n".join(["source,time_s,charge_c"] + rows) + "\n")
+    (folder / "pn_schedule.csv").write_text("\n".join(rows) + "\n")
 
-    reference = time_grid(30e-9, step)
-    stepped = reference_period or period * 0.999
-    wave = 0.3 * np.sin(2 * math.pi * reference / stepped)
+    reference = time_grid(30e-9)
+    wave = 0.3 * np.sin(2 * math.pi * reference / (period * 0.999))
     write(folder, "pn_reference.raw", {"time": reference, "v(xdut.dip)": 0.5 + wave / 2,
                                        "v(xdut.din)": 0.5 - wave / 2})
     return truth

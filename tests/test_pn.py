@@ -32,45 +32,8 @@ SPOTS = [("qa", 0.265625), ("qa", 0.5), ("dqp", 0.265625), ("din", 0.015625)]
 PLAN = [(node, phase) for node in ("ta", "tb", "dip") for phase in PHASES] + SPOTS
 
 
-def cycle_files(folder, isf=ISF, plan=PLAN, period=synth.PN_PERIOD, first=25e-9, drift=2e-4):
-    """The cycle deck's files for a drain whose phase steps by h times the charge at each injection,
-    h being the injected node's own ISF. The period lengthens by drift of itself over 100 ns.
-    Returns the true (phase, h) of every injection."""
-    spacing = 5.4
-    charge = synth.PN_CHARGE
-    time = synth.time_grid(first + len(plan) * (spacing + 2) * period + 10 * period)
-
-    def cycles(moment):
-        return moment / period - drift * moment**2 / (2 * 100e-9 * period)
-
-    added = np.zeros_like(time)
-    truth = []
-    rows = ["source,time_s,charge_c"]
-    when = first
-    for node, phase in plan:
-        # a whole cycle plus phase after the last rising crossing, as the deck places it
-        offset = synth.added_at(added, time, when)
-        moment = synth.solve_time(cycles, math.floor(cycles(when) + offset) + 1 + phase - offset, when)
-        h = float(isf[node](phase))
-        added = added + np.where(time >= moment, h * charge / (2 * math.pi), 0.0)
-        truth.append((phase, h))
-        rows.append(f"iinject_{node},{synth.spice_number(moment - pn.CENTROID_S)},{synth.spice_number(charge)}")
-        when = moment + spacing * period
-
-    theta = 2 * math.pi * (cycles(time) + added)
-    drain = 0.3 * np.sin(theta)
-    vectors = {"time": time, "v(xdut.dip)": 0.5 + drain / 2, "v(xdut.din)": 0.5 - drain / 2}
-    for index, node in enumerate(synth.PN_NODES + synth.PN_GATES):
-        name = f"v(xdut.{node})" if node in synth.PN_NODES else f"v(xdut.xqcore.{node})"
-        vectors.setdefault(name, 0.4 + 0.1 * np.cos(theta - index))
-    synth.write(folder, "pn_inject.raw", vectors)
-    (folder / "pn_schedule.csv").write_text("\n".join(rows) + "\n")
-
-    reference = synth.time_grid(30e-9)
-    wave = 0.3 * np.sin(2 * math.pi * reference / (period * 0.999))
-    synth.write(folder, "pn_reference.raw", {"time": reference, "v(xdut.dip)": 0.5 + wave / 2,
-                                             "v(xdut.din)": 0.5 - wave / 2})
-    return truth
+def cycle_files(folder, isf=ISF, plan=PLAN, **options):
+    return synth.pn_cycle(folder, isf, plan, **options)
 
 
 @pytest.fixture(scope="module")

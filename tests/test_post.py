@@ -266,7 +266,8 @@ MOCK_PERIOD = ("({t_zero}*(1 + {kb}*(v(t0)+2*v(t1))/{vdd} "
 def mock_search(folder, f_zero, kb, kc, lo_level=0, nearest=0.0):
     """Runs the search on the mock; the deck's log and the expected band and code."""
     (folder / "benches").mkdir()
-    (folder / "benches" / "testbench_trim.inc").write_text(".param trim_level0=0 trim_level1=0\n")
+    (folder / "benches" / "testbench_trim.inc").write_text(".param trim_level0=0 trim_level1=0\n"
+                                                           ".csparam time_step=10e-12\n")
     for name in ("static_code.inc", "serving_band.inc"):
         shutil.copy(os.path.join(ROOT, "benches", name), folder / "benches")
     deck = MOCK_DECK.format(lo_level=lo_level, t_zero=1 / f_zero, kb=kb, kc=kc, root=folder, nearest=nearest,
