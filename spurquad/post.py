@@ -4,6 +4,8 @@ import argparse
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 
 from spurquad import decks, model, pn, raw, waves
 
@@ -627,49 +629,70 @@ def run_model(args, folder, report):
 def model_runs(args, folder, report):
     """Each range's whole circuit in its serving band, then its core runs, the first with nothing added and
     the others with cmim sized from the serving band's timing networks; the parameters and the transistors'
-    pairs."""
+    pairs. The two ranges run at once, since they share nothing until the parameters are fitted."""
+    with ThreadPoolExecutor(max_workers=len(model.RANGES)) as pool:
+        chains = list(pool.map(lambda range_name: range_runs(args, folder, range_name), model.RANGES))
+
     circuit_folders = {}
     bands = {}
     transistors = {}
-    for range_name in model.RANGES:
-        circuit_folder = os.path.join(folder, f"circuit_{range_name}")
-        os.makedirs(circuit_folder, exist_ok=True)
-        decks.run(circuit_folder, "model_circuit",
-                  decks.compose(MODEL_CIRCUIT_DECK, extra=model.range_lines(range_name)))
-        serving = serving_band(circuit_folder)
-        if abs(serving.top / model.TOPS_HZ[range_name] - 1) > 1e-6:
-            raise waves.MeasureError(f"range {range_name}: the band search ran to {serving.top / 1e9:g} GHz, "
-                                     f"not the range's {model.TOPS_HZ[range_name] / 1e9:g} GHz")
-        if serving.code is not None:
-            raise waves.MeasureError(f"range {range_name}: the band search also set code {serving.code}")
-        report.line(f"range {range_name}: {serving.summary()}")
-        circuit_folders[range_name] = circuit_folder
-        bands[range_name] = serving.band
-        for code in model.CHECK_CODES:
-            pair = window_pair(circuit_folder, f"model_c{code}.raw", args)
-            if pair.reason:
-                raise waves.MeasureError(f"range {range_name} code {code}: {NOT_LOCKED} ({pair.reason})")
-            transistors[range_name, code] = pair
+    core_runs = {}
+    for range_name, chain in zip(model.RANGES, chains):
+        for line in chain.lines:
+            report.line(line)
+        circuit_folders[range_name] = chain.circuit_folder
+        bands[range_name] = chain.band
+        transistors.update({(range_name, code): pair for code, pair in chain.transistors.items()})
+        core_runs[range_name] = chain.core_runs
+    return model.parameters(core_runs, circuit_folders, bands), transistors
 
-    def core_run(name, lines):
+
+@dataclass
+class RangeRuns:
+    circuit_folder: str
+    band: int
+    transistors: dict
+    core_runs: list
+    lines: list
+
+
+def range_runs(args, folder, range_name):
+    """One range's circuit run and core runs, with the lines they report."""
+    lines = []
+    circuit_folder = os.path.join(folder, f"circuit_{range_name}")
+    os.makedirs(circuit_folder, exist_ok=True)
+    decks.run(circuit_folder, "model_circuit",
+              decks.compose(MODEL_CIRCUIT_DECK, extra=model.range_lines(range_name)))
+    serving = serving_band(circuit_folder)
+    if abs(serving.top / model.TOPS_HZ[range_name] - 1) > 1e-6:
+        raise waves.MeasureError(f"range {range_name}: the band search ran to {serving.top / 1e9:g} GHz, "
+                                 f"not the range's {model.TOPS_HZ[range_name] / 1e9:g} GHz")
+    if serving.code is not None:
+        raise waves.MeasureError(f"range {range_name}: the band search also set code {serving.code}")
+    lines.append(f"range {range_name}: {serving.summary()}")
+    transistors = {}
+    for code in model.CHECK_CODES:
+        pair = window_pair(circuit_folder, f"model_c{code}.raw", args)
+        if pair.reason:
+            raise waves.MeasureError(f"range {range_name} code {code}: {NOT_LOCKED} ({pair.reason})")
+        transistors[code] = pair
+
+    def core_run(name, added):
         core_folder = os.path.join(folder, f"core_{name}")
         os.makedirs(core_folder, exist_ok=True)
-        decks.run(core_folder, "model_core", decks.compose(MODEL_CORE_DECK, extra=lines))
+        decks.run(core_folder, "model_core", decks.compose(MODEL_CORE_DECK, extra=added))
         pair = window_pair(core_folder, "model_core.raw", args)
         if pair.reason:
             raise waves.MeasureError(f"core run {name}: {NOT_LOCKED} ({pair.reason})")
         timing = model.mean_timing(model.read_core_ac(core_folder)[0])
-        report.line(f"core run {name}: {pair.freq / 1e9:.5f} GHz at C_f {timing.c_f * 1e15:.1f} fF, "
-                    f"C_g {timing.c_g * 1e15:.1f} fF")
+        lines.append(f"core run {name}: {pair.freq / 1e9:.5f} GHz at C_f {timing.c_f * 1e15:.1f} fF, "
+                     f"C_g {timing.c_g * 1e15:.1f} fF")
         return core_folder, 1 / pair.freq
 
-    core_runs = {}
-    for range_name in model.RANGES:
-        base = core_run(f"{range_name}0", model.range_lines(range_name))
-        fitted = model.fit_runs_lines(range_name, base[0], circuit_folders[range_name])
-        core_runs[range_name] = [base] + [core_run(f"{range_name}{index}", lines)
-                                          for index, lines in enumerate(fitted, 1)]
-    return model.parameters(core_runs, circuit_folders, bands), transistors
+    base = core_run(f"{range_name}0", model.range_lines(range_name))
+    fitted = model.fit_runs_lines(range_name, base[0], circuit_folder)
+    core_runs = [base] + [core_run(f"{range_name}{index}", added) for index, added in enumerate(fitted, 1)]
+    return RangeRuns(circuit_folder, serving.band, transistors, core_runs, lines)
 
 
 # Command line

@@ -1041,3 +1041,47 @@ def test_core_missing_file(tmp_path):
     assert run.code != 0
     assert run.figures == []
     assert "core.raw" in run.stderr
+
+
+# The model bench runs its two ranges at once and reports them in range order.
+def fake_ranges(monkeypatch, delays, failing=None):
+    import threading
+    import time
+    from spurquad import post as module
+
+    started = []
+    lock = threading.Lock()
+    together = threading.Barrier(2, timeout=10)
+
+    def range_runs(args, folder, range_name):
+        with lock:
+            started.append(range_name)
+        together.wait()
+        time.sleep(delays[range_name])
+        if range_name == failing:
+            raise module.waves.MeasureError(f"range {range_name}: no frequency")
+        return module.RangeRuns(f"circuit_{range_name}", 1, {8: range_name}, [(range_name, 1e-9)],
+                                [f"range {range_name}: first", f"range {range_name}: second"])
+
+    monkeypatch.setattr(module, "range_runs", range_runs)
+    monkeypatch.setattr(module.model, "parameters", lambda core_runs, circuits, bands: (core_runs, circuits, bands))
+    return module, started
+
+
+@pytest.mark.parametrize("delays", [{"hi": 0.2, "lo": 0.0}, {"hi": 0.0, "lo": 0.2}])
+def test_model_ranges_in_order(monkeypatch, capsys, delays):
+    module, started = fake_ranges(monkeypatch, delays)
+    (core_runs, circuits, bands), transistors = module.model_runs(None, "folder", module.Report("model"))
+    assert sorted(started) == ["hi", "lo"]
+    assert capsys.readouterr().out.splitlines() == ["range hi: first", "range hi: second",
+                                                    "range lo: first", "range lo: second"]
+    assert transistors == {("hi", 8): "hi", ("lo", 8): "lo"}
+    assert circuits == {"hi": "circuit_hi", "lo": "circuit_lo"}
+    assert core_runs["lo"] == [("lo", 1e-9)]
+
+
+@pytest.mark.parametrize("failing", ["hi", "lo"])
+def test_model_range_failure(monkeypatch, failing):
+    module, _ = fake_ranges(monkeypatch, {"hi": 0.0, "lo": 0.1}, failing)
+    with pytest.raises(module.waves.MeasureError, match=f"range {failing}: no frequency"):
+        module.model_runs(None, "folder", module.Report("model"))
