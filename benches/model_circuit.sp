@@ -93,7 +93,7 @@ foreach code 0 8 15
   alter vcode1 dc = $&level1
   alter vcode2 dc = $&level2
   alter vcode3 dc = $&level3
-  tran 10p $&circuit_stop
+  tran $&time_step $&circuit_stop
   write model_c{$code}.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
   setplot const
   destroy all

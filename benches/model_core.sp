@@ -5,6 +5,9 @@ model_core: qcore with its bias, routes, buffers and banks at band 0, code 0, an
 
 .options noinit
 
+* transient step as in the whole-circuit testbench
+.csparam time_step={10e-12*(1 + lo_level)}
+
 * supplies and reference as in the whole-circuit testbench
 vsup vdd_pin 0 {vdd}
 rsup vdd_pin vdd 0.5
@@ -189,7 +192,7 @@ end
 foreach port ia ib qa qb ip in qp qn
   alter cforce_$port = 1e-21
 end
-tran 10p $&core_stop
+tran $&time_step $&core_stop
 write model_core.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
 .endc
 .end

@@ -88,7 +88,7 @@ while $sb_more > 0
   alter vcode1 dc = $&sb_code1
   alter vcode2 dc = $&sb_code2
   alter vcode3 dc = $&sb_code3
-  tran 10p $sb_stop
+  tran $&time_step $sb_stop
 
   * the last rising crossings of the drains, counted back from the end
   let sb_drain = v(xdut.dip) - v(xdut.din)

@@ -23,9 +23,12 @@ rleak_qb xdut.qb 0 10g
 * Seeded gaussian current, gated to the 1.5 ns after enable. Its size is set
 * from the .noise density of the timing nodes below. The delayed copy puts
 * Q a quarter period (0.25 ns at 1 GHz) ahead of I.
-vnoise noise 0 dc 0 trrandom(2 20p 0 1 0)
-tdelay noise 0 noise_late 0 z0=50 td=0.25n
-rdelay noise_late 0 50
+* The samples are drawn in the control section and set as PWL points around
+* the window. A trrandom source keeps a breakpoint every 20 ps to the end of
+* the run, which took 2.6 times the time points.
+.csparam noise_start={en_at - 0.3n} noise_delay=0.25n
+vnoise noise 0 pwl(0 0 1 0)
+vnoise_late noise_late 0 pwl(0 0 1 0)
 vwindow window 0 pwl(0 0 {en_at} 0 {en_at+0.1n} 1 {en_at+1.5n} 1 {en_at+1.6n} 0)
 vsigma sigma 0 0
 vi_now i_now 0 0
@@ -62,6 +65,25 @@ alterparam en_start=0
 reset
 alter vsigma dc = $kick
 
+* 100 samples 20 ps apart, zero at both ends
+let samples = 100
+let sample_time = noise_start + 20e-12*vector(samples)
+let sample_value = sgauss(sample_time)
+let sample_value[0] = 0
+let sample_value[samples - 1] = 0
+let noise_points = vector(2*samples)
+let late_points = vector(2*samples)
+let index = 0
+while index < samples
+  let noise_points[2*index] = sample_time[index]
+  let noise_points[2*index + 1] = sample_value[index]
+  let late_points[2*index] = sample_time[index] + noise_delay
+  let late_points[2*index + 1] = sample_value[index]
+  let index = index + 1
+end
+alter @vnoise[pwl] = [ $&noise_points ]
+alter @vnoise_late[pwl] = [ $&late_points ]
+
 foreach start i_alone q_alone in_phase q_ahead
   alter vi_now dc = 0
   alter vi_late dc = 0
@@ -84,7 +106,7 @@ foreach start i_alone q_alone in_phase q_ahead
     alter vi_late dc = 1
     alter vq_now dc = 1
   end
-  tran 10p $&startup_stop
+  tran $&time_step $&startup_stop
   write startup_{$start}.raw v(en) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
 end
 .endc

@@ -4,6 +4,11 @@
 
 .options noinit
 
+* Transient step, 10 ps on the high range and 20 ps on the low range, so 65
+* steps a cycle or more on either. The period's error grows with the square
+* of the step, and this holds both ranges to about 0.1%.
+.csparam time_step={10e-12*(1 + lo_level)}
+
 * supply with its package and grid resistance
 vsup vdd_pin 0 {vdd}
 rsup vdd_pin vdd 0.5

@@ -80,7 +80,7 @@ foreach code $codes
   alter vcode1 dc = $&level1
   alter vcode2 dc = $&level2
   alter vcode3 dc = $&level3
-  tran 10p $&tran_stop
+  tran $&time_step $&tran_stop
   write tran_c{$code}.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) i(vsup)
 end
 .endc

@@ -1,6 +1,6 @@
 tran_lo: whole spurquad on the low range, codes 0, 8 and 15 of the serving band
 .param lo_level=1 code=-1
-.csparam tran_stop=90e-9
+.csparam tran_stop=45e-9
 .include $ROOT/benches/testbench.inc
 .include $ROOT/benches/static_code.inc
 .include $ROOT/benches/tran.inc

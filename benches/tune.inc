@@ -5,7 +5,7 @@
 .param code_level0=0 code_level1=0 code_level2=0 code_level3=0
 
 * the post script takes the same settling time and count of cycles
-.param tune_settle=6n tune_cycles=8 seed_stop=15n
+.param tune_settle=4n tune_cycles=4 seed_stop=15n
 .csparam supply={vdd} settle={tune_settle} cycles={tune_cycles} seed_stop={seed_stop}
 
 * A deck that sets edges_only to 1 runs codes 0 and 15 of every band alone.
@@ -35,7 +35,7 @@ set vcg_op = "$&v(xdut.vcg)"
 set timing_op = "$&v(xdut.ta)"
 
 * seeding run at code 0, measured over its last 8 ns
-tran 10p $&seed_stop
+tran $&time_step $&seed_stop
 let i_diff = v(lo_ip)-v(lo_in)
 let window_start = seed_stop-8e-9
 meas tran edge_first when i_diff=0 rise=1 td=$&window_start > /dev/null
@@ -89,7 +89,7 @@ foreach band 0 1 2 3
     alter vcode2 dc = $&level2
     alter vcode3 dc = $&level3
     destroy all
-    tran 10p $run_stop
+    tran $&time_step $run_stop
     write tune_b{$band}_c{$code}.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
     let i_diff = v(lo_ip)-v(lo_in)
     let window_start = $run_stop - 3 * $planned
@@ -141,7 +141,7 @@ foreach band 0 1 2 3
       let stop = settle + 1.2 * (cycles + 1) * $estimate
       set run_stop = "$&stop"
       echo "$band $code $run_stop" >> tune_stops.txt
-      tran 10p $run_stop
+      tran $&time_step $run_stop
       write tune_b{$band}_c{$code}.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
 
       let i_diff = v(lo_ip)-v(lo_in)
