@@ -10,17 +10,8 @@ pn_cycle: free-running cycle, period against a reference step, impulse sensitivi
 * free runs below are counted in cycles and a slow corner still fits.
 .include $ROOT/benches/serving_band.inc
 .param band_nearest_hz=1e9
-.csparam settle_cycles=25 tail_cycles=12
+.csparam settle_cycles=25
 .csparam step_max=10e-12
-
-* The injections run in three parts at once, each its own ngspice run from the
-* same free run: part 0 into ta, part 1 into tb, part 2 into dip and then the
-* spots. The post script sets inject_part, and there is no default, so a deck
-* run without it fails. Note that the oscillator still settles over the
-* injections (its period lengthens by up to 0.8% from 25 to 120 ns), and the
-* ISF moves with it, so each node's phase is measured at the same cycle in
-* every part.
-.csparam part={inject_part}
 
 * The pin current cannot be read without a device probe, so a known 1 uA
 * is added to the reference instead of scaling it.
@@ -36,12 +27,6 @@ iinject_dqp 0 xdut.dqp pulse(0 0 1 1p 1p 1p 1)
 iinject_din 0 xdut.din pulse(0 0 1 1p 1p 1p 1)
 
 .control
-let known_part = (part eq 0) + (part eq 1) + (part eq 2)
-if known_part = 0
-  echo "Error: inject_part is $&part, not 0, 1 or 2"
-  quit 1
-end
-
 optran 0 1 1 0 0 0
 op
 let bias_point = v(xdut.nbias)
@@ -55,15 +40,12 @@ destroy all
 setplot const
 let settle_time = 1e-9 + settle_cycles*band_period
 
-* reference step, in part 0 only
-if part = 0
-  save v(xdut.dip) v(xdut.din)
-  alter iprobe dc = 1u
-  tran 10p $&settle_time 0 $&step_max
-  write pn_reference.raw v(xdut.dip) v(xdut.din)
-  alter iprobe dc = 0
-  destroy all
-end
+save v(xdut.dip) v(xdut.din)
+alter iprobe dc = 1u
+tran 10p $&settle_time 0 $&step_max
+write pn_reference.raw v(xdut.dip) v(xdut.din)
+alter iprobe dc = 0
+destroy all
 
 * free run up to the first injection
 save v(xdut.dip) v(xdut.din) v(xdut.ta) v(xdut.tb) v(xdut.qa) v(xdut.qb) v(xdut.dqp) v(xdut.dqn) v(xdut.xqcore.ga_iq) v(xdut.xqcore.gb_iq) v(xdut.xqcore.ga_qi) v(xdut.xqcore.gb_qi)
@@ -74,23 +56,15 @@ meas tran rise_early when drain=0 rise=10 > /dev/null
 meas tran rise_late when drain=0 rise=20 > /dev/null
 let period = (rise_late - rise_early)/10
 
-* Plan: 16 phases a cycle and 4 around each switching instant on the part's
-* node, then, in part 2, spot checks of the symmetry on qa, dqp and din. Phase
-* 0 is the rising zero crossing of dip - din. tb is measured rather than
-* mirrored from ta, because the two halves of the drawn core differ enough to
-* move the steep part of the ISF at the switching instant.
+* Plan: 16 phases a cycle and 4 around each switching instant on ta, tb and
+* dip, then spot checks of the symmetry on qa, dqp and din. Phase 0 is the
+* rising zero crossing of dip - din. tb is measured rather than mirrored from
+* ta, because the two halves of the drawn core differ enough to move the
+* steep part of the ISF at the switching instant.
 compose node_phases values 0 0.0625 0.125 0.1875 0.25 0.3125 0.375 0.4375 0.5 0.5625 0.625 0.6875 0.75 0.8125 0.875 0.9375 0.96875 0.984375 0.015625 0.03125 0.46875 0.484375 0.515625 0.53125
 compose spot_phases values 0.265625 0.5 0.265625 0.015625
 let count = length(node_phases)
-let total = count
-set measured = iinject_ta
-if part = 1
-  set measured = iinject_tb
-end
-if part = 2
-  set measured = iinject_dip
-  let total = count + length(spot_phases)
-end
+let total = 3*count + length(spot_phases)
 let charge = 100e-6*20e-12
 echo "source,time_s,charge_c" > pn_schedule.csv
 
@@ -99,11 +73,22 @@ echo "source,time_s,charge_c" > pn_schedule.csv
 * five cycles later to place the next one.
 let step = 0
 while step < total
-  if step < count
-    set source = $measured
+  let block = floor(step/count)
+  let phase = 0
+  if block = 0
+    set source = iinject_ta
     let phase = node_phases[step]
-  else
-    let spot = step - count
+  end
+  if block = 1
+    set source = iinject_tb
+    let phase = node_phases[step - count]
+  end
+  if block = 2
+    set source = iinject_dip
+    let phase = node_phases[step - 2*count]
+  end
+  if block = 3
+    let spot = step - 3*count
     let phase = spot_phases[spot]
     set source = iinject_qa
     if spot = 2
@@ -126,14 +111,6 @@ while step < total
   resume
   let step = step + 1
 end
-delete all
-
-* Each part ends in a free tail of tail_cycles, so that its last step is fitted
-* against settled crossings after it, as the others are, and is not taken up by
-* the free end of the background.
-let tail_end = decision + tail_cycles*period
-stop when time > $&tail_end
-resume
 delete all
 
 write pn_inject.raw

@@ -1,9 +1,8 @@
 """Phase noise of the locked pair from its impulse sensitivity and the noise of the ISF-weighted node currents.
 
 The cycle deck measures the ISF of the I core's two timing nodes and a drain
-by charge injection, in three parts that run at once from the same free run
-and measure one node each. The noise deck holds every core node at its voltage
-at one frozen phase and takes the noise of the ISF-weighted sum of their
+by charge injection. The noise deck holds every core node at its voltage at
+one frozen phase and takes the noise of the ISF-weighted sum of their
 short-circuit currents, so each source's contributions to the nodes it reaches
 add with their signs before squaring. nbias, vcg and the coupling gates are
 followed on their own with signed transfers, and the bias path is checked a
@@ -12,8 +11,7 @@ second way, as df/d(iref) times the noise referred to the iref pin.
 
 import math
 import os
-from contextlib import contextmanager
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -71,13 +69,6 @@ REFERENCE_WINDOW_CYCLES = (12, 22)
 # the noise deck's gains are the ISF in rad/pC
 GAIN_SCALE = 1e-12
 
-# The cycle deck's part N injects into MEASURED[N] in its own folder, and the
-# last part also makes the spot injections. The parts share one free run, and
-# their rising crossings before the first injection must agree within
-# FREE_RUN_TOLERANCE of a period.
-PART_FOLDER = "pn_part{}"
-FREE_RUN_TOLERANCE = 1e-4
-
 SCHEDULE_FILE = "pn_schedule.csv"
 INJECT_FILE = "pn_inject.raw"
 REFERENCE_FILE = "pn_reference.raw"
@@ -111,16 +102,6 @@ class Spot:
 
 
 @dataclass
-class Part:
-    node: str
-    injections: list
-    period: float
-    residual: float
-    data: raw.Raw
-    crossings: np.ndarray
-
-
-@dataclass
 class Cycle:
     period: float
     injections: list
@@ -128,7 +109,6 @@ class Cycle:
     spots: list
     frozen: dict
     tuning: float
-    parts: list = field(default_factory=list)
 
 
 @dataclass
@@ -204,8 +184,7 @@ def numbers(name, header, line, fields):
     return [number(name, line, text, label) for text, label in zip(fields, header.split(","))]
 
 
-def read_schedule(folder, measured):
-    """The injections of the part that measures the node named measured."""
+def read_schedule(folder):
     injections = []
     for line, (source, time_text, charge_text) in read_rows(folder, SCHEDULE_FILE, SCHEDULE_HEADER):
         node = source.lower().removeprefix("iinject_")
@@ -220,14 +199,11 @@ def read_schedule(folder, measured):
             raise waves.MeasureError(f"{SCHEDULE_FILE} line {line}: zero charge")
         injections.append(Injection(source, line, node, start + CENTROID_S, charge))
 
-    for injection in injections:
-        if injection.node in MEASURED and injection.node != measured:
-            raise waves.MeasureError(f"{SCHEDULE_FILE} line {injection.line}: an injection into "
-                                     f"{injection.node} in the part that measures {measured}")
-    count = sum(injection.node == measured for injection in injections)
-    if count < MIN_INJECTIONS:
-        raise waves.MeasureError(f"{SCHEDULE_FILE}: {count} injections into {measured}, "
-                                 f"at least {MIN_INJECTIONS} needed")
+    for name in MEASURED:
+        count = sum(injection.node == name for injection in injections)
+        if count < MIN_INJECTIONS:
+            raise waves.MeasureError(f"{SCHEDULE_FILE}: {count} injections into {name}, "
+                                     f"at least {MIN_INJECTIONS} needed")
     times = [injection.time for injection in injections]
     if any(second <= first for first, second in zip(times[:-1], times[1:])):
         raise waves.MeasureError(f"{SCHEDULE_FILE}: injection times do not increase")
@@ -365,77 +341,22 @@ def tuning_slope(folder, crossings):
     return (1 / with_step - 1 / nominal) / REFERENCE_STEP_A
 
 
-def part_folders(folder):
-    return [os.path.join(folder, PART_FOLDER.format(index)) for index in range(len(MEASURED))]
-
-
-@contextmanager
-def naming_part(index):
-    """Puts the part's number and node ahead of a failure's message."""
-    label = f"part {index} ({MEASURED[index]})"
-    try:
-        yield
-    except raw.RawError as error:
-        raise raw.RawError(f"{label}: {error}") from None
-    except waves.MeasureError as error:
-        raise waves.MeasureError(f"{label}: {error}") from None
-
-
-def read_part(folder, measured):
-    """One part's injections, each with its phase and h from the part's own fit of its crossings."""
-    if not os.path.isdir(folder):
-        raise waves.MeasureError(f"no folder {folder}")
-    injections = read_schedule(folder, measured)
+def read_cycle(folder):
+    injections = read_schedule(folder)
     data = raw.read(os.path.join(folder, INJECT_FILE))
     _, crossings = drain_crossings(data)
-    # An injection at phase 0 moves the crossing at its centroid, so the free run ends where its pulse starts.
-    free = crossings[FIT_START_CYCLES:][crossings[FIT_START_CYCLES:] < injections[0].time - CENTROID_S]
+    free = crossings[FIT_START_CYCLES:][crossings[FIT_START_CYCLES:] < injections[0].time]
     if free.size < 5:
         raise waves.MeasureError(f"{INJECT_FILE}: {free.size} free-running cycles before the first injection")
     period = float(np.mean(np.diff(free[-5:])))
-    residual = sensitivities(crossings, injections, period)
-    return Part(measured, injections, period, residual, data, crossings)
 
-
-def same_free_run(first, part, index):
-    """Part index's rising crossings before the first injection against part 0's. The cut is half a
-    cycle early, since an injection at phase 0 lands on a crossing."""
-    cut = min(first.injections[0].time, part.injections[0].time) - first.period / 2
-    ours = first.crossings[first.crossings < cut]
-    theirs = part.crossings[part.crossings < cut]
-    if ours.size != theirs.size:
-        raise waves.MeasureError(f"part {index} ({part.node}) has {theirs.size} rising crossings before the "
-                                 f"first injection and part 0 has {ours.size}, so the two ran different free runs")
-    stray = np.abs(ours - theirs).max()
-    if stray > FREE_RUN_TOLERANCE * first.period:
-        raise waves.MeasureError(f"the free run of part {index} ({part.node}) strays {stray * 1e12:.3f} ps from "
-                                 f"part 0's before the first injection, more than "
-                                 f"{FREE_RUN_TOLERANCE * first.period * 1e12:.3f} ps")
-
-
-def read_cycle(folders):
-    """The cycle from the parts' folders, in MEASURED's order. The period, the frozen voltages and the
-    tuning slope are part 0's."""
-    if len(folders) != len(MEASURED):
-        raise waves.MeasureError(f"{len(folders)} part folders, expected {len(MEASURED)}")
-    parts = []
-    for index, (folder, node) in enumerate(zip(folders, MEASURED)):
-        with naming_part(index):
-            parts.append(read_part(folder, node))
-
-    first = parts[0]
-    for index, part in enumerate(parts[1:], 1):
-        same_free_run(first, part, index)
-
-    injections = [injection for part in parts for injection in part.injections]
+    sensitivities(crossings, injections, period)
     measured = {name: periodic_isf([injection for injection in injections if injection.node == name])
                 for name in MEASURED}
     isf = {node: node_isf(measured, node, NOISE_PHASES) for node in NODES}
     spots = spot_checks(measured, injections)
-    with naming_part(0):
-        frozen = frozen_voltages(first.data, first.crossings, first.injections[0].time)
-        tuning = tuning_slope(folders[0], first.crossings)
-    return Cycle(first.period, injections, isf, spots, frozen, tuning, parts)
+    frozen = frozen_voltages(data, crossings, injections[0].time)
+    return Cycle(period, injections, isf, spots, frozen, tuning_slope(folder, crossings))
 
 
 # Noise deck

@@ -555,44 +555,16 @@ def startup_one(folder, start, stop_ns, report):
 
 # pn
 
-def pn_setting(folders):
-    """The band and code that the cycle deck's parts found. They must agree, since the parts share
-    the free run."""
-    settings = []
-    for index, part_folder in enumerate(folders):
-        try:
-            settings.append(serving_band(part_folder))
-        except waves.MeasureError as error:
-            raise waves.MeasureError(f"part {index}: {error}") from None
-    first = settings[0]
-    if first.code is None:
-        raise waves.MeasureError(f"part 0: {BAND_FILE}: no code nearest 1 GHz")
-    for index, serving in enumerate(settings[1:], 1):
-        if (serving.band, serving.code) != (first.band, first.code):
-            raise waves.MeasureError(f"the cycle deck's parts disagree: part 0 found band {first.band} code "
-                                     f"{first.code}, part {index} band {serving.band} code {serving.code}")
-    return first
-
-
 def run_pn(args, folder, report):
     try:
-        # the cycle deck's parts run at once, each in its own folder
-        folders = pn.part_folders(folder)
-        texts = [decks.compose(CYCLE_DECK, extra=[f".param inject_part={index}"]) for index in range(len(folders))]
-        for part_folder in folders:
-            os.makedirs(part_folder, exist_ok=True)
-        with ThreadPoolExecutor(max_workers=len(folders)) as pool:
-            list(pool.map(decks.run, folders, ["pn_cycle"] * len(folders), texts))
-
-        serving = pn_setting(folders)
+        decks.run(folder, "pn_cycle", decks.compose(CYCLE_DECK))
+        serving = serving_band(folder)
+        if serving.code is None:
+            raise waves.MeasureError(f"{BAND_FILE}: no code nearest 1 GHz")
         report.line(serving.summary())
         report.figure("band", serving.band, 0)
         report.figure("code", serving.code, 0)
-        cycle = pn.read_cycle(folders)
-        for index, part in enumerate(cycle.parts):
-            report.line(f"part {index}: {len(part.injections)} injections, {part.node} measured, free-running "
-                        f"period {part.period * 1e12:.2f} ps, crossings within {part.residual * 1e12:.3f} ps "
-                        f"of the fit")
+        cycle = pn.read_cycle(folder)
         for spot in cycle.spots:
             report.line(f"spot injection into {spot.node} at phase {spot.phase:.4f}: h {spot.h:.4g} rad/C "
                         f"against {spot.predicted:.4g} from symmetry, {100 * spot.error:.1f} % of the peak")
@@ -600,8 +572,6 @@ def run_pn(args, folder, report):
         # the noise deck runs on the cycle deck's band and code
         decks.run(folder, "pn_noise", decks.compose(NOISE_DECK, pn.noise_control(cycle, serving.band, serving.code)))
         result = pn.estimate(cycle, folder)
-        figures = {"l1m_dbc": result.l1m_dbc, "bias_share_dbc": result.bias_share_dbc,
-                   "bias_check_dbc": result.bias_check_dbc}
     except (raw.RawError, waves.MeasureError) as error:
         report.fail(str(error))
         return
@@ -614,8 +584,9 @@ def run_pn(args, folder, report):
                 f"df/d(iref) {cycle.tuning * 1e-6 / 1e6:.3f} MHz/uA")
     report.line("l1m_dbc is an estimate from .noise at frozen phases and the simulated impulse sensitivity, "
                 "not a periodic noise analysis")
-    for name, value in figures.items():
-        report.figure(name, value, 2)
+    report.figure("l1m_dbc", result.l1m_dbc, 2)
+    report.figure("bias_share_dbc", result.bias_share_dbc, 2)
+    report.figure("bias_check_dbc", result.bias_check_dbc, 2)
 
 
 # model

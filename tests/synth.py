@@ -139,55 +139,46 @@ def spice_number(value):
     return f"{value:.6G}"
 
 
-def pn_cycle(folder, isf, plans, period=PN_PERIOD, first=25e-9, drift=2e-4, late_drift=None):
-    """The cycle deck's parts, each in its own folder, for a drain whose phase steps by h times the
-    charge at each injection, h being the injected node's own ISF. plans holds each part's list of
-    (node, phase) in the deck's order. Every part has the same free run, whose period lengthens by
-    drift of itself over 100 ns, and its first injection at first; late_drift, one a part, adds to
-    drift from then on. Returns the true (phase, h) of every injection, part after part."""
+def pn_cycle(folder, isf, plan, period=PN_PERIOD, first=25e-9, drift=2e-4):
+    """The cycle deck's files for a drain whose phase steps by h times the charge at each injection,
+    h being the injected node's own ISF. plan lists (node, phase) in the deck's order, and the
+    period lengthens by drift of itself over 100 ns. Returns the true (phase, h) of every injection."""
     from spurquad import pn
 
     spacing = 5.4
     charge = PN_CHARGE
-    time = time_grid(first + max(len(plan) for plan in plans) * (spacing + 2) * period + 10 * period)
+    time = time_grid(first + len(plan) * (spacing + 2) * period + 10 * period)
 
+    def cycles(moment):
+        return moment / period - drift * moment**2 / (2 * 100e-9 * period)
+
+    added = np.zeros_like(time)
     truth = []
-    for index, plan in enumerate(plans):
-        extra = late_drift[index] if late_drift else 0.0
+    rows = ["source,time_s,charge_c"]
+    when = first
+    for node, phase in plan:
+        # a whole cycle plus phase after the last rising crossing, as the deck places it
+        offset = added_at(added, time, when)
+        moment = solve_time(cycles, math.floor(cycles(when) + offset) + 1 + phase - offset, when)
+        h = float(isf[node](phase))
+        added = added + np.where(time >= moment, h * charge / (2 * math.pi), 0.0)
+        truth.append((phase, h))
+        rows.append(f"iinject_{node},{spice_number(moment - pn.CENTROID_S)},{spice_number(charge)}")
+        when = moment + spacing * period
 
-        def cycles(moment):
-            late = np.maximum(moment - first, 0.0)
-            return moment / period - (drift * moment**2 + extra * late**2) / (2 * 100e-9 * period)
+    theta = 2 * math.pi * (cycles(time) + added)
+    drain = 0.3 * np.sin(theta)
+    vectors = {"time": time, "v(xdut.dip)": 0.5 + drain / 2, "v(xdut.din)": 0.5 - drain / 2}
+    for index, node in enumerate(PN_NODES + PN_GATES):
+        name = f"v(xdut.{node})" if node in PN_NODES else f"v(xdut.xqcore.{node})"
+        vectors.setdefault(name, 0.4 + 0.1 * np.cos(theta - index))
+    write(folder, "pn_inject.raw", vectors)
+    (folder / "pn_schedule.csv").write_text("\n".join(rows) + "\n")
 
-        part_folder = folder / pn.PART_FOLDER.format(index)
-        part_folder.mkdir(exist_ok=True)
-        added = np.zeros_like(time)
-        rows = ["source,time_s,charge_c"]
-        when = first
-        for node, phase in plan:
-            # a whole cycle plus phase after the last rising crossing, as the deck places it
-            offset = added_at(added, time, when)
-            moment = solve_time(cycles, math.floor(cycles(when) + offset) + 1 + phase - offset, when)
-            h = float(isf[node](phase))
-            added = added + np.where(time >= moment, h * charge / (2 * math.pi), 0.0)
-            truth.append((phase, h))
-            rows.append(f"iinject_{node},{spice_number(moment - pn.CENTROID_S)},{spice_number(charge)}")
-            when = moment + spacing * period
-
-        theta = 2 * math.pi * (cycles(time) + added)
-        drain = 0.3 * np.sin(theta)
-        vectors = {"time": time, "v(xdut.dip)": 0.5 + drain / 2, "v(xdut.din)": 0.5 - drain / 2}
-        for shift, node in enumerate(PN_NODES + PN_GATES):
-            name = f"v(xdut.{node})" if node in PN_NODES else f"v(xdut.xqcore.{node})"
-            vectors.setdefault(name, 0.4 + 0.1 * np.cos(theta - shift))
-        write(part_folder, "pn_inject.raw", vectors)
-        (part_folder / "pn_schedule.csv").write_text("\n".join(rows) + "\n")
-
-    # the reference step runs in part 0 only
     reference = time_grid(30e-9)
     wave = 0.3 * np.sin(2 * math.pi * reference / (period * 0.999))
-    write(folder / pn.PART_FOLDER.format(0), "pn_reference.raw",
-          {"time": reference, "v(xdut.dip)": 0.5 + wave / 2, "v(xdut.din)": 0.5 - wave / 2})
+    write(folder, "pn_reference.raw", {"time": reference, "v(xdut.dip)": 0.5 + wave / 2,
+                                       "v(xdut.din)": 0.5 - wave / 2})
     return truth
 
 
