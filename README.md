@@ -77,7 +77,7 @@ The coupling that the other core sees is m_eff = m_ratio C_c / (C_c + C_gg). tra
 
 The model (spurquad/model.py) gives each core's period as T = 4 C_d V_H / I_T + 2 t_d - 4 r tau_s, with V_H following r with a slope that a core run with grounded cmim measures, and every parameter from block runs of its own bench at the corner it is judged at (Model in the design notes). The bench finds each range's serving band as tran does and holds the model within 3% of the transistors at codes 0, 8 and 15 of that band, and prints its quadrature error and phase noise beside them as estimates.
 
-pn is an estimate, not a periodic noise analysis. It runs the serving band's code nearest 1 GHz, found by the deck, and counts its windows in cycles. It measures the impulse sensitivity (ISF) of ta and dip by charge injection, takes the other six core nodes from them by symmetry with four spot injections as a check, and runs .noise at 32 frozen phases of the ISF-weighted sum of all eight held node currents, so each noise source's shares of the nodes it reaches add with their signs. The noise of nbias, vcg and the four coupling gates is followed with signed transfers across the cycle. The rest of the noise in excess of the 1 GHz floor at 1 MHz is added with its magnitudes in phase, which bounds it from above. At ff_hot on the faster core that bound is 64% of the estimate, the bias and coupling-gate nets 11% and the bias path 10% (7.5% from nbias), checked a second way as the tuning slope df/d(iref) from a 1 uA step times the noise referred to the iref pin.
+pn is an estimate, not a periodic noise analysis. It runs the serving band's code nearest 1 GHz, found by the deck, and counts its windows in cycles. It measures the impulse sensitivity (ISF) of ta, tb and dip by charge injection, takes the other five core nodes from them by symmetry (Q a quarter cycle after I, din half a cycle from dip) with four spot injections as a check, and runs .noise at 32 frozen phases of the ISF-weighted sum of all eight held node currents, so each noise source's shares of the nodes it reaches add with their signs. The noise of nbias, vcg and the four coupling gates is followed with signed transfers across the cycle. The rest of the noise in excess of the 1 GHz floor at 1 MHz is added with its magnitudes in phase, which bounds it from above. At ff_hot on the faster core that bound is 64% of the estimate, the bias and coupling-gate nets 11% and the bias path 10% (7.5% from nbias), checked a second way as the tuning slope df/d(iref) from a 1 uA step times the noise referred to the iref pin.
 
 qcore, the drawn core, is 217 by 124 um (26,897 um2, the LVS figure of the CI run). It passes the kit's DRC with no error and LVS, and `signoff run signoff/qcore.toml` ends SIGNOFF PASS with core_quadrature met at the three corners on its extraction. Its layout and the hand bound of the timing-node resistance are in the design notes (Layout).
 

@@ -340,5 +340,17 @@ Both benches were run at tt and 27 C on the same circuit and testbench, the extr
 
 **CI past 30 minutes.** The CI run of commit e777546 took 57 min 19 s (385 core-minutes), against 20 to 28 minutes for the slower core. The new circuit costs about 1.6 times as much a simulated nanosecond (74 sink units in the extraction, the trim units), the tune benches run 22 to 36 codes at five points a range (about 25 core-seconds a code on the high range and 40 on the low range), and each start-up corner takes about 15 minutes for its four 70 ns kicks and the band search. A 20 ps maximum step moved the frequency by 0.7% against 10 ps, so the step stays. The miss is in the pending list.
 
-**pn's symmetry check fails on the faster core.** At tt (band 0, code 15) and ss_cold (band 1, code 8) the spot injection into tb just after the switching instant read 1.024e12 against 7.28e11 rad/C mirrored from ta (11.4% of the peak) and 8.6e10 against 4.87e11 rad/C (14.3%), against the bench's 10%, so the bench prints no estimate there. The ISF jumps at the switching instant, and the mirrored prediction interpolates linearly between ta's points across the jump, while the extracted core's ta and tb differ by about 9 fF to vss. The other spot checks agree within 2 to 5%. At ff_hot the estimate is -93.40 dBc/Hz. Measuring tb's ISF directly, as ta's is, is the fix, and phase_noise stays in the pending list until it is made.
+**CI run time halved.** The step, the windows and the start-up noise were taken one at a time, each against the figures of the CI run of commit 82bdc3b (10 ps steps, codes over eight cycles after 6 ns, 20 ns windows after 40 ns).
+
+| change | measured effect | run time |
+|---|---|---|
+| 20 ps steps on the low range, 10 ps kept on the high range | periods within 0.12% of 10 ps (low range, tt, bands 0 and 3, codes 0 and 15); on the high range 20 ps read 1.4941 against 1.5043 GHz at the top | low range about half |
+| tune codes over the last 4 cycles after 4 ns | from the raw files of commit 82bdc3b, the period over the first 4 cycles after 4 ns is within 0.10% of that over the last 8 at tt, 0.34% at ss_cold and 0.26% at ff_hot, at the slowest band's code 15 | a code about 0.6 times |
+| tran windows of 10 ns after 20 ns (high range) and 15 ns after 30 ns (low range), mc 10 ns after 10 ns | phase error within 0.006 deg and amplitude ratio within 0.0007 dB over ten mc samples, supply current within 0.05% on the high range and 0.15% on the low range | tran 0.5 to 0.7 times, mc 0.5 times |
+| start-up noise drawn with sgauss into PWL points around the kick window | settle_ns 2.79 ns at tt and 4.02 ns at ss_cold, as before | 7,701 time points a start against 19,933 |
+| the model's two ranges in two threads | none, the runs are the same | wall time of the model bench about 0.55 times |
+
+A whole signoff run of spurquad on the benches of commit e6230df (with the mc window still at 20 to 30 ns) took 246 core-minutes against 486, and every figure stayed within 0.25% of the CI run of commit 82bdc3b (tune_hi_top_hot 1.12281 against 1.12269 GHz, tune_lo_bottom_cold 0.41621 against 0.41531 GHz, model_frequency 2.384 against 2.398%, startup_time 4.02 ns both). That run still took 37 minutes for the spec check, because signoff starts the runs in the order of the rows, and the pn and model rows come last, so their 13 to 15 minute runs set the end. The model's ranges now run in two threads. The pn bench's injections were also split into three runs at once (ta, tb, and dip with the spots, each from the same free run), which took its wall time from 766 to 455 s at tt, but the split was taken back. The period still lengthens for a few hundred nanoseconds after the kick (1004.5, 1012.1 and 1013.0 ps at 25, 120 and 380 ns at ss_cold), and the impulse sensitivity moves with it. The single run measures ta over 26 to 143 ns, tb over 147 to 263 ns and dip with the spots over 267 to 406 ns, and split runs measure all of them within 163 ns, where tb and dip read up to 5e11 rad/C away (14% of tb's peak at ss_cold) and the qa spot at ss_cold missed the 10% check at 11.1%. A free run of 120 cycles ahead of the injections passed the check at ss_cold but read -92.49 dBc/Hz there and -92.17 at tt, 0.9 and 2 dB above the single run, through an nbias share 30 dB above its own df/d(iref) check. So the single run stays, and when in the settling the ISF is taken is an open question of the pn estimate (pending list). Two things were tried and dropped: ngspice's KLU solver (33 against 31 s for a code) and trtol=1 with a 40 ps largest step on the high range (0.15% low for 20% fewer points).
+
+**pn's symmetry check fails on the faster core.** At tt (band 0, code 15) and ss_cold (band 1, code 8) the spot injection into tb just after the switching instant read 1.024e12 against 7.28e11 rad/C mirrored from ta (11.4% of the peak) and 8.6e10 against 4.87e11 rad/C (14.3%), against the bench's 10%, so the bench printed no estimate there. The extracted core's two halves are not alike (ta and tb differ by about 9 fF to vss), and measured directly tb's ISF differs from ta's mirrored by up to 12, 15 and 16% of the peak at tt, ss_cold and ff_hot, at several phases and not only at the switching instant. The cycle deck now measures tb at ta's 24 phases, and qb takes tb's ISF a quarter cycle later, as qa takes ta's. A new spot injection into din just after its switching instant guards the one mirror left on I (din from dip), and reads within 7.5% of the peak at every corner. The spot tolerance stays at 10%. With 76 injections the bench gives -94.14, -93.38 and -93.29 dBc/Hz at tt, ss_cold and ff_hot (signoff sim of pn on the extracted core, commit 6967927).
 
