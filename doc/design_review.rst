@@ -110,7 +110,9 @@ the circuit as it ships stands in signoff/pending until it is built.
        switching instants, where 16 points a cycle are coarse.
      - serious
      - Injection on the drains too, five fine points around each switching
-       instant, .noise densities on the drains.
+       instant, .noise densities on the drains. tb is measured as well, since
+       on the drawn core its ISF differs from ta's mirrored by up to 16% of
+       the peak, and a spot on din guards the drain mirror.
      - phase_noise row, and the model's phase noise beside pn (Model in the
        design notes)
    * - 14
@@ -237,7 +239,10 @@ the circuit as it ships stands in signoff/pending until it is built.
      - serious
      - Tune from each code's own operating point (about 3 minutes a run), pn
        at about 4 minutes a corner, hot and cold tuning rows only at their
-       bounding points.
+       bounding points. On the faster core a 20 ps step on the low range, tune
+       codes over four cycles after 4 ns, tran and mc windows of 10 to 15 ns,
+       start-up noise as PWL points, the model's ranges in two threads and
+       pytest beside the sign-off runs.
      - the CI run time, under 30 minutes
    * - 29
      - Temperature alone moves R_L C_T of one die by about 1.48 between -40 and

@@ -55,27 +55,27 @@ The benches run at three corners: tt (1.20 V, 27 C), ss_cold (ss with wcs passiv
 
 Every row is judged at tt (1.20 V, 27 C), ss_cold (ss with wcs passives, 1.08 V, -40 C) and ff_hot (ff with bcs passives, 1.32 V, 85 C), and each figure is the worst over the points it is judged at, with the corner in parentheses. The hot and cold tuning rows are judged at ss with wcs passives at 85 C and ff with bcs passives at -40 C, the low-supply swing rows at ff with bcs passives, 85 C and 1.08 V, and a typical die at tt at -40 C and 85 C.
 
-The figures are from the CI run of commit e777546 (57 min 19 s on 8 cores), in which every bench simulates qcore from its extracted layout and the other blocks from their schematics, with the faster core and the two-bit coarse trim. The band column gives the band that each bench served at tt, ss_cold and ff_hot, found by the bench itself. The schematic and model columns of the earlier sheet were of the slower core with one band a range and are left out until they are made again on this circuit.
+The figures are from the CI run of commit ae7b5e7 (34 min 3 s on 8 cores), in which every bench simulates qcore from its extracted layout and the other blocks from their schematics, with the faster core and the two-bit coarse trim. The band column gives the band that each bench served at tt, ss_cold and ff_hot, found by the bench itself. The schematic and model columns of the earlier sheet were of the slower core with one band a range and are left out until they are made again on this circuit.
 
 | row | figure | limit | extracted core | margin | status | band |
 |---|---|---|---|---|---|---|
 | quadrature | I and Q locked, Q lagging by 80 to 100 deg (1 = yes) | at least 1 | 1 | | met | tran_hi 0, 1, 0 |
 | tune_hi_top | high range, top over every band and code | at least 1.1 GHz | 1.504 (tt) | 0.404 GHz | met | all |
-| tune_hi_bottom | high range, bottom | at most 0.9 GHz | 0.655 (ss_cold) | 0.245 GHz | met | all |
-| tune_hi_step | high range, largest step between codes of the bands that reach 0.9 to 1.1 GHz | at most 4 % | 3.67 (tt) | 0.33 % | met | 0 and 1, 1 and 2, 0 and 1 |
+| tune_hi_bottom | high range, bottom | at most 0.9 GHz | 0.656 (ss_cold) | 0.244 GHz | met | all |
+| tune_hi_step | high range, largest step between codes of the bands that reach 0.9 to 1.1 GHz | at most 4 % | 3.66 (tt) | 0.34 % | met | 0 and 1, 1 and 2, 0 and 1 |
 | tune_hi_gap | high range, largest gap between successive frequencies over 0.9 to 1.1 GHz (a row of the project) | at most 4 % | 2.34 (tt) | 1.66 % | met | all |
 | tune_lo_top | low range, top | at least 0.55 GHz | 0.785 (tt) | 0.235 GHz | met | all |
-| tune_lo_bottom | low range, bottom | at most 0.45 GHz | 0.327 (ff_hot) | 0.123 GHz | met | all |
-| tune_lo_step | low range, largest step | at most 4 % | 3.51 (tt) | 0.49 % | met | 0 and 1, 1, 1 and 2 |
-| tune_lo_gap | low range, largest gap over 0.45 to 0.55 GHz (a row of the project) | at most 4 % | 2.61 (ss_cold) | 1.39 % | met | all |
+| tune_lo_bottom | low range, bottom | at most 0.45 GHz | 0.328 (ff_hot) | 0.122 GHz | met | all |
+| tune_lo_step | low range, largest step | at most 4 % | 3.50 (tt) | 0.50 % | met | 0 and 1, 1, 1 and 2 |
+| tune_lo_gap | low range, largest gap over 0.45 to 0.55 GHz (a row of the project) | at most 4 % | 2.60 (ss_cold) | 1.40 % | met | all |
 | tune_hi_top_hot | high range top, ss with wcs passives at 85 C | at least 1.1 GHz | 1.123 | 0.023 GHz | met | 0 |
 | tune_hi_bottom_cold | high range bottom, ff with bcs passives at -40 C | at most 0.9 GHz | 0.880 | 0.020 GHz | met | 3 |
 | tune_hi_step_hot, _cold | high range step at those two points | at most 4 % | 3.52, 1.48 | 0.48 % | met | 0; 2 and 3 |
 | tune_lo_top_hot | low range top, ss with wcs passives at 85 C | at least 0.55 GHz | 0.586 | 0.036 GHz | met | 0 |
-| tune_lo_bottom_cold | low range bottom, ff with bcs passives at -40 C | at most 0.45 GHz | 0.415 | 0.035 GHz | met | 3 |
-| tune_lo_step_hot, _cold | low range step at those two points | at most 4 % | 3.43, 1.89 | 0.57 % | met | 0; 2 and 3 |
+| tune_lo_bottom_cold | low range bottom, ff with bcs passives at -40 C | at most 0.45 GHz | 0.416 | 0.034 GHz | met | 3 |
+| tune_lo_step_hot, _cold | low range step at those two points | at most 4 % | 3.42, 1.87 | 0.58 % | met | 0; 2 and 3 |
 | tune_hi_top_tt_hot, _bottom_tt_cold | typical die, high range top at 85 C and bottom at -40 C (rows of the project) | at least 1.1, at most 0.9 GHz | 1.300, 0.748 | 0.200, 0.152 GHz | met | 0; 3 |
-| tune_lo_top_tt_hot, _bottom_tt_cold | typical die, low range top at 85 C and bottom at -40 C (rows of the project) | at least 0.55, at most 0.45 GHz | 0.681, 0.333 | 0.131, 0.117 GHz | met | 0; 3 |
+| tune_lo_top_tt_hot, _bottom_tt_cold | typical die, low range top at 85 C and bottom at -40 C (rows of the project) | at least 0.55, at most 0.45 GHz | 0.681, 0.334 | 0.131, 0.116 GHz | met | 0; 3 |
 | phase_error_hi | phase error, high range, codes 0, 8, 15 | within 2 deg | -0.46 (ff_hot) | 1.54 deg | met | 0, 1, 0 |
 | phase_error_lo | phase error, low range | within 2 deg | -0.45 (ff_hot) | 1.55 deg | met | 1, 1, 1 |
 | phase_error_mismatch | phase error, mean and 3 sigma of 30 seeds, tt, code 8 | within 3 deg | -1.15 to 0.34 | 1.85 deg | met | 0 in every seed |
@@ -83,19 +83,19 @@ The figures are from the CI run of commit e777546 (57 min 19 s on 8 cores), in w
 | amplitude_hi | I/Q amplitude ratio, high range | within 0.3 dB | 0.057 (ff_hot) | 0.243 dB | met | 0, 1, 0 |
 | amplitude_lo | I/Q amplitude ratio, low range | within 0.3 dB | 0.019 (ff_hot) | 0.281 dB | met | 1, 1, 1 |
 | amplitude_mismatch | amplitude ratio, mean and 3 sigma of 30 seeds, tt | within 0.3 dB | -0.04 to 0.10 | 0.20 dB | met | 0 in every seed |
-| swing_hi | smaller differential swing at the mixer gates, high range | at least 400 mVpp | 561 (ff_hot) | 161 mVpp | met | 0, 1, 0 |
-| swing_lo | the same, low range | at least 400 mVpp | 737 (ff_hot) | 337 mVpp | met | 1, 1, 1 |
+| swing_hi | smaller differential swing at the mixer gates, high range | at least 400 mVpp | 559 (ff_hot) | 159 mVpp | met | 0, 1, 0 |
+| swing_lo | the same, low range | at least 400 mVpp | 736 (ff_hot) | 336 mVpp | met | 1, 1, 1 |
 | swing_hi_low_supply | the same, high range, ff with bcs passives, 85 C, 1.08 V | at least 400 mVpp | 459 | 59 mVpp | met | 0 |
-| swing_lo_low_supply | the same, low range, at that point | at least 400 mVpp | 654 | 254 mVpp | met | 1 |
+| swing_lo_low_supply | the same, low range, at that point | at least 400 mVpp | 653 | 253 mVpp | met | 1 |
 | startup_time | enable to 90% amplitude, four kicks, code 8 | at most 50 ns | 4.02 (ss_cold) | 46 ns | met | 0, 1, 0 |
 | startup_order | I leads Q after every start (1 = yes) | at least 1 | 1 | | met | 0, 1, 0 |
-| phase_noise | phase noise at 1 MHz from 1 GHz, an estimate, at the serving band's code nearest 1 GHz | at most -85 dBc/Hz | -93.40 at ff_hot, none at tt and ss_cold | | open | 0 code 15, 1 code 8, 0 code 15 |
-| phase_noise_stretch | the same, stretch goal at tt | at most -92 dBc/Hz | none | | open (stretch) | 0 code 15 |
+| phase_noise | phase noise at 1 MHz from 1 GHz, an estimate, at the serving band's code nearest 1 GHz | at most -85 dBc/Hz | -93.29 (ff_hot) | 8.29 dB | met | 0 code 15, 1 code 8, 0 code 15 |
+| phase_noise_stretch | the same, stretch goal at tt | at most -92 dBc/Hz | -94.14 | 2.14 dB | met (stretch) | 0 code 15 |
 | power | supply power at tt, high range | at most 9 mW | 8.26 | 0.74 mW | met | 0 |
-| model_frequency | the model's frequency against the transistors, codes 0, 8, 15 of each range's serving band | at most 3 % | 2.40 (ss_cold) | 0.60 % | met | high 0, 1, 0; low 1, 1, 1 |
-| bank_hi_capacitance | one bank's differential capacitance at code 15 of the high range, band 0, at 1 GHz (a row of the project) | at least 450 fF | 88 fF | met | 0 |
+| model_frequency | the model's frequency against the transistors, codes 0, 8, 15 of each range's serving band | at most 3 % | 2.38 (ss_cold) | 0.62 % | met | high 0, 1, 0; low 1, 1, 1 |
+| bank_hi_capacitance | one bank's differential capacitance at code 15 of the high range, band 0, at 1 GHz (a row of the project) | at least 450 fF | 538 (ff_hot) | 88 fF | met | 0 |
 
-phase_noise is open. On the faster core the pn bench's own symmetry check fails at tt and ss_cold (a spot injection into tb just after the switching instant differs from the impulse sensitivity mirrored from ta by 11.4 and 14.3% of the peak, against the bench's 10%), so no estimate is printed there. At ff_hot the estimate is -93.40 dBc/Hz. It is an estimate from .noise densities and a simulated impulse sensitivity, because ngspice has no periodic noise analysis.
+phase_noise is an estimate from .noise densities and a simulated impulse sensitivity, because ngspice has no periodic noise analysis. It reads -94.14, -93.38 and -93.29 dBc/Hz at tt, ss_cold and ff_hot. The impulse sensitivity still moves with the settling after the kick, and taking it later in that settling moved the estimate by up to 2 dB in trial runs, so the estimate should be read to about 2 dB. That still leaves 6 dB to the limit at every corner, but not the stretch goal's margin of 2.14 dB at tt.
 
 The coupling that the other core sees is m_eff = 0.445 at tt on the extracted core (0.437 to 0.453 over the corners, m_ratio 0.527), from AC runs at qcore's ports in tran_hi of the same CI run.
 
@@ -117,7 +117,7 @@ Phase error over 30 fixed seeds of device mismatch, with the mean and the bounds
 
 ![qcore layout](qcore_layout.png)
 
-qcore as drawn for the faster core, 217 by 124 um (26,897 um2, the LVS figure of the CI run of commit e777546), showing the main drawn layers. The plot was drawn by `make layout-plot` at commit 7923a63.
+qcore as drawn for the faster core, 217 by 124 um (26,897 um2, the LVS figure of the CI run of commit ae7b5e7), showing the main drawn layers. The plot was drawn by `make layout-plot` at commit 7923a63.
 
 ![Model tuning map](model_tuning_map.png)
 
