@@ -572,6 +572,8 @@ def run_pn(args, folder, report):
         # the noise deck runs on the cycle deck's band and code
         decks.run(folder, "pn_noise", decks.compose(NOISE_DECK, pn.noise_control(cycle, serving.band, serving.code)))
         result = pn.estimate(cycle, folder)
+        figures = {"l1m_dbc": result.l1m_dbc, "bias_share_dbc": result.bias_share_dbc,
+                   "bias_check_dbc": result.bias_check_dbc}
     except (raw.RawError, waves.MeasureError) as error:
         report.fail(str(error))
         return
@@ -584,9 +586,8 @@ def run_pn(args, folder, report):
                 f"df/d(iref) {cycle.tuning * 1e-6 / 1e6:.3f} MHz/uA")
     report.line("l1m_dbc is an estimate from .noise at frozen phases and the simulated impulse sensitivity, "
                 "not a periodic noise analysis")
-    report.figure("l1m_dbc", result.l1m_dbc, 2)
-    report.figure("bias_share_dbc", result.bias_share_dbc, 2)
-    report.figure("bias_check_dbc", result.bias_check_dbc, 2)
+    for name, value in figures.items():
+        report.figure(name, value, 2)
 
 
 # model

@@ -1085,3 +1085,26 @@ def test_model_range_failure(monkeypatch, failing):
     module, _ = fake_ranges(monkeypatch, {"hi": 0.0, "lo": 0.1}, failing)
     with pytest.raises(module.waves.MeasureError, match=f"range {failing}: no frequency"):
         module.model_runs(None, "folder", module.Report("model"))
+
+
+# A zero power among the estimate's parts fails the bench with its reason, before any figure.
+@pytest.mark.parametrize("zero", ["bias", "check"])
+def test_pn_zero_power_fails(monkeypatch, capsys, zero):
+    from spurquad import pn
+    module = post_module()
+    parts = {"white": 1e-16, "slow": 1e-17, "split": 1e-18, "bias": 1e-19, "check": 1e-19, zero: 0.0}
+    cycle = pn.Cycle(1e-9, [], {}, [], {}, 1e12)
+    monkeypatch.setattr(module.decks, "run", lambda *arguments: None)
+    monkeypatch.setattr(module.decks, "compose", lambda *arguments: "")
+    monkeypatch.setattr(module, "serving_band", lambda folder: module.ServingBand(1.1e9, 0, {(0, 0): 1.5e9, (0, 15): 1e9},
+                                                                                   1e9, 15))
+    monkeypatch.setattr(module.pn, "read_cycle", lambda folder: cycle)
+    monkeypatch.setattr(module.pn, "check_spots", lambda spots: None)
+    monkeypatch.setattr(module.pn, "noise_control", lambda *arguments: [])
+    monkeypatch.setattr(module.pn, "estimate", lambda cycle, folder: pn.Estimate(**parts))
+    report = module.Report("pn")
+    module.run_pn(None, "folder", report)
+    output = capsys.readouterr()
+    assert report.failed
+    assert "pn: zero phase noise power" in output.err
+    assert "l1m_dbc" not in output.out

@@ -352,5 +352,5 @@ Both benches were run at tt and 27 C on the same circuit and testbench, the extr
 
 A whole signoff run of spurquad on the benches of commit e6230df (with the mc window still at 20 to 30 ns) took 246 core-minutes against 486, and every figure stayed within 0.25% of the CI run of commit 82bdc3b (tune_hi_top_hot 1.12281 against 1.12269 GHz, tune_lo_bottom_cold 0.41621 against 0.41531 GHz, model_frequency 2.384 against 2.398%, startup_time 4.02 ns both). That run still took 37 minutes for the spec check, because signoff starts the runs in the order of the rows, and the pn and model rows come last, so their 13 to 15 minute runs set the end. The model's ranges now run in two threads. The pn bench's injections were also split into three runs at once (ta, tb, and dip with the spots, each from the same free run), which took its wall time from 766 to 455 s at tt, but the split was taken back. The period still lengthens for a few hundred nanoseconds after the kick (1004.5, 1012.1 and 1013.0 ps at 25, 120 and 380 ns at ss_cold), and the impulse sensitivity moves with it. The single run measures ta over 26 to 143 ns, tb over 147 to 263 ns and dip with the spots over 267 to 406 ns, and split runs measure all of them within 163 ns, where tb and dip read up to 5e11 rad/C away (14% of tb's peak at ss_cold) and the qa spot at ss_cold missed the 10% check at 11.1%. A free run of 120 cycles ahead of the injections passed the check at ss_cold but read -92.49 dBc/Hz there and -92.17 at tt, 0.9 and 2 dB above the single run, through an nbias share 30 dB above its own df/d(iref) check. So the single run stays, and when in the settling the ISF is taken is an open question of the pn estimate (pending list). Two things were tried and dropped: ngspice's KLU solver (33 against 31 s for a code) and trtol=1 with a 40 ps largest step on the high range (0.15% low for 20% fewer points). The CI run of commit ae7b5e7, with all of this, pytest beside the sign-off runs and both configurations at once, took 34 min 3 s (spec check 31.9 minutes, 227 core-minutes), still over the 30-minute aim, with pn starting 14 minutes in and taking 15 to 16 minutes a corner under the load.
 
-**pn's symmetry check fails on the faster core.** At tt (band 0, code 15) and ss_cold (band 1, code 8) the spot injection into tb just after the switching instant read 1.024e12 against 7.28e11 rad/C mirrored from ta (11.4% of the peak) and 8.6e10 against 4.87e11 rad/C (14.3%), against the bench's 10%, so the bench printed no estimate there. The extracted core's two halves are not alike (ta and tb differ by about 9 fF to vss), and measured directly tb's ISF differs from ta's mirrored by up to 12, 15 and 16% of the peak at tt, ss_cold and ff_hot, at several phases and not only at the switching instant. The cycle deck now measures tb at ta's 24 phases, and qb takes tb's ISF a quarter cycle later, as qa takes ta's. A new spot injection into din just after its switching instant guards the one mirror left on I (din from dip), and reads within 7.5% of the peak at every corner. The spot tolerance stays at 10%. With 76 injections the bench gives -94.14, -93.38 and -93.29 dBc/Hz at tt, ss_cold and ff_hot (signoff sim of pn on the extracted core, commit 6967927).
+**pn's symmetry check fails on the faster core.** At tt (band 0, code 15) and ss_cold (band 1, code 8) the spot injection into tb just after the switching instant read 1.024e12 against 7.28e11 rad/C mirrored from ta (11.4% of the peak) and 8.6e10 against 4.87e11 rad/C (14.3%), against the bench's 10%, so the bench printed no estimate there. The extracted core's two halves are not alike (ta and tb differ by about 9 fF to vss), and measured directly tb's ISF differs from ta's mirrored by up to 12, 15 and 16% of the peak at tt, ss_cold and ff_hot, at several phases and not only at the switching instant. The cycle deck now measures tb at ta's 24 phases, and qb takes tb's ISF a quarter cycle later, as qa takes ta's. A new spot injection into din just after its switching instant guards the one mirror left on I (din from dip), and reads within 7.5% of the peak at every corner. The spot tolerance stays at 10%. With 76 injections the bench gives -94.14, -93.38 and -93.29 dBc/Hz at tt, ss_cold and ff_hot (signoff sim of pn on the extracted core, commit 6967927). Two faults of the measurement code were found on the way. The spot check named the first spot over the tolerance rather than the worst, and now names the worst. A zero power among the estimate's parts raised outside the post script's error handling, so the bench ended in a traceback, and the figures are now computed where such a failure is reported with its reason.
 
