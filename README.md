@@ -67,7 +67,7 @@ The current column is the CI run of commit ae7b5e7 in a clean clone (`bash .ci/r
 
 Every row is met, and spurquad and qcore both sign off (SIGNOFF PASS) in that run, with all three planted faults caught. The faster core and the coarse trim close the four hot and cold tuning rows, which no 4-bit bank could reach (design notes, Tuning over temperature), with about 2% to spare at the top of the high range at ss with wcs passives and 85 C and at its bottom at ff with bcs passives and -40 C. phase_noise is met at every corner since the pn bench measures tb's impulse sensitivity directly (-94.14, -93.38 and -93.29 dBc/Hz at tt, ss_cold and ff_hot). When in the settling after the kick the impulse sensitivity is taken moves the estimate by up to 2 dB, which stands as an open question in the pending list.
 
-The whole CI run took 34 min 3 s, against the aim of 30 minutes and 57 min 19 s for commit e777546. The spec check took 31.9 minutes and about 227 core-minutes, half of what it took before (design notes, CI run time halved). signoff starts the runs in the order of the rows, so the pn and model runs, whose rows come last, start 14 to 21 minutes in and set the end: pn takes 15 to 16 minutes a corner under that load and the model about 10. The miss stands in the pending list with its figures.
+The whole CI run took 34 min 3 s, against the aim of 30 minutes and 57 min 19 s for commit e777546. The CI run of commit 3508d52, whose only change to the product is the pn post script's error handling, gave every figure the same in 35 min 13 s. The spec check took 31.9 minutes and about 227 core-minutes, half of what it took before (design notes, CI run time halved). signoff starts the runs in the order of the rows, so the pn and model runs, whose rows come last, start 14 to 21 minutes in and set the end: pn takes 15 to 16 minutes a corner under that load and the model about 10. The miss stands in the pending list with its figures.
 
 ![I and Q at the mixer gates, tran_hi at tt, code 8](doc/tran_hi_tt_code8.png)
 
