@@ -405,3 +405,9 @@ the circuit as it ships stands in signoff/pending until it is built.
        design notes). The model bench now compares in each range's serving
        band; the fastest and the slowest band stay pending.
      - model_frequency; tune_hi_step_hot
+   * - 46
+     - Each hot and cold tuning point ran at one supply. At the other, ff,
+       -40 C bottomed at 0.915 GHz and ss, 85 C stepped 4.06%.
+     - moderate
+     - 0.45 um switch, Cu 38 fF, trims 14 and 28.
+     - tune_*_low_supply, tune_*_high_supply

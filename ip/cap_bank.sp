@@ -11,11 +11,11 @@
 xca na ta cap_cmim w={side} l={side}
 xcb nb tb cap_cmim w={side} l={side}
 
-* Switch, Ron Cu corner near 1.2 GHz at ss_cold and 1.9 GHz at ff_hot. A unit
+* Switch, Ron Cu corner near 1.8 GHz at ss_cold and 2.8 GHz at ff_hot. A unit
 * then weighs less where the core is slow and more where it is fast, which
 * buys more of the bands' reach than Ron's pull from the supply costs.
-xsw na code nb vss sg13_lv_nmos w=0.35u l=0.13u
-+ as=0.119p ad=0.119p ps=1.38u pd=1.38u
+xsw na code nb vss sg13_lv_nmos w=0.45u l=0.13u
++ as=0.153p ad=0.153p ps=1.58u pd=1.58u
 
 * inner route and bit bus share, estimated
 cwa na vss 0.2f
@@ -46,7 +46,7 @@ cwb nb vss 0.2f
 
 * Trim unit, high range: weight times a code unit, with its switch widened in
 * proportion so it keeps the code unit's RC corner
-.subckt cap_bank_trim ta tb na nb ctrim vss cu=13.1f weight=12 wswitch=0.35u ng=4
+.subckt cap_bank_trim ta tb na nb ctrim vss cu=13.1f weight=12 wswitch=0.45u ng=4
 .param side={floor(sqrt(2*weight*cu/1.5e-15)*200+0.5)/200*1e-6}
 
 * capacitors, 2 weight Cu each
@@ -142,11 +142,11 @@ xpdc pd code vss vss sg13_lv_nmos w=0.15u l={lpull}
 * regeneration delay of the core does not scale with C. Each low-range bit
 * weighs about 0.15 unit less than binary at ss_cold, so the low-range unit is
 * held at 61 fF to keep the step from code 3 to 4 under 4% there.
-.param cu=44f crange=1000f klow=1.39
+.param cu=38f crange=1000f klow=1.61
 
 * Coarse trim. Each weight is a little under 16 code units, so adjacent
-* bands overlap by one or two codes at every corner.
-.param wtrim=13.5
+* bands overlap by about one code at every corner.
+.param wtrim=14
 
 * hold rails, above 200 kohm at every corner
 xrha hold_a vss vdd vdd sg13_lv_pmos w=0.15u l=5u

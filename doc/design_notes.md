@@ -103,7 +103,7 @@ One check was run on an uncommitted copy of the circuit, on schematics (signoff 
 
 ### Faster core and coarse trim, as built
 
-The core follows the recorded sizing (R_L 246 ohm from a 1 um by 35 um rsil, 13 tail units and 11 coupling units of 57 uA, pair halves of 27 um, coupling halves of 18 um, 18 um tail switches, 0.73 pF coupling gate cmim with 11 kohm of rppd, eight sink units a buffer side). The bank holds two trim units a range beside the code units. ctrim0 switches 12.5 code units and ctrim1 25, each as one floating unit with its switch widened in proportion, so that it keeps the code unit's RC corner. On the low range each trim unit has a twin of klow times its capacitance behind the series pair gated by lo, as the low-range code units do. The code unit is 36 fF, the range capacitor 1 pF and klow stays at 1.7. The receiver picks the band and the code, so no trim logic sits in the IP.
+The core follows the recorded sizing (R_L 246 ohm from a 1 um by 35 um rsil, 13 tail units and 11 coupling units of 57 uA, pair halves of 27 um, coupling halves of 18 um, 18 um tail switches, 0.73 pF coupling gate cmim with 11 kohm of rppd, eight sink units a buffer side). The bank holds two trim units a range beside the code units. ctrim0 switches 14 code units and ctrim1 28, each as one floating unit with its switch widened in proportion, so that it keeps the code unit's RC corner. On the low range each trim unit has a twin of klow times its capacitance behind the series pair gated by lo, as the low-range code units do. The code unit is 38 fF behind a 0.45 um switch, the low-range unit 61 fF (klow 1.61) and the range capacitor 1 pF. The receiver picks the band and the code, so no trim logic sits in the IP. The sizing below was first set with a 36 fF unit and 0.55 um switches, and the last note of this section gives the change to the present sizes.
 
 The sizing was done on the whole circuit with qcore extracted, from short transients at codes 0, 1 and 15 of every band at ss with wcs passives at 85 C (the top) and at ff with bcs passives at -40 C (the bottom).
 
@@ -114,7 +114,7 @@ The sizing was done on the whole circuit with qcore extracted, from short transi
 | B, extracted | Cu 34 fF, weights 12 and 24, switches in proportion | 1.129 | 3.46% | 0.916 | 3.4 to 6.2% |
 | C, extracted, 30 fF less fixed capacitance | Cu 36 fF, weights 12 and 24 | 1.172 | 3.81% | 0.903 | 3.5 to 6.6% |
 | D, extracted | Cu 35 fF, weights 13 and 26 | 1.124 | 3.48% | 0.878 | 2.1 to 4.0% |
-| kept, extracted (tune benches) | Cu 36 fF, weights 12.5 and 25, crange 1 pF | 1.123 | 3.52% | 0.880 | about three codes |
+| E, extracted (tune benches) | Cu 36 fF, weights 12.5 and 25, crange 1 pF | 1.123 | 3.52% | 0.880 | about three codes |
 
 Run C took the fixed capacitance from 150 to 120 fF in a scratch copy with a negative 30 fF capacitor across each core, which stands for a four-unit strip without redrawing the core. It bought 4% at the top, but its first step came within 0.2% of the limit and its bottom still missed, so the five-unit strip stays.
 
@@ -143,6 +143,26 @@ The tune benches on the extracted core give the figures below (signoff sim of tu
 | ff, bcs, -40 C | 2.157 / 0.880 | 1.48, 1.37 | 2, 3 | 1.144 / 0.415 | 1.89, 1.87 |
 | tt, -40 C | 1.841 / 0.748 | | | 0.974 / 0.333 | |
 | tt, 85 C | 1.300 / 0.525 | | | 0.681 / 0.264 | |
+
+**Tuning missed at the other end of the supply range.** The hot and cold tuning rows ran ss with wcs passives at 85 C only at 1.08 V and ff with bcs passives at -40 C only at 1.32 V. At the other supply end the high range failed both (signoff sim of tune_hi, commit ae3f0dd): at ff, -40 C and 1.08 V the slowest setting ran at 0.915 GHz, and at ss, 85 C and 1.32 V band 0 stepped 4.06% from code 0 (1.1344 GHz) to code 1. The low range held at both points (0.4445 GHz and 3.65%).
+
+The cause is the unit's switch. A floating unit passes C / (1 + (f / f_c)^2) of its capacitance at f, with f_c = 1 / (2 pi R_on C_unit), and the series resistance also shortens the period at each reversal. R_on follows the gate drive, which is the supply, so at 1 GHz one bank's differential capacitance at band 0, code 15 was 567 fF at 1.08 V and 616 fF at 1.32 V at ss, 85 C, and 536 against 550 fF at ff, -40 C (signoff sim of bank, commit ae3f0dd). Each point had been sized at the supply that favours it. R_on also tracks the core's speed. At one supply f_c at ss, 85 C is about 0.62 of its value at ff, -40 C (2.88 against 4.64 GHz for the 0.55 um switch at 1.32 V, an AC run of one unit), so a lossy unit weighs least where a step is largest and most where the bottom is hardest to reach. The two effects work against each other, and the sizing must take the worse pairing of the two, ss at 1.32 V against ff at 1.08 V.
+
+The fix was found with key-code runs of the whole circuit on the extracted core, each a scratch copy of the tune deck with its seeding and settling that ran only band 0's codes 0 to 2 at ss, wcs, 85 C and codes 0 and 15 of bands 1 to 3 at ff, bcs, -40 C (signoff sim, commit ae3f0dd with the bank changed), and with the model bench at ss_cold, whose row is the first to feel a lossier bank. The trim switches stayed in proportion to the code unit's.
+
+| Attempt | Switch, Cu, trim weights | Step at ss, 85 C, 1.32 V | Bottom at ff, -40 C, 1.08 V | model_frequency at ss_cold | Note |
+|---|---|---|---|---|---|
+| as it was | 0.55 um, 36 fF, 12.5 and 25 | 4.06% | 0.915 GHz | 2.38% | with Cu cut to a 3.7% step, about 0.96 GHz by a linear estimate |
+| 1 | 1.1 um, 36 fF, 12.5 and 25 | 4.54% | 0.875 GHz | | f_c doubled; about 0.98 GHz at a 3.7% step, estimated the same way |
+| 2 | 0.4 um, 36 fF, 12.5 and 25 | 3.55% | 0.950 GHz | | |
+| 3 | 0.4 um, 38 fF, 14 and 28 | 3.59% | 0.891 GHz | | |
+| 4 | 0.3 um, 40 fF, 13.5 and 27 | 2.99% | 0.930 GHz | | |
+| 5 | 0.35 um, 44 fF, 13.5 and 27 | 3.44% | 0.874 GHz | 3.99% | a whole CI run (commit b54ddee), every other row met |
+| 6 | 0.4 um, 40 fF, 14 and 28 | 3.67% | 0.873 GHz | 3.15% | |
+| 7 | 0.45 um, 37 fF, 14 and 28 | 3.78% | 0.887 GHz | | |
+| kept | 0.45 um, 38 fF, 14 and 28 | 3.83% | 0.877 GHz | 2.72% | top 1.118 GHz at ss, 85 C, 1.08 V |
+
+Raising f_c, which removes most of the supply's pull, makes the trade worse, because it also removes the tracking. A unit wide enough to give its full capacitance at ss, 85 C steps 4.5% there, and a Cu small enough for a 3.7% step leaves the slowest band near 0.98 GHz at ff, -40 C. Lowering f_c does the opposite, at the cost of a larger pull from the supply, and attempt 5 met both new points with room. It missed model_frequency, though, at 3.99% on the low range's code 15 at ss_cold (model 0.3933 GHz, transistors 0.4097 GHz). The model's error there grows with the bank's loss (2.38, 2.72, 3.15 and 3.99% for switches of 0.55, 0.45, 0.4 and 0.35 um). The model takes tau_s from the rise of the real part at 250 and 500 MHz, which reads low once f_c nears 1 GHz, and fits its delay t_d with lossless kit cmim, so it follows a lossy bank only to first order. A single-pole fit of the same admittances brought the high range within 1.3% at ss_cold but left the low range at -4.6%, so the model was not changed and the switch stopped at 0.45 um. Its f_c is 1.57 GHz at ss, 85 C and 1.08 V, 2.21 GHz there at 1.32 V, 2.70 and 3.60 GHz at ff, -40 C at 1.08 and 1.32 V, and 2.50, 1.81 and 2.85 GHz at tt, ss_cold and ff_hot (AC runs of one 38 fF unit). Cu went to 38 fF, the trim weights to 14 and 28 units, which leaves about one code of overlap, and klow to 1.61, so that the low-range unit keeps its 61 fF. On the low range the high-range units switch with the code as well, so a low-range step is now 99 fF of units where it was 97 fF. The price is a frequency that moves more with the supply at the slow, hot point, where band 0's first step is 3.11% at 1.08 V against 3.83% at 1.32 V.
 
 ## Layout
 
