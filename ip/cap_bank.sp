@@ -11,7 +11,7 @@
 xca na ta cap_cmim w={side} l={side}
 xcb nb tb cap_cmim w={side} l={side}
 
-* Switch, Ron Cu corner near 1.8 GHz at ss_cold and 2.8 GHz at ff_hot. A unit
+* Switch, Ron Cu corner near 1.8 GHz at ss_cold and 2.9 GHz at ff_hot. A unit
 * then weighs less where the core is slow and more where it is fast, which
 * buys more of the bands' reach than Ron's pull from the supply costs.
 xsw na code nb vss sg13_lv_nmos w=0.45u l=0.13u
@@ -142,7 +142,7 @@ xpdc pd code vss vss sg13_lv_nmos w=0.15u l={lpull}
 * regeneration delay of the core does not scale with C. Each low-range bit
 * weighs about 0.15 unit less than binary at ss_cold, so the low-range unit is
 * held at 61 fF to keep the step from code 3 to 4 under 4% there.
-.param cu=38f crange=1000f klow=1.61
+.param cu=37.5f crange=1000f klow=1.632
 
 * Coarse trim. Each weight is a little under 16 code units, so adjacent
 * bands overlap by about one code at every corner.
