@@ -409,5 +409,5 @@ the circuit as it ships stands in signoff/pending until it is built.
      - Each hot and cold tuning point ran at one supply. At the other, ff,
        -40 C bottomed at 0.915 GHz and ss, 85 C stepped 4.06%.
      - moderate
-     - 0.45 um switch, Cu 38 fF, trims 14 and 28.
+     - 0.45 um switch, Cu 37.5 fF, trims 14 and 28.
      - tune_*_low_supply, tune_*_high_supply

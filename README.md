@@ -25,49 +25,55 @@ spurquad is the quadrature LO generator of a low-IF receiver on IHP SG13G2. Two 
 
 Every row of the specification is judged at three corners: tt (1.20 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, -40 C) and ff_hot (ff, bcs passives, 1.32 V, 85 C). The hot and cold tuning rows are judged at ss with wcs passives at 85 C and at ff with bcs passives at -40 C, the low-supply swing rows at ff with bcs passives, 85 C and 1.08 V, and the project's rows for a typical die at tt at -40 C and 85 C. Each figure is the worst over the points it is judged at.
 
-The current column is the CI run of commit ae7b5e7 in a clean clone (`bash .ci/run`, signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0, 34 min 3 s on 8 cores), in which every bench simulates qcore from its extracted layout and the other blocks from their schematics. The earlier column is the CI run of commit e777546, the first of the faster core with the two-bit coarse trim, on the slower benches (10 ps steps on both ranges, longer windows). The margin is the current figure's distance to its limit. The band column gives the band that each bench served at tt, ss_cold and ff_hot, found by the bench itself.
+The current column is the CI run of commit 3c6370d in a clean clone (`bash .ci/run`, signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0, 57 min 42 s on 8 cores), in which every bench simulates qcore from its extracted layout and the other blocks from their schematics. The earlier column is the CI run of commit ae7b5e7, on the bank as it was before its unit switches were narrowed to 0.45 um (0.55 um switches, a 36 fF code unit, trims of 12.5 and 25 units). That run held the hot and cold tuning points at one supply each, so the rows at the other supply end read 'not run' there. On that bank they gave a bottom of 0.915 GHz and a step of 4.06% on the high range (signoff sim of tune_hi, commit ae3f0dd). The margin is the current figure's distance to its limit. The band column gives the band that each bench served at tt, ss_cold and ff_hot, found by the bench itself.
 
-| row | figure | limit | commit e777546 | commit ae7b5e7 | margin | status | band |
+| row | figure | limit | commit ae7b5e7 | commit 3c6370d | margin | status | band |
 |---|---|---|---|---|---|---|---|
-| quadrature | I and Q locked, Q lagging by 80 to 100 deg (1 = yes) | at least 1 | 1 | 1 | | met | tran_hi 0, 1, 0 |
-| tune_hi_top | high range, top over every band and code | at least 1.1 GHz | 1.504 (tt) | 1.504 (tt) | 0.404 GHz | met | all |
-| tune_hi_bottom | high range, bottom | at most 0.9 GHz | 0.655 (ss_cold) | 0.656 (ss_cold) | 0.244 GHz | met | all |
-| tune_hi_step | high range, largest step between codes of the bands that reach 0.9 to 1.1 GHz | at most 4 % | 3.67 (tt) | 3.66 (tt) | 0.34 % | met | 0 and 1, 1 and 2, 0 and 1 |
-| tune_hi_gap | high range, largest gap between successive frequencies over 0.9 to 1.1 GHz (a row of the project) | at most 4 % | 2.34 (tt) | 2.34 (tt) | 1.66 % | met | all |
-| tune_lo_top | low range, top | at least 0.55 GHz | 0.785 (tt) | 0.785 (tt) | 0.235 GHz | met | all |
-| tune_lo_bottom | low range, bottom | at most 0.45 GHz | 0.327 (ff_hot) | 0.328 (ff_hot) | 0.122 GHz | met | all |
-| tune_lo_step | low range, largest step | at most 4 % | 3.51 (tt) | 3.50 (tt) | 0.50 % | met | 0 and 1, 1, 1 and 2 |
-| tune_lo_gap | low range, largest gap over 0.45 to 0.55 GHz (a row of the project) | at most 4 % | 2.61 (ss_cold) | 2.60 (ss_cold) | 1.40 % | met | all |
-| tune_hi_top_hot | high range top, ss with wcs passives at 85 C | at least 1.1 GHz | 1.123 | 1.123 | 0.023 GHz | met | 0 |
-| tune_hi_bottom_cold | high range bottom, ff with bcs passives at -40 C | at most 0.9 GHz | 0.880 | 0.880 | 0.020 GHz | met | 3 |
-| tune_hi_step_hot, _cold | high range step at those two points | at most 4 % | 3.52, 1.48 | 3.52, 1.48 | 0.48 % | met | 0; 2 and 3 |
-| tune_lo_top_hot | low range top, ss with wcs passives at 85 C | at least 0.55 GHz | 0.586 | 0.586 | 0.036 GHz | met | 0 |
-| tune_lo_bottom_cold | low range bottom, ff with bcs passives at -40 C | at most 0.45 GHz | 0.415 | 0.416 | 0.034 GHz | met | 3 |
-| tune_lo_step_hot, _cold | low range step at those two points | at most 4 % | 3.43, 1.89 | 3.42, 1.87 | 0.58 % | met | 0; 2 and 3 |
-| tune_hi_top_tt_hot, _bottom_tt_cold | typical die, high range top at 85 C and bottom at -40 C (rows of the project) | at least 1.1, at most 0.9 GHz | 1.300, 0.748 | 1.300, 0.748 | 0.200, 0.152 GHz | met | 0; 3 |
-| tune_lo_top_tt_hot, _bottom_tt_cold | typical die, low range top at 85 C and bottom at -40 C (rows of the project) | at least 0.55, at most 0.45 GHz | 0.681, 0.333 | 0.681, 0.334 | 0.131, 0.116 GHz | met | 0; 3 |
-| phase_error_hi | phase error, high range, codes 0, 8, 15 | within 2 deg | -0.46 (ff_hot) | -0.46 (ff_hot) | 1.54 deg | met | 0, 1, 0 |
-| phase_error_lo | phase error, low range | within 2 deg | -0.45 (ff_hot) | -0.45 (ff_hot) | 1.55 deg | met | 1, 1, 1 |
-| phase_error_mismatch | phase error, mean and 3 sigma of 30 seeds, tt, code 8 | within 3 deg | -1.15 to 0.34 | -1.15 to 0.34 | 1.85 deg | met | 0 in every seed |
-| phase_error_stretch | phase error, stretch goal | within 1 deg | -0.46 (ff_hot) | -0.46 (ff_hot) | 0.54 deg | met (stretch) | 0, 1, 0 |
-| amplitude_hi | I/Q amplitude ratio, high range | within 0.3 dB | 0.057 (ff_hot) | 0.057 (ff_hot) | 0.243 dB | met | 0, 1, 0 |
-| amplitude_lo | I/Q amplitude ratio, low range | within 0.3 dB | 0.019 (ff_hot) | 0.019 (ff_hot) | 0.281 dB | met | 1, 1, 1 |
+| quadrature | I and Q locked, Q lagging by 80 to 100 deg (1 = yes) | at least 1 | 1 | 1 |  | met | tran_hi 0, 1, 0 |
+| tune_hi_top | high range, top over every band and code | at least 1.1 GHz | 1.504 (tt) | 1.498 (tt) | 0.398 GHz | met | all |
+| tune_hi_bottom | high range, bottom | at most 0.9 GHz | 0.656 (ss_cold) | 0.633 (ss_cold) | 0.267 GHz | met | all |
+| tune_hi_step | high range, largest step between codes of the bands that reach 0.9 to 1.1 GHz | at most 4 % | 3.66 (tt) | 3.41 (ff_hot) | 0.59 % | met | 0 and 1, 1 and 2, 0 and 1 |
+| tune_hi_gap | high range, largest gap between successive frequencies over 0.9 to 1.1 GHz (a row of the project) | at most 4 % | 2.34 (tt) | 2.35 (tt) | 1.65 % | met | all |
+| tune_lo_top | low range, top | at least 0.55 GHz | 0.785 (tt) | 0.784 (tt) | 0.234 GHz | met | all |
+| tune_lo_bottom | low range, bottom | at most 0.45 GHz | 0.328 (ff_hot) | 0.311 (ff_hot) | 0.139 GHz | met | all |
+| tune_lo_step | low range, largest step | at most 4 % | 3.50 (tt) | 3.46 (tt) | 0.54 % | met | 0 and 1, 1, 1 |
+| tune_lo_gap | low range, largest gap over 0.45 to 0.55 GHz (a row of the project) | at most 4 % | 2.60 (ss_cold) | 2.54 (ss_cold) | 1.46 % | met | all |
+| tune_hi_top_hot | high range top, ss with wcs passives at 85 C | at least 1.1 GHz | 1.123 | 1.118 | 0.018 GHz | met | 0 |
+| tune_hi_bottom_cold | high range bottom, ff with bcs passives at -40 C | at most 0.9 GHz | 0.880 | 0.841 | 0.059 GHz | met | 3 |
+| tune_hi_step_hot, _cold | high range step at those two points | at most 4 % | 3.52, 1.48 | 3.13, 1.40 | 0.87 % | met | 0; 2 and 3 |
+| tune_hi_top_hot_high_supply | high range top, ss with wcs passives, 85 C and 1.32 V (a row of the project) | at least 1.1 GHz | not run | 1.129 | 0.029 GHz | met | 0 |
+| tune_hi_bottom_cold_low_supply | high range bottom, ff with bcs passives, -40 C and 1.08 V (a row of the project) | at most 0.9 GHz | not run | 0.881 | 0.019 GHz | met | 3 |
+| tune_hi_step_hot_high_supply, _cold_low_supply | high range step at those two points (rows of the project) | at most 4 % | not run | 3.80, 1.34 | 0.20 % | met | 0; 2 and 3 |
+| tune_lo_top_hot | low range top, ss with wcs passives at 85 C | at least 0.55 GHz | 0.586 | 0.585 | 0.035 GHz | met | 0 |
+| tune_lo_bottom_cold | low range bottom, ff with bcs passives at -40 C | at most 0.45 GHz | 0.416 | 0.393 | 0.057 GHz | met | 3 |
+| tune_lo_step_hot, _cold | low range step at those two points | at most 4 % | 3.42, 1.87 | 3.36, 1.83 | 0.64 % | met | 0; 2 and 3 |
+| tune_lo_top_hot_high_supply | low range top, ss with wcs passives, 85 C and 1.32 V (a row of the project) | at least 0.55 GHz | not run | 0.575 | 0.025 GHz | met | 0 |
+| tune_lo_bottom_cold_low_supply | low range bottom, ff with bcs passives, -40 C and 1.08 V (a row of the project) | at most 0.45 GHz | not run | 0.421 | 0.029 GHz | met | 3 |
+| tune_lo_step_hot_high_supply, _cold_low_supply | low range step at those two points (rows of the project) | at most 4 % | not run | 3.63, 1.70 | 0.37 % | met | 0; 2 and 3 |
+| tune_hi_top_tt_hot, _bottom_tt_cold | typical die, high range top at 85 C and bottom at -40 C (rows of the project) | at least 1.1, at most 0.9 GHz | 1.300, 0.748 | 1.295, 0.716 | 0.195, 0.184 GHz | met | 0; 3 |
+| tune_lo_top_tt_hot, _bottom_tt_cold | typical die, low range top at 85 C and bottom at -40 C (rows of the project) | at least 0.55, at most 0.45 GHz | 0.681, 0.334 | 0.680, 0.314 | 0.130, 0.136 GHz | met | 0; 3 |
+| phase_error_hi | phase error, high range, codes 0, 8, 15 | within 2 deg | -0.46 (ff_hot) | -0.44 (ff_hot) | 1.56 deg | met | 0, 1, 0 |
+| phase_error_lo | phase error, low range | within 2 deg | -0.45 (ff_hot) | -0.44 (tt) | 1.56 deg | met | 0, 1, 1 |
+| phase_error_mismatch | phase error, mean and 3 sigma of 30 seeds, tt, code 8 | within 3 deg | -1.15 to 0.34 | -1.14 to 0.36 | 1.86 deg | met | 0 in every seed |
+| phase_error_stretch | phase error, stretch goal | within 1 deg | -0.46 (ff_hot) | -0.44 (ff_hot) | 0.56 deg | met (stretch) | 0, 1, 0 |
+| amplitude_hi | I/Q amplitude ratio, high range | within 0.3 dB | 0.057 (ff_hot) | 0.055 (ff_hot) | 0.245 dB | met | 0, 1, 0 |
+| amplitude_lo | I/Q amplitude ratio, low range | within 0.3 dB | 0.019 (ff_hot) | 0.022 (tt) | 0.278 dB | met | 0, 1, 1 |
 | amplitude_mismatch | amplitude ratio, mean and 3 sigma of 30 seeds, tt | within 0.3 dB | -0.04 to 0.10 | -0.04 to 0.10 | 0.20 dB | met | 0 in every seed |
-| swing_hi | smaller differential swing at the mixer gates, high range | at least 400 mVpp | 561 (ff_hot) | 559 (ff_hot) | 159 mVpp | met | 0, 1, 0 |
-| swing_lo | the same, low range | at least 400 mVpp | 737 (ff_hot) | 736 (ff_hot) | 336 mVpp | met | 1, 1, 1 |
-| swing_hi_low_supply | the same, high range, ff with bcs passives, 85 C, 1.08 V | at least 400 mVpp | 459 | 459 | 59 mVpp | met | 0 |
-| swing_lo_low_supply | the same, low range, at that point | at least 400 mVpp | 654 | 653 | 253 mVpp | met | 1 |
-| startup_time | enable to 90% amplitude, four kicks, code 8 | at most 50 ns | 4.02 (ss_cold) | 4.02 (ss_cold) | 46 ns | met | 0, 1, 0 |
-| startup_order | I leads Q after every start (1 = yes) | at least 1 | 1 | 1 | | met | 0, 1, 0 |
-| phase_noise | phase noise at 1 MHz from 1 GHz, an estimate, at the serving band's code nearest 1 GHz | at most -85 dBc/Hz | -93.40 at ff_hot, none at tt and ss_cold | -93.29 (ff_hot) | 8.29 dB | met | 0 code 15, 1 code 8, 0 code 15 |
-| phase_noise_stretch | the same, stretch goal at tt | at most -92 dBc/Hz | none | -94.14 | 2.14 dB | met (stretch) | 0 code 15 |
+| swing_hi | smaller differential swing at the mixer gates, high range | at least 400 mVpp | 559 (ff_hot) | 562 (ff_hot) | 162 mVpp | met | 0, 1, 0 |
+| swing_lo | the same, low range | at least 400 mVpp | 736 (ff_hot) | 738 (ff_hot) | 338 mVpp | met | 0, 1, 1 |
+| swing_hi_low_supply | the same, high range, ff with bcs passives, 85 C, 1.08 V | at least 400 mVpp | 459 | 462 | 62 mVpp | met | 0 |
+| swing_lo_low_supply | the same, low range, at that point | at least 400 mVpp | 653 | 654 | 254 mVpp | met | 1 |
+| startup_time | enable to 90% amplitude, four kicks, code 8 | at most 50 ns | 4.02 (ss_cold) | 4.20 (ss_cold) | 46 ns | met | 0, 1, 0 |
+| startup_order | I leads Q after every start (1 = yes) | at least 1 | 1 | 1 |  | met | 0, 1, 0 |
+| phase_noise | phase noise at 1 MHz from 1 GHz, an estimate, at the serving band's code nearest 1 GHz | at most -85 dBc/Hz | -93.29 (ff_hot) | -92.88 (ss_cold) | 7.88 dB | met | 0 code 15, 1 code 7, 0 code 15 |
+| phase_noise_stretch | the same, stretch goal at tt | at most -92 dBc/Hz | -94.14 | -94.13 | 2.13 dB | met (stretch) | 0 code 15 |
 | power | supply power at tt, high range | at most 9 mW | 8.26 | 8.26 | 0.74 mW | met | 0 |
-| model_frequency | the model's frequency against the transistors, codes 0, 8, 15 of each range's serving band | at most 3 % | 2.40 (ss_cold) | 2.38 (ss_cold) | 0.62 % | met | high 0, 1, 0; low 1, 1, 1 |
-| bank_hi_capacitance | one bank's differential capacitance at code 15 of the high range, band 0, at 1 GHz (a row of the project) | at least 450 fF | 538 (ff_hot) | 538 (ff_hot) | 88 fF | met | 0 |
+| model_frequency | the model's frequency against the transistors, codes 0, 8, 15 of each range's serving band | at most 3 % | 2.38 (ss_cold) | 2.74 (ss_cold) | 0.26 % | met | high 0, 1, 0; low 0, 1, 1 |
+| bank_hi_capacitance | one bank's differential capacitance at code 15 of the high range, band 0, at 1 GHz (a row of the project) | at least 450 fF | 538 (ff_hot) | 541 (ff_hot) | 91 fF | met | 0 |
 
-Every row is met, and spurquad and qcore both sign off (SIGNOFF PASS) in that run, with all three planted faults caught. The faster core and the coarse trim close the four hot and cold tuning rows, which no 4-bit bank could reach (design notes, Tuning over temperature), with about 2% to spare at the top of the high range at ss with wcs passives and 85 C and at its bottom at ff with bcs passives and -40 C. phase_noise is met at every corner since the pn bench measures tb's impulse sensitivity directly (-94.14, -93.38 and -93.29 dBc/Hz at tt, ss_cold and ff_hot). When in the settling after the kick the impulse sensitivity is taken moves the estimate by up to 2 dB, which stands as an open question in the pending list.
+Every row is met, and spurquad and qcore both sign off (SIGNOFF PASS) in that run, with all three planted faults caught. The faster core and the coarse trim close the hot and cold tuning rows, which no 4-bit bank could reach (design notes, Tuning over temperature), at both ends of the supply range since the bank's unit switch was narrowed (design notes, Tuning missed at the other end of the supply range). The high range has 1.6% to spare at its top at ss with wcs passives, 85 C and 1.08 V and 2.1% at its bottom at ff with bcs passives, -40 C and 1.08 V, and its largest step at ss with wcs passives, 85 C and 1.32 V is 3.80%. phase_noise is met at every corner (-94.13, -92.88 and -93.16 dBc/Hz at tt, ss_cold and ff_hot). When in the settling after the kick the impulse sensitivity is taken moves the estimate by up to 2 dB, which stands as an open question in the pending list.
 
-The whole CI run took 34 min 3 s, against the aim of 30 minutes and 57 min 19 s for commit e777546. The CI run of commit 3508d52, whose only change to the product is the pn post script's error handling, gave every figure the same in 35 min 13 s. The spec check took 31.9 minutes and about 227 core-minutes, half of what it took before (design notes, CI run time halved). signoff starts the runs in the order of the rows, so the pn and model runs, whose rows come last, start 14 to 21 minutes in and set the end: pn takes 15 to 16 minutes a corner under that load and the model about 10. The miss stands in the pending list with its figures.
+The whole CI run took 57 min 42 s, against the aim of 30 minutes and 34 min 3 s for commit ae7b5e7. The spec check took 54.8 minutes. signoff starts the runs in the order of the rows, and the project's rows come after the locked ones, so the four tune runs at the other end of the supply range start 44 to 47 minutes in, as pn and the model finish, and set the end. The miss stands in the pending list with its figures.
 
 ![I and Q at the mixer gates, tran_hi at tt, code 8](doc/tran_hi_tt_code8.png)
 
