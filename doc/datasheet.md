@@ -53,7 +53,7 @@ The benches run at three corners: tt (1.20 V, 27 C), ss_cold (ss with wcs passiv
 
 ## Results
 
-Every row is judged at tt (1.20 V, 27 C), ss_cold (ss with wcs passives, 1.08 V, -40 C) and ff_hot (ff with bcs passives, 1.32 V, 85 C), and each figure is the worst over the points it is judged at, with the corner in parentheses. The hot and cold tuning rows are judged at ss with wcs passives at 85 C and ff with bcs passives at -40 C, the low-supply swing rows at ff with bcs passives, 85 C and 1.08 V, and a typical die at tt at -40 C and 85 C.
+Every row is judged at tt (1.20 V, 27 C), ss_cold (ss with wcs passives, 1.08 V, -40 C) and ff_hot (ff with bcs passives, 1.32 V, 85 C), and each figure is the worst over the points it is judged at, with the corner in parentheses. The hot and cold tuning rows are judged at ss with wcs passives, 85 C and 1.08 V and at ff with bcs passives, -40 C and 1.32 V, and again at the other end of the supply range (ss with wcs passives, 85 C and 1.32 V, and ff with bcs passives, -40 C and 1.08 V). The low-supply swing rows are judged at ff with bcs passives, 85 C and 1.08 V, and a typical die at tt at -40 C and 85 C.
 
 The figures are from the CI run of commit 3c6370d (57 min 42 s on 8 cores), in which every bench simulates qcore from its extracted layout and the other blocks from their schematics, with the faster core and the two-bit coarse trim. The band column gives the band that each bench served at tt, ss_cold and ff_hot, found by the bench itself. The schematic and model columns of the earlier sheet were of the slower core with one band a range and are left out until they are made again on this circuit.
 
@@ -68,14 +68,14 @@ The figures are from the CI run of commit 3c6370d (57 min 42 s on 8 cores), in w
 | tune_lo_bottom | low range, bottom | at most 0.45 GHz | 0.311 (ff_hot) | 0.139 GHz | met | all |
 | tune_lo_step | low range, largest step | at most 4 % | 3.46 (tt) | 0.54 % | met | 0 and 1, 1, 1 |
 | tune_lo_gap | low range, largest gap over 0.45 to 0.55 GHz (a row of the project) | at most 4 % | 2.54 (ss_cold) | 1.46 % | met | all |
-| tune_hi_top_hot | high range top, ss with wcs passives at 85 C | at least 1.1 GHz | 1.118 | 0.018 GHz | met | 0 |
-| tune_hi_bottom_cold | high range bottom, ff with bcs passives at -40 C | at most 0.9 GHz | 0.841 | 0.059 GHz | met | 3 |
+| tune_hi_top_hot | high range top, ss with wcs passives, 85 C and 1.08 V | at least 1.1 GHz | 1.118 | 0.018 GHz | met | 0 |
+| tune_hi_bottom_cold | high range bottom, ff with bcs passives, -40 C and 1.32 V | at most 0.9 GHz | 0.841 | 0.059 GHz | met | 3 |
 | tune_hi_step_hot, _cold | high range step at those two points | at most 4 % | 3.13, 1.40 | 0.87 % | met | 0; 2 and 3 |
 | tune_hi_top_hot_high_supply | high range top, ss with wcs passives, 85 C and 1.32 V (a row of the project) | at least 1.1 GHz | 1.129 | 0.029 GHz | met | 0 |
 | tune_hi_bottom_cold_low_supply | high range bottom, ff with bcs passives, -40 C and 1.08 V (a row of the project) | at most 0.9 GHz | 0.881 | 0.019 GHz | met | 3 |
 | tune_hi_step_hot_high_supply, _cold_low_supply | high range step at those two points (rows of the project) | at most 4 % | 3.80, 1.34 | 0.20 % | met | 0; 2 and 3 |
-| tune_lo_top_hot | low range top, ss with wcs passives at 85 C | at least 0.55 GHz | 0.585 | 0.035 GHz | met | 0 |
-| tune_lo_bottom_cold | low range bottom, ff with bcs passives at -40 C | at most 0.45 GHz | 0.393 | 0.057 GHz | met | 3 |
+| tune_lo_top_hot | low range top, ss with wcs passives, 85 C and 1.08 V | at least 0.55 GHz | 0.585 | 0.035 GHz | met | 0 |
+| tune_lo_bottom_cold | low range bottom, ff with bcs passives, -40 C and 1.32 V | at most 0.45 GHz | 0.393 | 0.057 GHz | met | 3 |
 | tune_lo_step_hot, _cold | low range step at those two points | at most 4 % | 3.36, 1.83 | 0.64 % | met | 0; 2 and 3 |
 | tune_lo_top_hot_high_supply | low range top, ss with wcs passives, 85 C and 1.32 V (a row of the project) | at least 0.55 GHz | 0.575 | 0.025 GHz | met | 0 |
 | tune_lo_bottom_cold_low_supply | low range bottom, ff with bcs passives, -40 C and 1.08 V (a row of the project) | at most 0.45 GHz | 0.421 | 0.029 GHz | met | 3 |
